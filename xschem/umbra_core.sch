@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {written by scripts/umbra_core_sch.tcl from its device table, not drawn by hand} -400 -480 0 0 0.2 0.2 {}
+T {written by scripts/umbra_core_sch.tcl from scripts/umbra_core_table.tcl, not drawn by hand} -400 -480 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=in1p}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=in1n}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=outp}
@@ -187,22 +187,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=CD1B model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 1500 470 0 0 {name=l119 lab=o1n}
 C {lab_pin.sym} 1500 530 0 0 {name=l120 lab=o1p}
 T {Cd1 half, plates swapped so each output sees both plates} 1460 550 0 0 0.12 0.12 {}
-C {capa.sym} 0 800 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 770 0 0 {name=l121 lab=in1p}
-C {lab_pin.sym} 0 830 0 0 {name=l122 lab=vss}
-C {capa.sym} 160 800 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 770 0 0 {name=l123 lab=in1n}
-C {lab_pin.sym} 160 830 0 0 {name=l124 lab=vss}
-C {capa.sym} 320 800 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 770 0 0 {name=l125 lab=o1p}
-C {lab_pin.sym} 320 830 0 0 {name=l126 lab=vss}
-C {capa.sym} 480 800 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 770 0 0 {name=l127 lab=o1n}
-C {lab_pin.sym} 480 830 0 0 {name=l128 lab=vss}
-C {capa.sym} 640 800 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 770 0 0 {name=l129 lab=outp}
-C {lab_pin.sym} 640 830 0 0 {name=l130 lab=vss}
-C {capa.sym} 800 800 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 770 0 0 {name=l131 lab=outn}
-C {lab_pin.sym} 800 830 0 0 {name=l132 lab=vss}
-T {estimated wire loads, removed once the core is drawn} 0 860 0 0 0.15 0.15 {}
