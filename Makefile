@@ -5,7 +5,7 @@ LEAVES := umbra_core umbra_rnet umbra_pd umbra_ldo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac_ol stb ac_cl latch psrr wake ldo ldo_stb typ noise
 
-.PHONY: all netlist seq typ corners mc wake model flow layout lvs pex test clean
+.PHONY: all netlist seq typ corners mc wake crossings cx-sweep model flow layout lvs pex test clean
 
 all: netlist seq
 
@@ -38,6 +38,14 @@ mc: all
 wake: all
 	$(SIGNOFF) sim $(CONFIG) wake
 
+# short benches at the crossings of the ranges
+crossings: all
+	$(SIGNOFF) run signoff/umbra_crossings.toml
+
+# neutralization capacitors on the extracted core, recorded in doc/cx_sweep.rst
+cx-sweep:
+	tclsh scripts/cx_sweep.tcl
+
 model flow layout lvs pex:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
@@ -47,6 +55,7 @@ test: all
 	tclsh tests/run_seq_tests.tcl
 	tclsh tests/run_measure_tests.tcl
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/umbra_crossings.toml
 
 clean:
 	rm -rf build

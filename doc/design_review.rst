@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below is a concrete case that the plan failed, worked by hand from the PDK's model files, Liberty and electrical tables. Every finding was accepted and the plan changed. No requirement was eased.
+The plan was reviewed before any circuit was designed. Each finding below is a concrete case that the plan failed, computed by hand from figures read in the PDK's model files, Liberty and electrical tables. No simulation was run for the review. Every finding was accepted and the plan changed. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
