@@ -118,7 +118,7 @@ Every resistor is the same 19.4 kohm unit (21.1 kohm at the slow corner, 17.3 ko
 Regulation loop
 ---------------
 
-The loop has two poles. The pass gate carries Cgate, the gate capacitance of Mpass and the output resistance of the error amplifier, and sets the dominant pole near 50 kHz. The second pole is vdda, where the output conductance of Mpass and the core's supply conductance meet about 15 pF. This pole is lowest at the lightest load, so the transconductance of the input pair is chosen for 55 degrees of margin at 0.3 mA at the slow corner. The crossover is then 5 to 6 MHz at 0.3 mA and 10 to 11 MHz at 4.5 mA, with a DC loop gain of 36 to 48 dB.
+The loop has two poles. The pass gate carries Cgate, the gate capacitance of Mpass and the output resistance of the error amplifier, and sets the dominant pole near 50 kHz. The second pole is vdda, where the output conductance of Mpass and the core's supply conductance meet about 15 pF. This pole is lowest at the lightest load, so the transconductance of the input pair was chosen for 55 degrees of margin at the slow corner with a load of 0.3 mA and 0.5 mS, lighter than the core's own current there. With that load the crossover was 5 to 6 MHz at 0.3 mA and 10 to 11 MHz at 4.5 mA, with a DC loop gain of 36 to 48 dB.
 
 At 1 MHz the loop gain is still 16 to 21 dB, and the rejection of ripple on vdd comes mostly from it. Cgate keeps the gate-source ripple of Mpass 23 dB below the supply ripple up to 10 MHz, so above the crossover the ripple reaches vdda mainly through the output conductance of Mpass.
 
@@ -134,33 +134,36 @@ With ldo_en low, Mgate_off pulls the pass gate to vdd, Mbias_sw opens the bias r
 Testbenches
 -----------
 
-Both testbenches feed the supply from {vdd} through 1 nH and 0.5 ohm, and drive ldo_en from the macro's supply pin through 100 ohm.
+Both testbenches feed the supply from {vdd} through 1 nH and 0.5 ohm.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Load
      - Analysis
      - Prints
    * - ldo
-     - .op at the corner's supply, then .dc of the supply from 1.98 V down, with 4.5 mA on vdda
+     - 4.5 mA current sink on vdda
+     - .op at the corner's supply, then .dc of the supply from 1.98 V down
      - vdda_v at the corner's supply, and dropout_mv, which is vdd - vdda where vdda has fallen 1 % below its value at 1.98 V
    * - ldo_stb
-     - .ac with a Tian probe between vdda and sense, at 0.3 mA and 4.5 mA
-     - pm_deg and psrr_ldo_db at 1 MHz, once for each load
+     - the amplifier itself (umbra_core, umbra_rnet and umbra_pd with 1 pF on each output and quiet inputs), enabled by kit tie cells
+     - .op, then .ac with a Tian probe between vdda and sense, then .ac with 1 V of ripple on the bench supply
+     - load_ma (the supply current), pm_deg and psrr_ldo_db at 1 MHz
 
-The ldo_stb load stands in for the core. It is a current sink, 5 pF, and 2 kohm to a 1.4 V source, which gives the core's estimated supply conductance of 0.5 mS without drawing current at 1.4 V. The same conductance is used at both loads, because at the light load the core runs near threshold, where its supply conductance per unit current is higher than at the heavy load. If the conductance is instead scaled with the load current to 33 uS at 0.3 mA, the margin at that load falls to 30 degrees at the slow corner.
+The ldo_stb load is the core at the corner's own current, so the lightest load of the plan (the core at the slow corner) is the one that the slow corner runs. Its supply conductance is the core's own, not an estimate.
 
 Results
 -------
 
-The first table was measured with the ldo and ldo_stb decks under ngspice 45, on the netlist of the schematic and with the corner's models, temperature and parameters. These are the decks that ``signoff sim signoff/umbra_drive.toml ldo --corner slow`` and ``signoff sim signoff/umbra_drive.toml ldo_stb --corner slow`` run, with tt or fast in place of slow for the other corners.
+The table comes from ``signoff sim signoff/umbra_drive.toml ldo ldo_stb --samples 0``, which runs both decks at tt, slow and fast on the netlist of the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Condition
+     - Load
      - tt
      - slow
      - fast
@@ -177,32 +180,32 @@ The first table was measured with the ldo and ldo_stb decks under ngspice 45, on
      - 113 mV
      - 121 mV
      - 200 mV
+   * - load_ma
+     - the amplifier
+     - 1.40 mA
+     - 0.63 mA
+     - 2.54 mA
+     -
    * - pm_deg
-     - 0.3 mA
-     - 57.9
-     - 54.7
-     - 61.6
-     - 45
-   * - pm_deg
-     - 4.5 mA
-     - 69.4
-     - 70.2
-     - 71.7
+     - the amplifier
+     - 85.9
+     - 67.4
+     - 88.4
      - 45
    * - Crossover
-     - 0.3 mA, 4.5 mA
-     - 5.4, 11.3 MHz
-     - 5.7, 10.5 MHz
-     - 5.1, 10.2 MHz
+     - the amplifier
+     - 3.5 MHz
+     - 6.3 MHz
+     - 3.0 MHz
      -
    * - psrr_ldo_db
-     - 0.3 mA, 4.5 mA
-     - 21.6, 21.8 dB
-     - 21.8, 20.8 dB
-     - 21.2, 21.1 dB
+     - the amplifier
+     - 22.5 dB
+     - 22.2 dB
+     - 22.0 dB
      -
 
-The second table was measured with ngspice on the same netlist in decks that are not yet testbenches. Start-up is timed from the ldo_en edge, which rises in 1 ns through 1 kohm, to the last exit of vdda from 1 % of its final value, with 5 pF and a resistor that draws the load current at 1.4 V on vdda. The power-down current is I(vdd) with ldo_en low and vdda held by a source.
+The second table was measured on the same netlist in one-off decks that are not kept in the project, before the ldo_stb deck took the amplifier as its load, so it cannot be rerun from the project as it stands. Start-up is timed from the ldo_en edge, which rises in 1 ns through 1 kohm, to the last exit of vdda from 1 % of its final value, with 5 pF and a resistor that draws the load current at 1.4 V on vdda. The power-down current is I(vdd) with ldo_en low and vdda held by a source. The start-up of the whole macro, with the LDO loaded by the core, is measured by the wake bench.
 
 .. list-table::
    :header-rows: 1
@@ -248,6 +251,6 @@ The second table was measured with ngspice on the same netlist in decks that are
      -
      - 10.8 nA
 
-With the ldo_stb load at the slow corner, a load step of 0.1 mA from 0.3 mA with 10 ns edges moves vdda by 59 mV, rebounds by 14 % of that and settles within 0.3 us. A step of 0.3 mA from 4.5 mA moves vdda by 39 mV with no rebound. This damping agrees with the margins from ldo_stb, so the loop broken at the probe has no right-half-plane pole.
+With that load (a current sink, 5 pF and 0.5 mS) at the slow corner, a load step of 0.1 mA from 0.3 mA with 10 ns edges moves vdda by 59 mV, rebounds by 14 % of that and settles within 0.3 us. A step of 0.3 mA from 4.5 mA moves vdda by 39 mV with no rebound. This damping agrees with the margins that the Tian probe gave with the same load, so the loop broken at the probe has no right-half-plane pole. These steps were run in the one-off decks of the second table.
 
 Start-up is slew-limited. The tail current must pull the pass gate about 1 V down from vdd through the threshold of Mpass, and at the slow corner it slews at 2.5 V/us. More tail current would need more transconductance in the pair than the margin at 0.3 mA allows. A smaller Cgate does not help, because the allowed transconductance, and with it the tail current, falls in proportion.
