@@ -41,6 +41,7 @@ wake: all
 # short benches at the crossings of the ranges
 crossings: all
 	$(SIGNOFF) run signoff/umbra_crossings.toml
+	tclsh scripts/crossings_table.tcl
 
 # neutralization capacitors on the extracted core, recorded in doc/cx_sweep.rst
 cx-sweep:

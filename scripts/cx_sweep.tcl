@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Sweeps Cx1 for phase margin, then Cx2 for bandwidth and peaking, on the extracted core.
-# Writes doc/cx_sweep.rst (or the path given).
+# writes doc/cx_sweep.rst, or the path given
 
 cd [file dirname [file dirname [file normalize [info script]]]]
 
