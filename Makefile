@@ -1,11 +1,14 @@
 CONFIG := signoff/umbra_drive.toml
 SIGNOFF := signoff
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE := signoff/umbra_core.toml
+PYTHON_EXE ?= python3
 LEAVES := umbra_core umbra_rnet umbra_pd umbra_ldo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac_ol stb ac_cl latch psrr wake ldo ldo_stb typ noise
 
-.PHONY: all netlist seq typ corners mc wake crossings cx-sweep model flow layout lvs pex test clean
+.PHONY: all netlist seq typ corners mc wake crossings cx-sweep model flow layout layout-png lvs pex test clean
 
 all: netlist seq
 
@@ -46,7 +49,23 @@ crossings: all
 cx-sweep:
 	tclsh scripts/cx_sweep.tcl
 
-model flow layout lvs pex:
+# the core drawn by script from its device table, then judged by signoff
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/umbra_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/umbra_core_layout.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/umbra_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/umbra_core_png.py build/layout/umbra_core.gds doc/umbra_core_layout.png
+
+lvs: layout build/xschem/umbra_core.spice
+	$(SIGNOFF) run $(CORE) --only lvs
+
+pex: layout build/xschem/umbra_core.spice
+	$(SIGNOFF) run $(CORE) --only pex
+
+model flow:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

@@ -1,0 +1,388 @@
+source scripts/umbra_core_table.tcl
+
+set output build/layout
+set finger_target {1 {n 2 p 4} 2 {n 5 p 5}}
+
+# pitches and widths in um
+set bus_width 0.4
+set bus_pitch 0.9
+set trunk_width 0.6
+set trunk_pitch 1.4
+set island_gap 1.2
+set strip_break 0.69
+set plate_gap 3.0
+
+# offsets of the kit generator's transistor drawing from the top of the diffusion:
+# diffusion centre below the cell origin, gate pad bottom and top above the diffusion
+set generator {n {0.155 0.16 0.39} p {0.18 0.205 0.435}}
+
+foreach record $devices {
+    set device([lindex $record 0]) [lrange $record 1 end]
+}
+lassign $switch switch_name
+set device($switch_name) [lrange $switch 1 end]
+foreach record $capacitors {
+    set capacitor([lindex $record 0]) [lrange $record 1 end]
+}
+
+proc um {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# stacked vias with their landing pads, between two metals
+proc via {x y from to} {
+    set layers {metal1 metal2 metal3 metal4}
+    set cuts {via1 via2 via3}
+    set sizes {0.26 0.28 0.32}
+    set pads {0.32 0.38 0.38}
+    for {set level [expr {$from - 1}]} {$level < $to - 1} {incr level} {
+        pad [lindex $layers $level] $x $y [lindex $pads $level]
+        pad [lindex $layers [expr {$level + 1}]] $x $y [lindex $pads $level]
+        pad [lindex $cuts $level] $x $y [lindex $sizes $level]
+    }
+}
+
+# one kit cell per parameter set, placed by its origin
+proc device_cell {gencell args} {
+    global cells
+    set key [list $gencell {*}$args]
+    if {![info exists cells($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::$gencell scratch {*}$args
+        set cells($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $cells($key)
+}
+
+proc place {cell name x y {orient 0}} {
+    box 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+proc finger_width {w units} {
+    return [expr {round($w / (2.0 * $units) * 100) / 100.0}]
+}
+
+# ABBA order, so that a run of n units has its A and B centroids together
+proc interleave {count a b} {
+    set order {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend order [expr {$i % 4 == 0 || $i % 4 == 3 ? $a : $b}]
+    }
+    return $order
+}
+
+cellname rename (UNNAMED) umbra_core
+load umbra_core
+snap internal
+
+# rows from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets, stage 1 pfets
+set rows {
+    {2 p}
+    {2 n}
+    {1 n}
+    {1 p}
+}
+set gate_nets {1 {in1p in1n o1n o1p} 2 {o1n o1p outp outn}}
+set drain_nets {1 {o1n o1p} 2 {outp outn}}
+set supply {n vssa p vdda}
+set tap_net {n vss p vdda}
+set side_of {o1p left in1p left outp left clamp left o1n right in1n right outn right vdda both vssa both vss both}
+set trunks(left) {o1p in1p outp vdda vssa vss clamp}
+set trunks(right) {o1n in1n outn vdda vssa vss}
+
+# units of each row, outer pairs split across the centre
+foreach row $rows {
+    lassign $row stage kind
+    set prefix [string toupper "M$kind$stage"]
+    set target [dict get $finger_target $stage $kind]
+    set groups {}
+    foreach role {"" D C} {
+        set a $prefix${role}A
+        set b $prefix${role}B
+        set units [expr {2 * max(1, int(ceil([lindex $device($a) 1] / (4.0 * $target) - 1e-9)))}]
+        lappend groups [list $a $b $units]
+    }
+    lassign [lindex $groups 0] a b units
+    set centre [interleave [expr {2 * $units}] $a $b]
+    set outer {}
+    foreach group [lrange $groups 1 end] {
+        lassign $group a b units
+        set outer [concat [interleave $units $a $b] $outer]
+    }
+    set sequence [concat [list dummy] $outer $centre [lreverse $outer] [list dummy]]
+    set units_of($row) {}
+    foreach name $sequence {
+        set source [expr {$name eq "dummy" ? [lindex $sequence 1] : $name}]
+        lassign $device($source) k w l
+        set count [lindex [lsearch -inline -index 0 $groups $source] 2]
+        if {$count eq ""} {
+            set count [lindex [lsearch -inline -index 1 $groups $source] 2]
+        }
+        lappend units_of($row) [list $name [finger_width $w $count] $l]
+    }
+}
+
+# row geometry, stacked from y = 0
+set base 0.0
+set widest 0.0
+foreach row $rows {
+    lassign $row stage kind
+    lassign [dict get $generator $kind] offset pad_low pad_high
+    set units $units_of($row)
+
+    # Units of one size share their source strips. Where the finger width changes, the
+    # diffusion is broken, because the two cells' contact arrays do not line up.
+    set positions {}
+    set x 0.0
+    set previous 0.0
+    set last_size {}
+    foreach unit $units {
+        set pitch [expr {[lindex $unit 2] + 0.29}]
+        if {[llength $positions] > 0} {
+            set x [expr {$x + $previous + $pitch}]
+            if {[lrange $unit 1 2] ne $last_size} {
+                set x [expr {$x + $strip_break}]
+            }
+        }
+        lappend positions $x
+        set previous $pitch
+        set last_size [lrange $unit 1 2]
+    }
+    set first_pitch [expr {[lindex $units 0 2] + 0.29}]
+    set shift [expr {-($x + $previous + [lindex $positions 0] - $first_pitch) / 2.0}]
+    set positions [lmap x $positions {expr {$x + $shift}}]
+    set left_edge [expr {[lindex $positions 0] - $first_pitch - 0.145}]
+    set right_edge [expr {-$left_edge}]
+
+    set tallest 0.0
+    foreach unit $units {
+        set tallest [expr {max($tallest, [lindex $unit 1])}]
+    }
+    set source_net [dict get $supply $kind]
+    lassign [dict get $drain_nets $stage] drain_a drain_b
+    set channel [list $drain_b $drain_a $source_net]
+    set gates [dict get $gate_nets $stage]
+    set has_switch [expr {$stage == 1 && $kind eq "n"}]
+    if {$has_switch} {
+        lappend gates clamp
+    }
+
+    set bus_y {}
+    set y [expr {$base + 0.5}]
+    foreach net $channel {
+        dict set bus_y sd $net $y
+        set y [expr {$y + $bus_pitch}]
+    }
+    set top [expr {$y - $bus_pitch + 0.8 + $tallest + 0.13}]
+    set y [expr {$top + $pad_high + 0.65}]
+    foreach net $gates {
+        dict set bus_y gate $net $y
+        set y [expr {$y + $bus_pitch}]
+    }
+    set tap_y [expr {$y - $bus_pitch + 1.0}]
+    set row_top [expr {$tap_y + 0.3}]
+
+    # strips of each unit: outer ones the source, the middle one the drain
+    set strips {}
+    set gate_points {}
+    foreach unit $units position $positions index [lsearch -all $units *] {
+        lassign $unit name w l
+        set pitch [expr {$l + 0.29}]
+        set cell [device_cell sky130_fd_pr__${kind}fet_01v8_lvt w $w l $l nf 2 guard 0 topc 1 botc 0]
+        set origin_y [expr {$top - $w / 2.0 + $offset}]
+        place $cell [expr {$name eq "dummy" ? "dummy_${stage}${kind}_$index" : "${name}_$index"}] $position $origin_y
+
+        set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+        set bar_left [expr {$position - $pitch / 2.0 - $half}]
+        set bar_right [expr {$position + $pitch / 2.0 + $half}]
+        if {$name eq "dummy"} {
+            set outer [expr {$index == 0 ? $position - $pitch : $position + $pitch}]
+            set bar_left [expr {min($bar_left, $outer - 0.115)}]
+            set bar_right [expr {max($bar_right, $outer + 0.115)}]
+            rect metal1 [expr {$outer - 0.115}] [expr {$top - 0.1}] [expr {$outer + 0.115}] [expr {$top + $pad_high}]
+            set drain $source_net
+        } else {
+            set drain [lindex $device($name) 3]
+            lappend gate_points [list $position [lindex $device($name) 4]]
+        }
+        rect metal1 $bar_left [expr {$top + $pad_low}] $bar_right [expr {$top + $pad_high}]
+        dict set strips [expr {$position - $pitch}] $source_net
+        dict set strips $position $drain
+        dict set strips [expr {$position + $pitch}] $source_net
+    }
+
+    # the stage 1 short, split into two mirrored single fingers beyond the dummies
+    if {$has_switch} {
+        lassign $device($switch_name) k w l drain gate source
+        set w [expr {round($w / 2.0 * 100) / 100.0}]
+        set cell [device_cell sky130_fd_pr__nfet_01v8_lvt w $w l $l nf 1 guard 0 topc 1 botc 0]
+        set reach [expr {$right_edge + $island_gap + 0.365}]
+        set origin_y [expr {$top - $w / 2.0 + $offset}]
+        place $cell ${switch_name}_left [expr {-$reach}] $origin_y
+        place $cell ${switch_name}_right $reach $origin_y
+        set half [expr {($l + 0.29) / 2.0}]
+        dict set strips [expr {-$reach - $half}] $source
+        dict set strips [expr {-$reach + $half}] $drain
+        dict set strips [expr {$reach - $half}] $drain
+        dict set strips [expr {$reach + $half}] $source
+        lappend gate_points [list [expr {-$reach}] $gate] [list $reach $gate]
+        set left_edge [expr {-$reach - 0.365}]
+        set right_edge [expr {$reach + 0.365}]
+    }
+
+    # drains and sources down to the channel
+    dict for {x net} $strips {
+        set y [dict get $bus_y sd $net]
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $top
+        via $x $y 1 2
+    }
+
+    # gates up to their buses
+    foreach point $gate_points {
+        lassign $point x net
+        set y [dict get $bus_y gate $net]
+        rect metal1 [expr {$x - 0.13}] [expr {$top + $pad_low}] [expr {$x + 0.13}] $y
+        via $x $y 1 2
+    }
+
+    # substrate or well tap along the row
+    set tap_left [expr {$left_edge}]
+    set tap_right [expr {$right_edge}]
+    if {$kind eq "n"} {
+        rect psubdiff $tap_left [expr {$tap_y - 0.3}] $tap_right [expr {$tap_y + 0.3}]
+        rect psubdiffcont [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_y + 0.085}]
+    } else {
+        rect nsubdiff $tap_left [expr {$tap_y - 0.3}] $tap_right [expr {$tap_y + 0.3}]
+        rect nsubdiffcont [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_y + 0.085}]
+        rect nwell [expr {$left_edge - 0.6}] [expr {$top - $tallest - 0.6}] [expr {$right_edge + 0.6}] [expr {$tap_y + 0.8}]
+    }
+    rect locali [expr {$tap_left + 0.2}] [expr {$tap_y - 0.17}] [expr {$tap_right - 0.2}] [expr {$tap_y + 0.17}]
+    rect viali [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_y + 0.085}]
+    rect metal1 [expr {$tap_left + 0.2}] [expr {$tap_y - 0.17}] [expr {$tap_right - 0.2}] [expr {$tap_y + 0.17}]
+
+    set extent($row) [list $left_edge $right_edge]
+    set buses($row) [list $bus_y $tap_y [dict get $tap_net $kind]]
+    set widest [expr {max($widest, $right_edge)}]
+    set base [expr {$row_top + 1.2}]
+}
+set stack_top [expr {$base - 1.2}]
+
+# Cd1 halves, mirrored, bottom plates meeting the stage 1 drains at the axis
+lassign $capacitor(CD1A) w l
+set reach [expr {($w + 1.86) / 2.0}]
+set cd_cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax $w lmax $l]
+set stage1 [lsearch -inline $rows {1 n}]
+set sd_y [dict get [lindex $buses($stage1) 0] sd]
+set plate_y [expr {max($l / 2.0 + 0.5, min($stack_top / 2.0, $stack_top - $l / 2.0 - 0.5))}]
+set plate_x [expr {$plate_gap / 2.0 + $reach}]
+place $cd_cell CD1A [expr {-$plate_x}] $plate_y
+place $cd_cell CD1B $plate_x $plate_y h
+foreach name {CD1A CD1B} sign {-1 1} {
+    lassign $capacitor($name) w l top bottom
+    set edge [expr {$sign * $plate_gap / 2.0}]
+    set tab [expr {$edge - $sign * 0.6}]
+    set y [dict get $sd_y $bottom]
+    if {abs($y - $plate_y) > $l / 2.0} {
+        error "the $bottom bus at $y um is not under $name"
+    }
+    rect metal3 $edge [expr {$y - 0.3}] $tab [expr {$y + 0.3}]
+    via [expr {($edge + $tab) / 2.0}] $y 2 3
+}
+set trunk_start [expr {max($widest + 1.0, $plate_x + $reach + 2.0)}]
+
+# vertical trunks on metal3 at both sides
+set trunk_bottom -0.5
+set trunk_top [expr {max($stack_top, $plate_y + $l / 2.0 + 0.3) + 0.5}]
+foreach side {left right} sign {-1 1} {
+    foreach net $trunks($side) index [lsearch -all $trunks($side) *] {
+        set x [expr {$sign * ($trunk_start + $index * $trunk_pitch)}]
+        set trunk_x($side,$net) $x
+        rect metal3 [expr {$x - $trunk_width / 2.0}] $trunk_bottom [expr {$x + $trunk_width / 2.0}] $trunk_top
+    }
+}
+
+# buses out to their trunks
+foreach row $rows {
+    lassign $extent($row) left_edge right_edge
+    lassign $buses($row) bus_y tap_y tap
+    dict for {group nets} $bus_y {
+        dict for {net y} $nets {
+            set ends [list $left_edge $right_edge]
+            foreach side {left right} {
+                if {[dict get $side_of $net] in [list $side both]} {
+                    lappend ends $trunk_x($side,$net)
+                    via $trunk_x($side,$net) $y 2 3
+                }
+            }
+            rect metal2 [tcl::mathfunc::min {*}$ends] [expr {$y - $bus_width / 2.0}] [tcl::mathfunc::max {*}$ends] [expr {$y + $bus_width / 2.0}]
+        }
+    }
+    rect metal1 $trunk_x(left,$tap) [expr {$tap_y - 0.17}] $trunk_x(right,$tap) [expr {$tap_y + 0.17}]
+    via $trunk_x(left,$tap) $tap_y 1 3
+    via $trunk_x(right,$tap) $tap_y 1 3
+}
+
+# Cd1 top plates out to the stage 1 trunks on metal4
+foreach name {CD1A CD1B} side {left right} sign {-1 1} {
+    lassign $capacitor($name) w l top bottom
+    set inner [expr {$sign * ($plate_x + $reach - 0.6)}]
+    set x $trunk_x($side,$top)
+    rect metal4 $inner [expr {$plate_y - 0.5}] $x [expr {$plate_y + 0.5}]
+    via $x $plate_y 3 4
+}
+
+# Cx1 and Cx2 outside the trunks, mirrored; both plates reach their trunks on metal4
+set outermost [expr {$trunk_start + ([llength $trunks(left)] - 1) * $trunk_pitch + $trunk_width / 2.0}]
+set y 1.5
+foreach pair {{CX1A CX1B} {CX2B CX2A}} {
+    lassign $capacitor([lindex $pair 0]) w l
+    set reach [expr {($w + 1.86) / 2.0}]
+    set cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l wmin $w lmin $l]
+    set y [expr {$y + $l / 2.0}]
+    foreach name $pair side {left right} sign {-1 1} {
+        lassign $capacitor($name) w l top bottom
+        set centre [expr {$sign * ($outermost + 2.0 + $reach)}]
+        place $cell $name $centre $y [expr {$sign < 0 ? 0 : "h"}]
+        set column [expr {$centre - $sign * ($reach - 0.26)}]
+        rect metal4 $column [expr {$y - 0.25}] $trunk_x($side,$bottom) [expr {$y + 0.25}]
+        via $trunk_x($side,$bottom) $y 3 4
+        set plate_left [expr {$centre + $sign * ($reach - 0.4)}]
+        set plate_right [expr {$plate_left - $sign * ($w - 0.4)}]
+        set strap_y [expr {$y + $l / 2.0 + 1.0}]
+        rect metal4 $plate_left $y $plate_right [expr {$strap_y + 0.25}]
+        rect metal4 $plate_left [expr {$strap_y - 0.25}] $trunk_x($side,$top) [expr {$strap_y + 0.25}]
+        via $trunk_x($side,$top) $strap_y 3 4
+    }
+    set y [expr {$y + $l / 2.0 + 3.0}]
+}
+
+# ports, in the order of the schematic
+set index 0
+foreach net {in1p in1n outp outn vdda vssa vss clamp} {
+    set side [expr {[dict get $side_of $net] eq "right" ? "right" : "left"}]
+    set x $trunk_x($side,$net)
+    box [um [expr {$x - $trunk_width / 2.0}]] [um [expr {$trunk_top - 1.0}]] [um [expr {$x + $trunk_width / 2.0}]] [um $trunk_top]
+    label $net n metal3
+    port make [incr index]
+}
+
+select top cell
+file mkdir $output
+cd $output
+writeall force
+gds write umbra_core.gds
+quit -noprompt
