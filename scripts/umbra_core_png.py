@@ -1,0 +1,21 @@
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/umbra_core.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/umbra_core_layout.png"
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+
+# palette images stay small, which a full-colour render of the MIM hatching does not
+view.save_image_with_options(png, 1000, 560, 0, 0, 0, db.DBox(), True)
