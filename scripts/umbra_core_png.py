@@ -1,7 +1,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/umbra_core.gds"
@@ -16,6 +15,4 @@ view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-
-# palette images stay small, which a full-colour render of the MIM hatching does not
-view.save_image_with_options(png, 1000, 560, 0, 0, 0, db.DBox(), True)
+view.save_image(png, 1000, 500)
