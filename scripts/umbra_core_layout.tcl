@@ -7,7 +7,7 @@ set finger_target {1 {n 2 p 4} 2 {n 5 p 5}}
 set bus_width 0.4
 set bus_pitch 0.9
 set trunk_width 0.6
-set trunk_pitch 1.4
+set trunk_pitch 1.0
 set island_gap 1.2
 set strip_break 0.69
 set plate_gap 3.0
@@ -89,13 +89,7 @@ cellname rename (UNNAMED) umbra_core
 load umbra_core
 snap internal
 
-# rows from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets, stage 1 pfets
-set rows {
-    {2 p}
-    {2 n}
-    {1 n}
-    {1 p}
-}
+set rows {{2 p} {2 n} {1 n} {1 p}}
 set gate_nets {1 {in1p in1n o1n o1p} 2 {o1n o1p outp outn}}
 set drain_nets {1 {o1n o1p} 2 {outp outn}}
 set supply {n vssa p vdda}
@@ -136,13 +130,15 @@ foreach row $rows {
     }
 }
 
-# row geometry, stacked from y = 0
-set base 0.0
-set widest 0.0
-foreach row $rows {
+# one transistor row; edge is the diffusion side that faces the gates, direction +1 when the gates lie above
+proc draw_row {row edge direction sd_y gate_y} {
+    global units_of device generator supply switch_name island_gap strip_break
     lassign $row stage kind
     lassign [dict get $generator $kind] offset pad_low pad_high
     set units $units_of($row)
+    set source_net [dict get $supply $kind]
+    set d $direction
+    set orient [expr {$d > 0 ? 0 : "v"}]
 
     # Units of one size share their source strips. Where the finger width changes, the
     # diffusion is broken, because the two cells' contact arrays do not line up.
@@ -165,36 +161,7 @@ foreach row $rows {
     set first_pitch [expr {[lindex $units 0 2] + 0.29}]
     set shift [expr {-($x + $previous + [lindex $positions 0] - $first_pitch) / 2.0}]
     set positions [lmap x $positions {expr {$x + $shift}}]
-    set left_edge [expr {[lindex $positions 0] - $first_pitch - 0.145}]
-    set right_edge [expr {-$left_edge}]
-
-    set tallest 0.0
-    foreach unit $units {
-        set tallest [expr {max($tallest, [lindex $unit 1])}]
-    }
-    set source_net [dict get $supply $kind]
-    lassign [dict get $drain_nets $stage] drain_a drain_b
-    set channel [list $drain_b $drain_a $source_net]
-    set gates [dict get $gate_nets $stage]
-    set has_switch [expr {$stage == 1 && $kind eq "n"}]
-    if {$has_switch} {
-        lappend gates clamp
-    }
-
-    set bus_y {}
-    set y [expr {$base + 0.5}]
-    foreach net $channel {
-        dict set bus_y sd $net $y
-        set y [expr {$y + $bus_pitch}]
-    }
-    set top [expr {$y - $bus_pitch + 0.8 + $tallest + 0.13}]
-    set y [expr {$top + $pad_high + 0.65}]
-    foreach net $gates {
-        dict set bus_y gate $net $y
-        set y [expr {$y + $bus_pitch}]
-    }
-    set tap_y [expr {$y - $bus_pitch + 1.0}]
-    set row_top [expr {$tap_y + 0.3}]
+    set right_edge [expr {-([lindex $positions 0] - $first_pitch - 0.145)}]
 
     # strips of each unit: outer ones the source, the middle one the drain
     set strips {}
@@ -203,8 +170,8 @@ foreach row $rows {
         lassign $unit name w l
         set pitch [expr {$l + 0.29}]
         set cell [device_cell sky130_fd_pr__${kind}fet_01v8_lvt w $w l $l nf 2 guard 0 topc 1 botc 0]
-        set origin_y [expr {$top - $w / 2.0 + $offset}]
-        place $cell [expr {$name eq "dummy" ? "dummy_${stage}${kind}_$index" : "${name}_$index"}] $position $origin_y
+        set label [expr {$name eq "dummy" ? "dummy_${stage}${kind}" : $name}]
+        place $cell ${label}_$index $position [expr {$edge - $d * ($w / 2.0 - $offset)}] $orient
 
         set half [expr {max($l / 2.0 - 0.02, 0.145)}]
         set bar_left [expr {$position - $pitch / 2.0 - $half}]
@@ -213,80 +180,141 @@ foreach row $rows {
             set outer [expr {$index == 0 ? $position - $pitch : $position + $pitch}]
             set bar_left [expr {min($bar_left, $outer - 0.115)}]
             set bar_right [expr {max($bar_right, $outer + 0.115)}]
-            rect metal1 [expr {$outer - 0.115}] [expr {$top - 0.1}] [expr {$outer + 0.115}] [expr {$top + $pad_high}]
+            rect metal1 [expr {$outer - 0.115}] [expr {$edge - $d * 0.1}] [expr {$outer + 0.115}] [expr {$edge + $d * $pad_high}]
             set drain $source_net
         } else {
             set drain [lindex $device($name) 3]
             lappend gate_points [list $position [lindex $device($name) 4]]
         }
-        rect metal1 $bar_left [expr {$top + $pad_low}] $bar_right [expr {$top + $pad_high}]
+        rect metal1 $bar_left [expr {$edge + $d * $pad_low}] $bar_right [expr {$edge + $d * $pad_high}]
         dict set strips [expr {$position - $pitch}] $source_net
         dict set strips $position $drain
         dict set strips [expr {$position + $pitch}] $source_net
     }
 
     # the stage 1 short, split into two mirrored single fingers beyond the dummies
-    if {$has_switch} {
+    if {$kind eq "n" && [dict exists $gate_y clamp]} {
         lassign $device($switch_name) k w l drain gate source
         set w [expr {round($w / 2.0 * 100) / 100.0}]
         set cell [device_cell sky130_fd_pr__nfet_01v8_lvt w $w l $l nf 1 guard 0 topc 1 botc 0]
         set reach [expr {$right_edge + $island_gap + 0.365}]
-        set origin_y [expr {$top - $w / 2.0 + $offset}]
-        place $cell ${switch_name}_left [expr {-$reach}] $origin_y
-        place $cell ${switch_name}_right $reach $origin_y
+        set origin_y [expr {$edge - $d * ($w / 2.0 - $offset)}]
+        place $cell ${switch_name}_left [expr {-$reach}] $origin_y $orient
+        place $cell ${switch_name}_right $reach $origin_y $orient
         set half [expr {($l + 0.29) / 2.0}]
         dict set strips [expr {-$reach - $half}] $source
         dict set strips [expr {-$reach + $half}] $drain
         dict set strips [expr {$reach - $half}] $drain
         dict set strips [expr {$reach + $half}] $source
         lappend gate_points [list [expr {-$reach}] $gate] [list $reach $gate]
-        set left_edge [expr {-$reach - 0.365}]
         set right_edge [expr {$reach + 0.365}]
     }
 
-    # drains and sources down to the channel
+    # drains and sources to their channel, gates to theirs
     dict for {x net} $strips {
-        set y [dict get $bus_y sd $net]
-        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $top
+        set y [dict get $sd_y $net]
+        rect metal1 [expr {$x - 0.115}] [expr {$y - $d * 0.16}] [expr {$x + 0.115}] $edge
         via $x $y 1 2
     }
-
-    # gates up to their buses
     foreach point $gate_points {
         lassign $point x net
-        set y [dict get $bus_y gate $net]
-        rect metal1 [expr {$x - 0.13}] [expr {$top + $pad_low}] [expr {$x + 0.13}] $y
+        set y [dict get $gate_y $net]
+        rect metal1 [expr {$x - 0.13}] [expr {$edge + $d * $pad_low}] [expr {$x + 0.13}] $y
         via $x $y 1 2
     }
-
-    # substrate or well tap along the row
-    set tap_left [expr {$left_edge}]
-    set tap_right [expr {$right_edge}]
-    if {$kind eq "n"} {
-        rect psubdiff $tap_left [expr {$tap_y - 0.3}] $tap_right [expr {$tap_y + 0.3}]
-        rect psubdiffcont [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_y + 0.085}]
-    } else {
-        rect nsubdiff $tap_left [expr {$tap_y - 0.3}] $tap_right [expr {$tap_y + 0.3}]
-        rect nsubdiffcont [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_y + 0.085}]
-        rect nwell [expr {$left_edge - 0.6}] [expr {$top - $tallest - 0.6}] [expr {$right_edge + 0.6}] [expr {$tap_y + 0.8}]
-    }
-    rect locali [expr {$tap_left + 0.2}] [expr {$tap_y - 0.17}] [expr {$tap_right - 0.2}] [expr {$tap_y + 0.17}]
-    rect viali [expr {$tap_left + 0.3}] [expr {$tap_y - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_y + 0.085}]
-    rect metal1 [expr {$tap_left + 0.2}] [expr {$tap_y - 0.17}] [expr {$tap_right - 0.2}] [expr {$tap_y + 0.17}]
-
-    set extent($row) [list $left_edge $right_edge]
-    set buses($row) [list $bus_y $tap_y [dict get $tap_net $kind]]
-    set widest [expr {max($widest, $right_edge)}]
-    set base [expr {$row_top + 1.2}]
+    return $right_edge
 }
-set stack_top [expr {$base - 1.2}]
+
+# buses of a channel from y on, the first net nearest
+proc channel {nets y direction} {
+    global bus_pitch
+    set buses {}
+    foreach net $nets {
+        dict set buses $net $y
+        set y [expr {$y + $direction * $bus_pitch}]
+    }
+    return $buses
+}
+
+proc tap {kind y half_width} {
+    set left [expr {-$half_width}]
+    if {$kind eq "n"} {
+        rect psubdiff $left [expr {$y - 0.3}] $half_width [expr {$y + 0.3}]
+        rect psubdiffcont [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$half_width - 0.3}] [expr {$y + 0.085}]
+    } else {
+        rect nsubdiff $left [expr {$y - 0.3}] $half_width [expr {$y + 0.3}]
+        rect nsubdiffcont [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$half_width - 0.3}] [expr {$y + 0.085}]
+    }
+    rect locali [expr {$left + 0.2}] [expr {$y - 0.17}] [expr {$half_width - 0.2}] [expr {$y + 0.17}]
+    rect viali [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$half_width - 0.3}] [expr {$y + 0.085}]
+}
+
+proc tallest {row} {
+    global units_of
+    return [tcl::mathfunc::max {*}[lmap unit $units_of($row) {lindex $unit 1}]]
+}
+
+# Each stage is a pfet row and an nfet row with their gate channels between them, stage 2
+# below with its pfets at the bottom and stage 1 mirrored above, the two nfet rows back to
+# back on one substrate tap. The gates of the two rows keep a channel each because their
+# units do not line up, so stubs from the two sides would meet. A row's diffusion clears the
+# nearest bus by 0.93 um, 0.13 of it for the poly end caps.
+set channels {}
+set taps {}
+set widest 0.0
+set y 0.5
+lappend taps [list p $y]
+set y [expr {$y + 1.0}]
+foreach {lower upper} {{2 p} {2 n} {1 n} {1 p}} {
+    lassign $lower stage kind
+    lassign $upper - upper_kind
+    set source [dict get $supply $kind]
+    lassign [dict get $drain_nets $stage] drain_a drain_b
+    set sd_lower [channel [list $drain_b $drain_a $source] $y 1]
+    set edge_lower [expr {$y + 2 * $bus_pitch + 0.93 + [tallest $lower]}]
+    set gates [dict get $gate_nets $stage]
+    set pad_high [lindex [dict get $generator $kind] 2]
+    set gate_lower [channel [concat $gates [expr {$stage == 1 ? "clamp" : ""}]] [expr {$edge_lower + $pad_high + 0.65}] 1]
+    set top_gate [tcl::mathfunc::max {*}[dict values $gate_lower]]
+    set gate_upper [channel [lreverse $gates] [expr {$top_gate + $bus_pitch}] 1]
+    set top_gate [tcl::mathfunc::max {*}[dict values $gate_upper]]
+    set pad_high [lindex [dict get $generator $upper_kind] 2]
+    set edge_upper [expr {$top_gate + 0.65 + $pad_high}]
+    set y [expr {$edge_upper + [tallest $upper] + 0.93 + 2 * $bus_pitch}]
+    set sd_upper [channel [list $drain_b $drain_a [dict get $supply $upper_kind]] $y -1]
+
+    set reach_lower [draw_row $lower $edge_lower 1 $sd_lower $gate_lower]
+    set reach_upper [draw_row $upper $edge_upper -1 $sd_upper $gate_upper]
+    set widest [expr {max($widest, $reach_lower, $reach_upper)}]
+    lappend channels [list $sd_lower $reach_lower] [list $gate_lower $reach_lower] [list $gate_upper $reach_upper] [list $sd_upper $reach_upper]
+    set edge_of($stage$kind) $edge_lower
+    set edge_of($stage$upper_kind) $edge_upper
+    set sd_of($stage$kind) $sd_lower
+    set sd_of($stage$upper_kind) $sd_upper
+
+    set y [expr {$y + 1.0}]
+    lappend taps [list $upper_kind $y]
+    set y [expr {$y + 1.0}]
+}
+set stack_top [expr {$y - 0.7}]
+
+# taps as wide as the widest row, pfet wells over their row and tap
+foreach entry $taps {
+    tap {*}$entry $widest
+}
+set well_low [expr {[lindex $taps 0 1] - 0.8}]
+set well_high [expr {$edge_of(2p) + [lindex [dict get $generator p] 2] + 0.3}]
+rect nwell [expr {-$widest - 0.6}] $well_low [expr {$widest + 0.6}] $well_high
+set well_low [expr {$edge_of(1p) - [lindex [dict get $generator p] 2] - 0.3}]
+set well_high [expr {[lindex $taps end 1] + 0.8}]
+rect nwell [expr {-$widest - 0.6}] $well_low [expr {$widest + 0.6}] $well_high
 
 # Cd1 halves, mirrored, bottom plates meeting the stage 1 drains at the axis
 lassign $capacitor(CD1A) w l
+set cd_length $l
 set reach [expr {($w + 1.86) / 2.0}]
 set cd_cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax $w lmax $l]
-set stage1 [lsearch -inline $rows {1 n}]
-set sd_y [dict get [lindex $buses($stage1) 0] sd]
+set sd_y $sd_of(1n)
 set plate_y [expr {max($l / 2.0 + 0.5, min($stack_top / 2.0, $stack_top - $l / 2.0 - 0.5))}]
 set plate_x [expr {$plate_gap / 2.0 + $reach}]
 place $cd_cell CD1A [expr {-$plate_x}] $plate_y
@@ -304,36 +332,36 @@ foreach name {CD1A CD1B} sign {-1 1} {
 }
 set trunk_start [expr {max($widest + 1.0, $plate_x + $reach + 2.0)}]
 
-# vertical trunks on metal3 at both sides
-set trunk_bottom -0.5
+# vertical trunks on metal3 at both sides, drawn once the capacitors have set their length
+set trunk_bottom 0.0
 set trunk_top [expr {max($stack_top, $plate_y + $l / 2.0 + 0.3) + 0.5}]
 foreach side {left right} sign {-1 1} {
     foreach net $trunks($side) index [lsearch -all $trunks($side) *] {
         set x [expr {$sign * ($trunk_start + $index * $trunk_pitch)}]
         set trunk_x($side,$net) $x
-        rect metal3 [expr {$x - $trunk_width / 2.0}] $trunk_bottom [expr {$x + $trunk_width / 2.0}] $trunk_top
     }
 }
 
-# buses out to their trunks
-foreach row $rows {
-    lassign $extent($row) left_edge right_edge
-    lassign $buses($row) bus_y tap_y tap
-    dict for {group nets} $bus_y {
-        dict for {net y} $nets {
-            set ends [list $left_edge $right_edge]
-            foreach side {left right} {
-                if {[dict get $side_of $net] in [list $side both]} {
-                    lappend ends $trunk_x($side,$net)
-                    via $trunk_x($side,$net) $y 2 3
-                }
+# buses out to their trunks, tap rails to both sides
+foreach entry $channels {
+    lassign $entry buses span
+    dict for {net y} $buses {
+        set ends [list [expr {-$span}] $span]
+        foreach side {left right} {
+            if {[dict get $side_of $net] in [list $side both]} {
+                lappend ends $trunk_x($side,$net)
+                via $trunk_x($side,$net) $y 2 3
             }
-            rect metal2 [tcl::mathfunc::min {*}$ends] [expr {$y - $bus_width / 2.0}] [tcl::mathfunc::max {*}$ends] [expr {$y + $bus_width / 2.0}]
         }
+        rect metal2 [tcl::mathfunc::min {*}$ends] [expr {$y - $bus_width / 2.0}] [tcl::mathfunc::max {*}$ends] [expr {$y + $bus_width / 2.0}]
     }
-    rect metal1 $trunk_x(left,$tap) [expr {$tap_y - 0.17}] $trunk_x(right,$tap) [expr {$tap_y + 0.17}]
-    via $trunk_x(left,$tap) $tap_y 1 3
-    via $trunk_x(right,$tap) $tap_y 1 3
+}
+foreach entry $taps {
+    lassign $entry kind y
+    set net [dict get $tap_net $kind]
+    rect metal1 $trunk_x(left,$net) [expr {$y - 0.17}] $trunk_x(right,$net) [expr {$y + 0.17}]
+    via $trunk_x(left,$net) $y 1 3
+    via $trunk_x(right,$net) $y 1 3
 }
 
 # Cd1 top plates out to the stage 1 trunks on metal4
@@ -345,29 +373,37 @@ foreach name {CD1A CD1B} side {left right} sign {-1 1} {
     via $x $plate_y 3 4
 }
 
-# Cx1 and Cx2 outside the trunks, mirrored; both plates reach their trunks on metal4
-set outermost [expr {$trunk_start + ([llength $trunks(left)] - 1) * $trunk_pitch + $trunk_width / 2.0}]
-set y 1.5
-foreach pair {{CX1A CX1B} {CX2B CX2A}} {
+# Cx1 above and Cx2 below the Cd1 halves, mirrored, with their bottom-plate columns facing
+# the trunks; both plates reach their trunks on metal4
+set inner_trunk [expr {$trunk_start - $trunk_width / 2.0}]
+foreach pair {{CX1A CX1B} {CX2B CX2A}} vertical {1 -1} {
     lassign $capacitor([lindex $pair 0]) w l
     set reach [expr {($w + 1.86) / 2.0}]
     set cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l wmin $w lmin $l]
-    set y [expr {$y + $l / 2.0}]
+    set plate_edge [expr {$plate_y + $vertical * ($cd_length / 2.0 + 0.2)}]
+    set y [expr {$plate_edge + $vertical * (1.6 + $l / 2.0)}]
+    set strap_y [expr {$y + $vertical * ($l / 2.0 + 1.0)}]
     foreach name $pair side {left right} sign {-1 1} {
         lassign $capacitor($name) w l top bottom
-        set centre [expr {$sign * ($outermost + 2.0 + $reach)}]
-        place $cell $name $centre $y [expr {$sign < 0 ? 0 : "h"}]
-        set column [expr {$centre - $sign * ($reach - 0.26)}]
+        set centre [expr {$sign * ($inner_trunk - 1.6 - $reach)}]
+        place $cell $name $centre $y [expr {$sign > 0 ? 0 : "h"}]
+        set column [expr {$centre + $sign * ($reach - 0.26)}]
         rect metal4 $column [expr {$y - 0.25}] $trunk_x($side,$bottom) [expr {$y + 0.25}]
         via $trunk_x($side,$bottom) $y 3 4
-        set plate_left [expr {$centre + $sign * ($reach - 0.4)}]
-        set plate_right [expr {$plate_left - $sign * ($w - 0.4)}]
-        set strap_y [expr {$y + $l / 2.0 + 1.0}]
-        rect metal4 $plate_left $y $plate_right [expr {$strap_y + 0.25}]
-        rect metal4 $plate_left [expr {$strap_y - 0.25}] $trunk_x($side,$top) [expr {$strap_y + 0.25}]
+        set plate_outer [expr {$centre - $sign * ($reach - 0.4)}]
+        set plate_inner [expr {$plate_outer + $sign * ($w - 0.4)}]
+        rect metal4 $plate_outer $y $plate_inner [expr {$strap_y + $vertical * 0.25}]
+        rect metal4 $plate_outer [expr {$strap_y - 0.25}] $trunk_x($side,$top) [expr {$strap_y + 0.25}]
         via $trunk_x($side,$top) $strap_y 3 4
     }
-    set y [expr {$y + $l / 2.0 + 3.0}]
+    set trunk_bottom [expr {min($trunk_bottom, $strap_y - 0.5)}]
+    set trunk_top [expr {max($trunk_top, $strap_y + 0.5)}]
+}
+foreach side {left right} sign {-1 1} {
+    foreach net $trunks($side) {
+        set x $trunk_x($side,$net)
+        rect metal3 [expr {$x - $trunk_width / 2.0}] $trunk_bottom [expr {$x + $trunk_width / 2.0}] $trunk_top
+    }
 }
 
 # ports, in the order of the schematic
