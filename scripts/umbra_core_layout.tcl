@@ -1,6 +1,8 @@
 source scripts/umbra_core_table.tcl
 
 set output build/layout
+
+# finger widths aimed at, by stage and kind
 set finger_target {1 {n 2 p 4} 2 {n 5 p 5}}
 
 # pitches and widths in um
@@ -309,7 +311,9 @@ set well_low [expr {$edge_of(1p) - [lindex [dict get $generator p] 2] - 0.3}]
 set well_high [expr {[lindex $taps end 1] + 0.8}]
 rect nwell [expr {-$widest - 0.6}] $well_low [expr {$widest + 0.6}] $well_high
 
-# Cd1 halves, mirrored, bottom plates meeting the stage 1 drains at the axis
+# Cd1 halves, mirrored, bottom plates meeting the stage 1 drains at the axis. The generator
+# clamps a MIM side to 2 to 30 um, so each call sets those limits to the table's size;
+# the kit's rules allow both (capm.1 is 1 um, with no maximum).
 lassign $capacitor(CD1A) w l
 set cd_length $l
 set reach [expr {($w + 1.86) / 2.0}]
@@ -399,7 +403,7 @@ foreach pair {{CX1A CX1B} {CX2B CX2A}} vertical {1 -1} {
     set trunk_bottom [expr {min($trunk_bottom, $strap_y - 0.5)}]
     set trunk_top [expr {max($trunk_top, $strap_y + 0.5)}]
 }
-foreach side {left right} sign {-1 1} {
+foreach side {left right} {
     foreach net $trunks($side) {
         set x $trunk_x($side,$net)
         rect metal3 [expr {$x - $trunk_width / 2.0}] $trunk_bottom [expr {$x + $trunk_width / 2.0}] $trunk_top
