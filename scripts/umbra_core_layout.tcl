@@ -92,13 +92,16 @@ load umbra_core
 snap internal
 
 set rows {{2 p} {2 n} {1 n} {1 p}}
-set gate_nets {1 {in1p in1n o1n o1p} 2 {o1n o1p outp outn}}
+# Gate channels keep each stage's inputs between shields, off its outputs, and every order
+# reads the same mirrored with p and n exchanged. The parasitic couplings from input to
+# output then stay equal on the two sides, and small beside Cx1 and Cx2.
+set gate_nets {1 {o1n shield in1p in1n shield o1p} 2 {outn shield o1p o1n shield outp}}
 set drain_nets {1 {o1n o1p} 2 {outp outn}}
 set supply {n vssa p vdda}
 set tap_net {n vss p vdda}
 set side_of {o1p left in1p left outp left clamp left o1n right in1n right outn right vdda both vssa both vss both}
-set trunks(left) {o1p in1p outp vdda vssa vss clamp}
-set trunks(right) {o1n in1n outn vdda vssa vss}
+set trunks(left) {o1p vdda outp vssa in1p vss clamp}
+set trunks(right) {o1n vdda outn vssa in1n vss}
 
 # units of each row, outer pairs split across the centre
 foreach row $rows {
@@ -227,15 +230,19 @@ proc draw_row {row edge direction sd_y gate_y} {
     return $right_edge
 }
 
-# buses of a channel from y on, the first net nearest
+# buses of a channel from y on, the first net nearest, as a list of net and y
 proc channel {nets y direction} {
     global bus_pitch
     set buses {}
     foreach net $nets {
-        dict set buses $net $y
+        lappend buses $net $y
         set y [expr {$y + $direction * $bus_pitch}]
     }
     return $buses
+}
+
+proc last_bus {buses} {
+    return [lindex $buses end]
 }
 
 proc tap {kind y half_width} {
@@ -275,15 +282,20 @@ foreach {lower upper} {{2 p} {2 n} {1 n} {1 p}} {
     set sd_lower [channel [list $drain_b $drain_a $source] $y 1]
     set edge_lower [expr {$y + 2 * $bus_pitch + 0.93 + [tallest $lower]}]
     set gates [dict get $gate_nets $stage]
+    set lower_gates [lmap net $gates {expr {$net eq "shield" ? $source : $net}}]
+    if {$stage == 1} {
+        set lower_gates [linsert $lower_gates 3 clamp]
+    }
+    set upper_source [dict get $supply $upper_kind]
+    set upper_gates [lmap net $gates {expr {$net eq "shield" ? $upper_source : $net}}]
     set pad_high [lindex [dict get $generator $kind] 2]
-    set gate_lower [channel [concat $gates [expr {$stage == 1 ? "clamp" : ""}]] [expr {$edge_lower + $pad_high + 0.65}] 1]
-    set top_gate [tcl::mathfunc::max {*}[dict values $gate_lower]]
-    set gate_upper [channel [lreverse $gates] [expr {$top_gate + $bus_pitch}] 1]
-    set top_gate [tcl::mathfunc::max {*}[dict values $gate_upper]]
+    set gate_lower [channel $lower_gates [expr {$edge_lower + $pad_high + 0.65}] 1]
+    set gate_upper [channel $upper_gates [expr {[last_bus $gate_lower] + $bus_pitch}] 1]
+    set top_gate [last_bus $gate_upper]
     set pad_high [lindex [dict get $generator $upper_kind] 2]
     set edge_upper [expr {$top_gate + 0.65 + $pad_high}]
     set y [expr {$edge_upper + [tallest $upper] + 0.93 + 2 * $bus_pitch}]
-    set sd_upper [channel [list $drain_b $drain_a [dict get $supply $upper_kind]] $y -1]
+    set sd_upper [channel [list $drain_b $drain_a $upper_source] $y -1]
 
     set reach_lower [draw_row $lower $edge_lower 1 $sd_lower $gate_lower]
     set reach_upper [draw_row $upper $edge_upper -1 $sd_upper $gate_upper]
@@ -349,7 +361,7 @@ foreach side {left right} sign {-1 1} {
 # buses out to their trunks, tap rails to both sides
 foreach entry $channels {
     lassign $entry buses span
-    dict for {net y} $buses {
+    foreach {net y} $buses {
         set ends [list [expr {-$span}] $span]
         foreach side {left right} {
             if {[dict get $side_of $net] in [list $side both]} {
