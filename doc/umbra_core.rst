@@ -7,7 +7,7 @@ Each stage has, per side, a signal inverter, a diode-connected inverter on its o
 
 Neutralization capacitors run from each stage output to the opposite stage input (Cx1 from o1p to in1p, Cx2 from outn to o1n) and cancel the gate-drain capacitance of the signal inverter. They start at that capacitance. The dominant pole is set by Cd1, a MIM capacitor across the stage-1 outputs, which loads the difference only and is no Miller capacitor. A large Cx1 is avoided because above the stage-1 pole it shows the inputs a negative conductance. While clamp is high, an lvt switch shorts o1p to o1n, so that the output clamps of umbra_pd carry only common-mode current.
 
-The schematic xschem/umbra_core.sch is written by scripts/umbra_core_sch.tcl from the device table in that script, which also holds the reason for each size.
+The schematic xschem/umbra_core.sch is written by scripts/umbra_core_sch.tcl from the device table scripts/umbra_core_table.tcl, which also holds the reason for each size. The layout is drawn from the same table.
 
 Ports
 -----
@@ -100,3 +100,88 @@ Operating point
 ---------------
 
 The operating point of the ac_ol bench (`signoff sim signoff/umbra_drive.toml ac_ol --samples 0`, read from each device's vds and vdsat) keeps every inverter device in saturation at all three corners, with at least 0.22 V between vds and vdsat (the stage-1 signal pfet at fast). The trip points move with the corner, while the common-mode gain product near one holds the outputs close to vmid. The stage-1 outputs sit at 0.67 V at tt, 0.54 V at slow and 0.78 V at fast. The signal inverters therefore run unbalanced away from tt: at slow the stage-1 signal pfet has no overdrive and carries 3.5 uA against 39 uA in its nfet, and the diode and cross inverters take up the difference. The gain rows are met there, and the common-mode placement is an open item of the corners.
+
+Layout
+------
+
+.. image:: umbra_core_layout.png
+
+The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 92.3 by 55.9 um.
+
+The four transistor rows run across the middle, from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets and stage 1 pfets. The two rows of a stage face each other across their gate channels, and their drain and source channels lie on the outer side of each row. The two nfet rows meet back to back at a substrate tap, and an n-well tap closes each pfet row. Wiring in the rows stays on metal 1 (strips and gate stubs) and metal 2 (buses). The halves of Cd1 cover the rows, Cx1 sits above them and Cx2 below. Every bus runs out to a vertical metal 3 trunk at the side of its net, and the capacitor plates reach the trunks on metal 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Trunks, inner to outer
+   * - left
+     - o1p, vdda, outp, vssa, in1p, vss, clamp
+   * - right
+     - o1n, vdda, outn, vssa, in1n, vss
+
+The ports are labelled on metal 3 at the top of their trunks, in the order of the schematic. Quiet trunks separate the signal trunks. The gate channels hold each stage's inputs between two shield buses on the row's source net, away from that stage's outputs, and each gate channel reads the same when mirrored with p and n exchanged (o1n, shield, in1p, in1n, shield, o1p for stage 1, with clamp between the inputs in the nfet channel).
+
+Matching
+~~~~~~~~
+
+A unit is a two-finger kit transistor whose fingers share the drain. Each device has an even number of units, and the finger width is its W over the finger count, rounded to 10 nm. The counts come from a target finger width for each row (2 and 4 um in stage 1 for nfets and pfets, 5 um in stage 2), rounded up. The signal pair lies in the centre of its row in ABBA order. The diode pair and then the cross pair follow on each side, with the right side mirroring the left, so that every A and B device has its centroid on the axis. A dummy unit with gate, drain and source on the row's source net ends each row. Units of one size share their source strips, and where the size changes the diffusion is broken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Signal
+     - Diode
+     - Cross
+   * - Stage 2 pfets
+     - 12 x 5.00
+     - 8 x 3.83
+     - 8 x 3.68
+   * - Stage 2 nfets
+     - 8 x 3.75
+     - 4 x 3.83
+     - 4 x 3.68
+   * - Stage 1 nfets
+     - 4 x 2.00
+     - 4 x 1.03
+     - 4 x 0.98
+   * - Stage 1 pfets
+     - 8 x 3.50
+     - 4 x 3.59
+     - 4 x 3.41
+
+Entries are fingers times finger width (um) for each device of the pair, for the present table. The stage 1 short MSH is drawn as two single fingers of 2.5 um, one beyond each end of the stage 1 nfet row.
+
+Capacitors and taps
+~~~~~~~~~~~~~~~~~~~
+
+CD1A lies left of the axis and CD1B right of it, drawn mirrored, so that their bottom-plate contacts face each other at the axis. The plate swap is kept: CD1A has its top plate on o1p and its bottom plate on o1n, and CD1B the reverse. Each bottom plate drops by via 2 onto the stage 1 drain bus of its net, and each top plate runs on metal 4 to the o1p or o1n trunk of its own side. CX1A and CX2B sit on the left, CX1B and CX2A mirrored on the right. The MIM generator limits a side to 2 to 30 um, so the script sets its limits to the table's sizes, which the kit's rules allow.
+
+The substrate taps tie to vss only. vssa reaches the nfets only through their sources, and vdda feeds the pfet sources and the n-well taps.
+
+Checks
+~~~~~~
+
+The figures are from `signoff run signoff/umbra_core.toml` (sign-off 1.6c), which ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck and Magic's full rules
+     - no errors
+   * - LVS, Magic and netgen
+     - match
+   * - Area, umbra_core.area_um2
+     - 5159.8 um2
+   * - Wiring capacitance, umbra_core.wiring_fF (C only)
+     - 1000.6 fF
+   * - Open-loop gain, core_ol.ol_gain_db, 30 mismatch draws a corner
+     - 46.6 to 50.8 dB at tt, 43.7 to 53.8 dB at slow, 42.1 to 43.9 dB at fast
+
+The core_ol bench loads each output with 1 pF and biases the inputs through inductors from the 1:4 divider of the feedback network between vmid and the opposite output. Without mismatch the extracted core gives 48.5, 47.6 and 43.0 dB at tt, slow and fast (`signoff sim` on a copy of the configuration without samples), against 47.5, 46.8 and 44.3 dB for the schematic.
+
+The largest wiring capacitance lies between o1n and o1p (274.5 fF), in parallel with the 4.9 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 9.3 fF (in1p to o1n) and 9.9 fF (in1n to o1p), and to the opposite output with 6.1 fF (in1p to o1p) and 5.4 fF (in1n to o1n). In stage 2 it gives 16.6 fF from each input to its own output and 8.7 to 9.0 fF to the opposite one. These are of the size of Cx1 (3.6 fF) and Cx2 (7.2 fF). The Cx sweep and the macro's benches (stb, ac_cl, latch) have not been run on this extraction, and umbra_drive.toml still simulates the schematic core. Antenna and density rules were not run, and the extraction has no wire resistance.
+
