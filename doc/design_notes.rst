@@ -46,7 +46,7 @@ The first pairing of the rows of each stage gave them one shared gate channel. T
 Cd1 top plates left open
 ------------------------
 
-After the rows were paired, LVS reported o1p and o1n unmatched, each with one top plate missing. The loop that runs the buses to the trunks reused the variable that held the half-width of the Cd1 cell, so the metal 4 straps of the top plates started at the edge of the widest row instead of on the plates. The loop has its own variable now.
+After the rows were paired, LVS reported o1p and o1n unmatched, each with one top plate missing. The loop that runs the buses to the trunks reused the variable that held the half-width of the Cd1 cell, so the metal 4 straps of the top plates were drawn among the trunks and never reached the plates. The loop has its own variable now.
 
 Unequal input-to-output coupling
 --------------------------------
