@@ -11,9 +11,9 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * DC bias through the 1:4 divider of the feedback network from vmid, crossed because
-* outp is in phase with in1p. Outputs tied straight to the inputs would close the
-* common-mode loop of both stages at full gain, and the inputs then left the trip point
-* at fast. At 1 Hz the inductors and the 1 F couplings leave the inputs to the source.
+* outp is in phase with in1p. Outputs tied straight to the inputs close the common-mode
+* loop of both stages at full gain, which moved the inputs to 0.44 V at fast. At 1 Hz the
+* inductors and the 1 F couplings leave the inputs to the source.
 vvmid vmid 0 {vmid}
 rinp vmid fbp 1G
 rinn vmid fbn 1G

@@ -2,7 +2,7 @@ source scripts/umbra_core_table.tcl
 
 set output build/layout
 
-# finger widths aimed at, by stage and kind
+# target finger widths
 set finger_target {1 {n 2 p 4} 2 {n 5 p 5}}
 
 # pitches and widths in um
@@ -14,8 +14,8 @@ set island_gap 1.2
 set strip_break 0.69
 set plate_gap 3.0
 
-# offsets of the kit generator's transistor drawing from the top of the diffusion:
-# diffusion centre below the cell origin, gate pad bottom and top above the diffusion
+# The kit generator draws the diffusion centre below the cell origin by the first offset,
+# and the gate pads between the other two beyond the gate side of the diffusion.
 set generator {n {0.155 0.16 0.39} p {0.18 0.205 0.435}}
 
 foreach record $devices {
@@ -41,7 +41,7 @@ proc pad {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# stacked vias with their landing pads, between two metals
+# stacked vias with landing pads
 proc via {x y from to} {
     set layers {metal1 metal2 metal3 metal4}
     set cuts {via1 via2 via3}
@@ -54,7 +54,7 @@ proc via {x y from to} {
     }
 }
 
-# one kit cell per parameter set, placed by its origin
+# kit cells, one per parameter set
 proc device_cell {gencell args} {
     global cells
     set key [list $gencell {*}$args]
@@ -78,7 +78,7 @@ proc finger_width {w units} {
     return [expr {round($w / (2.0 * $units) * 100) / 100.0}]
 }
 
-# ABBA order, so that a run of n units has its A and B centroids together
+# ABBA order
 proc interleave {count a b} {
     set order {}
     for {set i 0} {$i < $count} {incr i} {
@@ -92,9 +92,8 @@ load umbra_core
 snap internal
 
 set rows {{2 p} {2 n} {1 n} {1 p}}
-# Gate channels keep each stage's inputs between shields, off its outputs, and every order
-# reads the same mirrored with p and n exchanged. The parasitic couplings from input to
-# output then stay equal on the two sides, and small beside Cx1 and Cx2.
+# Each stage's inputs sit between shields, off its outputs, in an order that reads the same
+# mirrored with p and n exchanged, so the input-to-output couplings match on both sides.
 set gate_nets {1 {o1n shield in1p in1n shield o1p} 2 {outn shield o1p o1n shield outp}}
 set drain_nets {1 {o1n o1p} 2 {outp outn}}
 set supply {n vssa p vdda}
@@ -103,7 +102,7 @@ set side_of {o1p left in1p left outp left clamp left o1n right in1n right outn r
 set trunks(left) {o1p vdda outp vssa in1p vss clamp}
 set trunks(right) {o1n vdda outn vssa in1n vss}
 
-# units of each row, outer pairs split across the centre
+# units of each row
 foreach row $rows {
     lassign $row stage kind
     set prefix [string toupper "M$kind$stage"]
@@ -135,7 +134,7 @@ foreach row $rows {
     }
 }
 
-# one transistor row; edge is the diffusion side that faces the gates, direction +1 when the gates lie above
+# one transistor row, edge being the gate side of its diffusion
 proc draw_row {row edge direction sd_y gate_y} {
     global units_of device generator supply switch_name island_gap strip_break
     lassign $row stage kind
@@ -168,7 +167,7 @@ proc draw_row {row edge direction sd_y gate_y} {
     set positions [lmap x $positions {expr {$x + $shift}}]
     set right_edge [expr {-([lindex $positions 0] - $first_pitch - 0.145)}]
 
-    # strips of each unit: outer ones the source, the middle one the drain
+    # source strips outside, drain inside
     set strips {}
     set gate_points {}
     foreach unit $units position $positions index [lsearch -all $units *] {
@@ -197,7 +196,7 @@ proc draw_row {row edge direction sd_y gate_y} {
         dict set strips [expr {$position + $pitch}] $source_net
     }
 
-    # the stage 1 short, split into two mirrored single fingers beyond the dummies
+    # stage 1 short, split in two
     if {$kind eq "n" && [dict exists $gate_y clamp]} {
         lassign $device($switch_name) k w l drain gate source
         set w [expr {round($w / 2.0 * 100) / 100.0}]
@@ -215,7 +214,7 @@ proc draw_row {row edge direction sd_y gate_y} {
         set right_edge [expr {$reach + 0.365}]
     }
 
-    # drains and sources to their channel, gates to theirs
+    # strips and gates to their buses
     dict for {x net} $strips {
         set y [dict get $sd_y $net]
         rect metal1 [expr {$x - 0.115}] [expr {$y - $d * 0.16}] [expr {$x + 0.115}] $edge
@@ -230,7 +229,7 @@ proc draw_row {row edge direction sd_y gate_y} {
     return $right_edge
 }
 
-# buses of a channel from y on, the first net nearest, as a list of net and y
+# channel buses as net and y pairs
 proc channel {nets y direction} {
     global bus_pitch
     set buses {}
@@ -263,11 +262,9 @@ proc tallest {row} {
     return [tcl::mathfunc::max {*}[lmap unit $units_of($row) {lindex $unit 1}]]
 }
 
-# Each stage is a pfet row and an nfet row with their gate channels between them, stage 2
-# below with its pfets at the bottom and stage 1 mirrored above, the two nfet rows back to
-# back on one substrate tap. The gates of the two rows keep a channel each because their
-# units do not line up, so stubs from the two sides would meet. A row's diffusion clears the
-# nearest bus by 0.93 um, 0.13 of it for the poly end caps.
+# Stage 2 pfets and nfets, then stage 1 nfets and pfets, each pair of rows facing its gate
+# channels. The two rows of a stage keep separate gate channels, because their units do not
+# line up and stubs from both sides would meet.
 set channels {}
 set taps {}
 set widest 0.0
@@ -312,7 +309,7 @@ foreach {lower upper} {{2 p} {2 n} {1 n} {1 p}} {
 }
 set stack_top [expr {$y - 0.7}]
 
-# taps as wide as the widest row, pfet wells over their row and tap
+# taps and n-wells
 foreach entry $taps {
     tap {*}$entry $widest
 }
@@ -323,9 +320,10 @@ set well_low [expr {$edge_of(1p) - [lindex [dict get $generator p] 2] - 0.3}]
 set well_high [expr {[lindex $taps end 1] + 0.8}]
 rect nwell [expr {-$widest - 0.6}] $well_low [expr {$widest + 0.6}] $well_high
 
-# Cd1 halves, mirrored, bottom plates meeting the stage 1 drains at the axis. The generator
-# clamps a MIM side to 2 to 30 um, so each call sets those limits to the table's size;
-# the kit's rules allow both (capm.1 is 1 um, with no maximum).
+# Cd1 halves, mirrored about the axis
+# The generator clamps a MIM side to 2 to 30 um, so each call sets those limits to the
+# table's size. The kit's rules allow both (capm.1 is 1 um, with no maximum).
+# Its cell is w + 1.86 um wide, with the bottom-plate contacts in a column along one side.
 lassign $capacitor(CD1A) w l
 set cd_length $l
 set reach [expr {($w + 1.86) / 2.0}]
@@ -348,7 +346,7 @@ foreach name {CD1A CD1B} sign {-1 1} {
 }
 set trunk_start [expr {max($widest + 1.0, $plate_x + $reach + 2.0)}]
 
-# vertical trunks on metal3 at both sides, drawn once the capacitors have set their length
+# trunk positions
 set trunk_bottom 0.0
 set trunk_top [expr {max($stack_top, $plate_y + $l / 2.0 + 0.3) + 0.5}]
 foreach side {left right} sign {-1 1} {
@@ -358,7 +356,7 @@ foreach side {left right} sign {-1 1} {
     }
 }
 
-# buses out to their trunks, tap rails to both sides
+# buses and tap rails to the trunks
 foreach entry $channels {
     lassign $entry buses span
     foreach {net y} $buses {
@@ -380,7 +378,7 @@ foreach entry $taps {
     via $trunk_x(right,$net) $y 1 3
 }
 
-# Cd1 top plates out to the stage 1 trunks on metal4
+# Cd1 top plates to the trunks
 foreach name {CD1A CD1B} side {left right} sign {-1 1} {
     lassign $capacitor($name) w l top bottom
     set inner [expr {$sign * ($plate_x + $reach - 0.6)}]
@@ -389,8 +387,7 @@ foreach name {CD1A CD1B} side {left right} sign {-1 1} {
     via $x $plate_y 3 4
 }
 
-# Cx1 above and Cx2 below the Cd1 halves, mirrored, with their bottom-plate columns facing
-# the trunks; both plates reach their trunks on metal4
+# Cx1 above Cd1, Cx2 below
 set inner_trunk [expr {$trunk_start - $trunk_width / 2.0}]
 foreach pair {{CX1A CX1B} {CX2B CX2A}} vertical {1 -1} {
     lassign $capacitor([lindex $pair 0]) w l
@@ -415,6 +412,8 @@ foreach pair {{CX1A CX1B} {CX2B CX2A}} vertical {1 -1} {
     set trunk_bottom [expr {min($trunk_bottom, $strap_y - 0.5)}]
     set trunk_top [expr {max($trunk_top, $strap_y + 0.5)}]
 }
+
+# trunks, as long as the capacitors need
 foreach side {left right} {
     foreach net $trunks($side) {
         set x $trunk_x($side,$net)
