@@ -10,7 +10,7 @@ BENCHES := ac_ol stb ac_cl latch psrr wake ldo ldo_stb typ noise
 
 .PHONY: all netlist seq typ corners mc wake crossings cx-sweep model flow layout layout-png lvs pex test clean
 
-all: netlist seq
+all: netlist seq layout
 
 netlist: $(NETLISTS)
 
@@ -74,6 +74,7 @@ test: all
 	tclsh scripts/check_generated.tcl
 	tclsh tests/run_seq_tests.tcl
 	tclsh tests/run_measure_tests.tcl
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/umbra_crossings.toml
 

@@ -67,3 +67,28 @@ The plan was reviewed before any circuit was designed. Each finding below is a c
      - stretch row
      - gm1 is about 0.8 mS at typical and Cd1 is sized for the pole from it.
      - noise at every corner.
+
+Second review
+-------------
+
+A second reading of the plan, again with nothing simulated, found three more cases. Each was then run on the design with the shortest bench that shows it. The two that held are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - The wake bench times the analog output alone and asks only that ready rose by the end of the wake. A ready that rises before the output settles (the ADC converts a wrong value) passes, and so does one that rises long after the output settled.
+     - masks wake
+     - wake_us is the later of ready's rise and the last exit of the output from its 0.5 % band, and is 1000 when the output leaves the band between ready's rise and en's fall, on both wakes.
+     - wake at every corner, and the known-answer cases of ready before a settled output and ready long after it, in each wake.
+   * - DR13
+     - The sleep current is simulated on the synthesised sequencer, which has no clock tree. The buffers and wiring that clock-tree synthesis adds toggle at 10 MHz through the sleep, and 0.1 pF at 1.98 V draws 2 uA, so a routed macro can draw more than the 5 uA that idd_sleep allows while the row passes near 3 uA.
+     - masks idd_sleep
+     - The wake and typ benches take the sequencer as routed, written by write_cdl from the final database with its clock tree and wiring, and the clock buffers ahead of the gate are kept small or left out.
+     - Not built yet. The sequencer has not been through the OpenROAD flow, and the row stands in signoff/pending.
