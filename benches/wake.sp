@@ -32,7 +32,7 @@ xloadn outn adc_load
 
 .control
 set num_threads=1
-save outp outn ready xdut.ldo_en xdut.core_en xdut.clamp vsup#branch vvmid#branch vvref#branch
+save outp outn ready vmid xdut.ldo_en xdut.core_en xdut.clamp vsup#branch vvmid#branch vvref#branch
 tran 1n 19.5u
 
 * pin charges over whole clock periods, integrated on the simulator's own time points
@@ -47,7 +47,7 @@ let idd_sleep_ua = 1e6 * (-charge_sleep + abs(charge_sleep_mid) + abs(charge_sle
 let vmid_peak_ma = 1e3 * vecmax(abs(i(vvmid)))
 print idd_active_ma idd_sleep_ua vmid_peak_ma
 
-linearize outp outn ready xdut.ldo_en xdut.core_en xdut.clamp
+linearize outp outn ready vmid xdut.ldo_en xdut.core_en xdut.clamp
 let out = v(outp) - v(outn)
 let high = 0.8
 
@@ -56,7 +56,7 @@ let reset_window = (time gt 0.2u) * (time lt 0.3u)
 let reset_bad = vecmax(reset_window * ((v(xdut.ldo_en) gt high) + (v(xdut.core_en) gt high) + (v(xdut.clamp) lt high) + (v(ready) gt high)))
 let reset_ok = reset_bad lt 0.5
 
-* each wake: ready rose, final value, last exit from the 0.5 % band
+* each wake: final value, ready's rise, last exit from the 0.5 % band
 foreach wake 1 2
   if $wake = 1
     set rise = 1.0055e-6
@@ -69,11 +69,27 @@ foreach wake 1 2
   let before = (time gt $rise - 50n) * (time lt $rise)
   let last = (time gt $fall - 0.5u) * (time lt $fall)
   let final = mean(out * last) / mean(last)
+  let out_cm_mv = 1e3 * mean(last * ((v(outp) + v(outn)) / 2 - v(vmid))) / mean(last)
   let ready_before = vecmax(before * (v(ready) gt high))
   let ready_after = vecmax(last * (v(ready) gt high))
+  let ready_high = awake * (v(ready) gt high)
+  let ready_rise = vecmin(time * ready_high + $fall * (1 - ready_high))
+  let ready_drop = vecmax(awake * (time gt ready_rise) * (v(ready) lt high))
   let outside = abs(out - final) gt 0.005 * abs(final)
   let exit = vecmax(time * outside * awake)
-  let wake_us = 1e6 * (exit - $rise)
+
+  * ready must rise on a settled output that then stays in the band
+  let settled = ready_rise
+  if exit gt ready_rise
+    let settled = exit
+  end
+  let wake_us = 1e6 * (settled - $rise)
+  if exit ge ready_rise
+    let wake_us = 1000
+  end
+  if ready_drop gt 0.5
+    let wake_us = 1000
+  end
   if exit lt $rise
     let wake_us = 1000
   end
@@ -93,7 +109,7 @@ foreach wake 1 2
     let wake_us = 1000
   end
   let final_v = final
-  print final_v wake_us
+  print final_v wake_us out_cm_mv
 end
 .endc
 .end

@@ -125,7 +125,7 @@ Every figure comes from a plain ngspice deck in ``benches/`` that includes ``spi
      - 1 MHz component of the output over four whole periods, referred to the input by the gain at 1 MHz
    * - wake
      - .tran of 19.5 us, reset for three periods, two wakes with 10 us of sleep between
-     - wake time as the last exit from the 0.5 % band, active and sleep current from integrated pin charge, peak vmid current
+     - wake time as the later of ready's rise and the last exit from the 0.5 % band (failed if the output leaves the band while ready is high), output common mode, active and sleep current from integrated pin charge, peak vmid current
    * - typ
      - .tran of 23 us, 100 kHz sine of 0.2 Vpp differential, woken by the sequencer
      - gain and THD over two whole periods, output common mode
