@@ -111,7 +111,9 @@ module umbra_seq #(
     end else begin
       state   <= state_next;
       count   <= count_next;
-      ldo_en  <= state_next != OFF;
+      // The LDO turns off as the clamps close and the footer one period later,
+      // so that the charge left on vdda drains to vss and not into vmid.
+      ldo_en  <= state_next != OFF && state_next != DRAINING;
       core_en <= state_next != OFF;
       clamp   <= state_next != SETTLING && state_next != ACTIVE;
       ready   <= state_next == ACTIVE;

@@ -13,7 +13,7 @@ module umbra_seq_tb;
   localparam int RELEASE_EDGE = START_EDGE + CLAMP_CYCLES;
   localparam int READY_EDGE = RELEASE_EDGE + READY_CYCLES;
 
-  typedef enum {POWER_DOWN, CLAMPED, SETTLING, ACTIVE} phase_t;
+  typedef enum {POWER_DOWN, CLAMPED, SETTLING, ACTIVE, DRAINING} phase_t;
 
   logic clk = 1'b0;
   logic en = 1'b0;
@@ -50,7 +50,8 @@ module umbra_seq_tb;
   // legal output combinations, checked on every falling clock edge
   always @(negedge clk) begin
     if (rst_n === 1'b1 &&
-        !(is_phase(POWER_DOWN) || is_phase(CLAMPED) || is_phase(SETTLING) || is_phase(ACTIVE))) begin
+        !(is_phase(POWER_DOWN) || is_phase(CLAMPED) || is_phase(SETTLING) || is_phase(ACTIVE) ||
+          is_phase(DRAINING))) begin
       illegal++;
       $display("illegal outputs at %0.1f ns: ldo_en %b core_en %b clamp %b ready %b",
                $realtime, ldo_en, core_en, clamp, ready);
@@ -63,6 +64,7 @@ module umbra_seq_tb;
       CLAMPED:    return ldo_en === 1'b1 && core_en === 1'b1 && clamp === 1'b1 && ready === 1'b0;
       SETTLING:   return ldo_en === 1'b1 && core_en === 1'b1 && clamp === 1'b0 && ready === 1'b0;
       ACTIVE:     return ldo_en === 1'b1 && core_en === 1'b1 && clamp === 1'b0 && ready === 1'b1;
+      DRAINING:   return ldo_en === 1'b0 && core_en === 1'b1 && clamp === 1'b1 && ready === 1'b0;
       default:    return 1'b0;
     endcase
   endfunction
@@ -119,7 +121,7 @@ module umbra_seq_tb;
     for (int edge_index = 1; edge_index <= 6; edge_index++) begin
       step();
       if (edge_index < START_EDGE) check_phase(ACTIVE, $sformatf("%s, edge %0d", label, edge_index));
-      else if (edge_index == START_EDGE) check_phase(CLAMPED, $sformatf("%s, clamp before ldo_en, edge %0d", label, edge_index));
+      else if (edge_index == START_EDGE) check_phase(DRAINING, $sformatf("%s, clamp before core_en, edge %0d", label, edge_index));
       else check_phase(POWER_DOWN, $sformatf("%s, edge %0d", label, edge_index));
     end
   endtask
@@ -136,7 +138,7 @@ module umbra_seq_tb;
       step();
       if (edge_index == drop_edge) en = 1'b0;
       if (edge_index <= drop_edge + 1) expected = wake_phase(edge_index);
-      else if (edge_index == drop_edge + START_EDGE) expected = CLAMPED;
+      else if (edge_index == drop_edge + START_EDGE) expected = DRAINING;
       else expected = POWER_DOWN;
       check_phase(expected, $sformatf("%s, edge %0d", label, edge_index));
     end
