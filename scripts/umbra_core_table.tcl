@@ -31,10 +31,10 @@ set switch {MSH n 5 0.15 o1p clamp o1n vss "shorts stage 1 while clamped, so the
 
 # name W L top bottom reason
 set capacitors {
-    {CX1A 1.2  1.2  o1p  in1p "Cx1 starts at Cgd of the stage 1 inverter, 2.7 fF"}
-    {CX1B 1.2  1.2  o1n  in1n "Cx1 starts at Cgd of the stage 1 inverter, 2.7 fF"}
-    {CX2A 2.6  2.6  outn o1n  "Cx2 starts at Cgd of the stage 2 inverter, 6.1 fF"}
-    {CX2B 2.6  2.6  outp o1p  "Cx2 starts at Cgd of the stage 2 inverter, 6.1 fF"}
+    {CX1A 1.2  1.2  o1p  in1p "Cx1 starts at Cgd of the stage 1 inverter, 3.2 fF"}
+    {CX1B 1.2  1.2  o1n  in1n "Cx1 starts at Cgd of the stage 1 inverter, 3.2 fF"}
+    {CX2A 2.6  2.6  outn o1n  "Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF"}
+    {CX2B 2.6  2.6  outp o1p  "Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF"}
     {CD1A 48   48   o1p  o1n  "Cd1 half, 4.6 pF, sets the dominant pole"}
     {CD1B 48   48   o1n  o1p  "Cd1 half, plates swapped so each output sees both plates"}
 }

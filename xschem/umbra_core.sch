@@ -166,19 +166,19 @@ T {shorts stage 1 while clamped, so the clamps carry common mode only} 3080 250 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CX1A model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l109 lab=o1p}
 C {lab_pin.sym} 0 530 0 0 {name=l110 lab=in1p}
-T {Cx1 starts at Cgd of the stage 1 inverter, 2.7 fF} -40 550 0 0 0.12 0.12 {}
+T {Cx1 starts at Cgd of the stage 1 inverter, 3.2 fF} -40 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=CX1B model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l111 lab=o1n}
 C {lab_pin.sym} 300 530 0 0 {name=l112 lab=in1n}
-T {Cx1 starts at Cgd of the stage 1 inverter, 2.7 fF} 260 550 0 0 0.12 0.12 {}
+T {Cx1 starts at Cgd of the stage 1 inverter, 3.2 fF} 260 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 500 0 0 {name=CX2A model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l113 lab=outn}
 C {lab_pin.sym} 600 530 0 0 {name=l114 lab=o1n}
-T {Cx2 starts at Cgd of the stage 2 inverter, 6.1 fF} 560 550 0 0 0.12 0.12 {}
+T {Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF} 560 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=CX2B model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 470 0 0 {name=l115 lab=outp}
 C {lab_pin.sym} 900 530 0 0 {name=l116 lab=o1p}
-T {Cx2 starts at Cgd of the stage 2 inverter, 6.1 fF} 860 550 0 0 0.12 0.12 {}
+T {Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF} 860 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CD1A model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l117 lab=o1p}
 C {lab_pin.sym} 1200 530 0 0 {name=l118 lab=o1n}
