@@ -27,3 +27,87 @@ Deck measurements that the known-answer tests caught
 ----------------------------------------------------
 
 Five cases of the measurement tests failed on the first decks. The 1 MHz and 100 kHz averages of psrr and typ ran over linearized points that held both ends of the window, so a DC level leaked into the cosine term (a 20 mV output offset read 59.44 dB instead of 60 dB). The last point is now left out. The psrr deck did not check that the ripple was there at all, and now prints 0 dB when the ripple at the pin is under 5 mV. stb and ldo_stb read the phase margin at the first falling 0 dB crossing only, and now take the worse of the first and the last crossing, on a grid of 100 points a decade in stb. The wake deck accepted a ready that was high before en rose, and now requires ready low in the 50 ns before en rises and high before en falls. The sleep and active currents are now integrated by `meas ... integ` on the simulator's own time points. The clock's current spikes are shorter than the 1 ns grid of the linearized data, and the average over that grid read 0.76 uA of sleep current at tt where the integrated charge of an identical run gives 0.31 uA (an earlier run at the default truncation-error tolerance even read -0.37 uA).
+
+Output common mode at the corners
+---------------------------------
+
+The first sizing put stage 1 at L = 1 um with a pfet 3.5 times its nfet and stage 2 at L = 0.5 um with a ratio of 2. The trip points of the two lengths move differently over the corners, and each stage has a common-mode gain near -1, so the output common mode took up twice their difference. With no input, ac_ol printed out_cm_mv = 7.9 at tt, 21.5 at slow and -32.0 at fast. A full-scale input (100 mV DC differential at the source, 0.4 V at the output) pulled it lower still, to -23.7, -41.7 and -54.5 mV. These full-scale figures, like those of the first two attempts below, come from .op runs of a copy of the ac_ol deck with the two sources set to vmid + 50 mV and vmid - 50 mV, and are not a project bench.
+
+The shift under signal comes from the stage-2 loads. Their diode and cross inverters see the whole output swing, and at slow they sit about 80 mV from their own trip point, where the nfet and pfet transconductances differ, so the curvature of their current turns the swing into a common-mode shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes (W in um, L = 1 um unless given)
+     - out_cm_mv, no input (tt, slow, fast)
+     - out_cm_mv, full scale (tt, slow, fast)
+     - Other figures
+   * - 1
+     - Stage 2 at L = 1 um with a ratio of 3.5 as in stage 1, signal nfet 30, 45 or 60, other stage-2 devices scaled with it
+     - -3.3, -4.6, 2.3 (nfet 30). Width moves these by less than 0.5 mV
+     - -7.6, -47.7, 3.5
+     - ol_gain_db 49.7, 49.1, 46.9 (nfet 30)
+   * - 2
+     - As attempt 1 with the same ratio in every inverter of both stages, 4 to 6, stage-2 signal nfet 30
+     - Within 7.3 mV of vmid at every ratio
+     - Ratio 4: -0.6, -40.3, 8.9. Ratio 5.5: 16.1, -22.6, 21.5. Ratio 6: 20.7, -17.7, 24.9
+     - At ratio 5.5 with the stage-2 cross pair 4 % weaker than its diode pair, pm_deg 22.1, 33.8, 24.0 (stb), because the stage-2 loads at L = 1 um add about 1.5 pF to each output
+   * - 3
+     - Stage 1: signal 8 / 52, diode 4.04 / 18.18, cross 3.96 / 17.82. Stage 2: signal 35 / 192.5, diode 18.38 / 101.09, cross 16.62 / 91.41. Cd1 48 x 48 per half, Cx2 2.6 x 2.6
+     - -5.6, 9.1, -10.9
+     - 14.1, -15.3, 5.4
+     - Adopted, see the table below
+
+Matching the lengths removes the drift of the no-input figure, and raising the ratio of every inverter moves the trip points at slow towards vmid, which shrinks the shift there while it grows at fast. The stage-1 signal pfet at 6.5 times its nfet against 4.5 in the stage-1 loads lowers the slow figure and raises the fast one, which centres the six figures. The stage-2 cross pair is 10 % weaker than its diode pair, so that the larger output capacitance of the L = 1 um loads keeps its pole above the crossover, and Cd1 grows from 35 x 35 to 48 x 48 to bring the crossover down. The stage-1 cross pair at 2 % below its diode pair gives back the stage-1 gain that the wider pfets cost at fast.
+
+The adopted sizes give the figures below, from `signoff sim signoff/umbra_drive.toml BENCH --corner X --samples 0` for each bench and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - out_cm_mv, ac_ol (no input)
+     - -5.6
+     - 9.1
+     - -10.9
+   * - out_cm_mv, wake (100 mV DC input)
+     - 14.1
+     - -15.3
+     - 5.4
+   * - ol_gain_db, ac_ol
+     - 50.5
+     - 50.5
+     - 43.6
+   * - pm_deg, stb
+     - 49.4
+     - 61.7
+     - 52.5
+   * - bw_mhz, ac_cl
+     - 28.1
+     - 13.7
+     - 34.4
+   * - gdm_us, latch
+     - 36.3
+     - 18.7
+     - 81.2
+   * - dropout_mv, ldo
+     - 75.9
+     - 113.4
+     - 121.3
+   * - pm_deg, ldo_stb
+     - 87.2
+     - 58.4
+     - 89.3
+
+With 30 mismatch draws, ol_gain_db is at least 42.2 at fast and 47.0 at slow, and gdm_us at least 13.3 at slow and 30.7 at tt (`signoff sim signoff/umbra_drive.toml ac_ol --corner fast` and likewise for slow and for latch). The phase margin at tt is 6.8 degrees lower than before and the bandwidth at slow 4 MHz lower, both inside their rows.
+
+Clamp current into vmid at power-down
+-------------------------------------
+
+The wake bench printed vmid_peak_ma = 1.23 at the fast corner, above the 1 mA that vmid may source or sink while clamped. The waveforms of a copy of the wake deck that saves them place the peak 0.1 us after clamp rose, on the edge where ldo_en and core_en fell together (5.31 us and 19.31 us). With the LDO off and the footer open, the charge on vdda left through the stage-2 pfets into the clamped outputs and through the clamps into vmid. Two smaller currents came from the clamped wait of the wake. While the LDO started, vmid fed the core through the clamps and the output pfets (0.98 mA at fast), and afterwards the clamps held the outputs against the core's own common mode, which lay below vmid at fast (0.30 mA).
+
+The sequencer now lowers ldo_en as clamp rises and core_en one period later, so that the footer drains vdda to vss while the outputs are held. The balanced common mode lowers the current of the clamped wait. The wake bench then printed vmid_peak_ma = 0.52 at slow, 0.59 at tt and 0.79 at fast (`signoff sim signoff/umbra_drive.toml wake --corner X --samples 0`). The clamps are unchanged.
