@@ -52,7 +52,7 @@ The shift under signal comes from the stage-2 loads. Their diode and cross inver
      - As attempt 1 with the same ratio in every inverter of both stages, 4 to 6, stage-2 signal nfet 30
      - Within 7.3 mV of vmid at every ratio
      - Ratio 4: -0.6, -40.3, 8.9. Ratio 5.5: 16.1, -22.6, 21.5. Ratio 6: 20.7, -17.7, 24.9
-     - At ratio 5.5 with the stage-2 cross pair 4 % weaker than its diode pair, pm_deg 22.1, 33.8, 24.0 (stb), because the stage-2 loads at L = 1 um add about 1.5 pF to each output
+     - At ratio 5.5 with the stage-2 cross pair 4 % weaker than its diode pair, pm_deg 22.1, 33.8, 24.0 (stb), because the stage-2 loads at L = 1 um put about four times the gate area of the first sizing on each output
    * - 3
      - Stage 1: signal 8 / 52, diode 4.04 / 18.18, cross 3.96 / 17.82. Stage 2: signal 35 / 192.5, diode 18.38 / 101.09, cross 16.62 / 91.41. Cd1 48 x 48 per half, Cx2 2.6 x 2.6
      - -5.6, 9.1, -10.9
@@ -103,7 +103,7 @@ The adopted sizes give the figures below, from `signoff sim signoff/umbra_drive.
      - 58.4
      - 89.3
 
-With 30 mismatch draws, ol_gain_db is at least 42.2 at fast and 47.0 at slow, and gdm_us at least 13.3 at slow and 30.7 at tt (`signoff sim signoff/umbra_drive.toml ac_ol --corner fast` and likewise for slow and for latch). The phase margin at tt is 6.8 degrees lower than before and the bandwidth at slow 4 MHz lower, both inside their rows.
+With 30 mismatch draws, ol_gain_db is at least 42.2 at fast and 47.0 at slow, and gdm_us at least 13.3 at slow and 30.7 at tt (`signoff sim signoff/umbra_drive.toml ac_ol --corner fast` and likewise for slow and for latch). The phase margin at tt is 6.8 degrees lower than before and the bandwidth at slow 4 MHz lower, both inside their rows. At the crossings of the ranges (`signoff run signoff/umbra_crossings.toml`) the phase margin is least at fast_high_cold, 46.2 degrees against the 45 of its row, so the margin at ff and -40 C is thin.
 
 Clamp current into vmid at power-down
 -------------------------------------

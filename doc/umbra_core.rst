@@ -3,11 +3,11 @@ umbra_core
 
 umbra_core is the amplifier: two pseudo-differential Nauta transconductor stages in cascade, each built from lvt inverters on the 1.4 V rail vdda. Stage 1 turns the inputs in1p and in1n into o1n and o1p, and stage 2 turns o1n and o1p into outp and outn, so outp is in phase with in1p. The feedback resistors of umbra_rnet close the loop at a gain of four.
 
-Each stage has, per side, a signal inverter, a diode-connected inverter on its output and one inverter of a cross-coupled pair. The diode inverters load each output with about 1/gm for common mode and difference alike, so the common-mode gain of a stage stays near one. The cross pair adds a negative conductance for the difference only. It is sized a few percent weaker than the diode pair, so the net differential conductance at the output is small but positive, and the output conductance of the devices sets the gain. A cross pair stronger than the diode pair latches the stage.
+Each stage has, per side, a signal inverter, a diode-connected inverter on its output and one inverter of a cross-coupled pair. The diode inverters load each output with about 1/gm for common mode and difference alike, so the common-mode gain of a stage stays near one. The cross pair adds a negative conductance for the difference only. It is sized weaker than the diode pair (2 % in stage 1, 10 % in stage 2), so the net differential conductance at the output is small but positive, and it sets the gain together with the output conductance of the devices. A cross pair stronger than the diode pair latches the stage.
 
 Neutralization capacitors run from each stage output to the opposite stage input (Cx1 from o1p to in1p, Cx2 from outn to o1n) and cancel the gate-drain capacitance of the signal inverter. They start at that capacitance. The dominant pole is set by Cd1, a MIM capacitor across the stage-1 outputs, which loads the difference only and is no Miller capacitor. A large Cx1 is avoided because above the stage-1 pole it shows the inputs a negative conductance. While clamp is high, an lvt switch shorts o1p to o1n, so that the output clamps of umbra_pd carry only common-mode current.
 
-The schematic xschem/umbra_core.sch is written by scripts/umbra_core_sch.tcl from the device table in that script, which also holds the reason for each size.
+The schematic xschem/umbra_core.sch is written by scripts/umbra_core_sch.tcl from the device table in scripts/umbra_core_table.tcl, which the layout script reads too and which also holds the reason for each size.
 
 Ports
 -----
@@ -51,28 +51,28 @@ Devices
      - Reason
    * - Stage 1 signal
      - 8 / 1
-     - 28 / 1
-     - L = 1 um for gm/gds near 70, gm1 about 0.8 mS at tt
+     - 52 / 1
+     - L = 1 um for gm/gds near 70, gm1 about 1.1 mS at tt
    * - Stage 1 diode
-     - 4.1 / 1
-     - 14.35 / 1
-     - 0.5125 of the signal inverter
+     - 4.04 / 1
+     - 18.18 / 1
+     - 0.505 of the signal nfet, pfet 4.5 times its nfet
    * - Stage 1 cross
-     - 3.9 / 1
-     - 13.65 / 1
-     - 5 % weaker than the diode pair
+     - 3.96 / 1
+     - 17.82 / 1
+     - 2 % weaker than the diode pair
    * - Stage 2 signal
-     - 30 / 0.5
-     - 60 / 0.5
-     - L = 0.5 um keeps the output pole high at the slow corner
+     - 35 / 1
+     - 192.5 / 1
+     - L = 1 um as in stage 1, so that the trip points of both stages track
    * - Stage 2 diode
-     - 15.3 / 0.5
-     - 30.6 / 0.5
-     - 0.51 of the signal inverter
+     - 18.38 / 1
+     - 101.09 / 1
+     - 0.525 of the signal inverter
    * - Stage 2 cross
-     - 14.7 / 0.5
-     - 29.4 / 0.5
-     - 4 % weaker than the diode pair, where Rf and gds add margin
+     - 16.62 / 1
+     - 91.41 / 1
+     - 10 % weaker than the diode pair, which keeps the output pole above the crossover
    * - Stage 1 short
      - 5 / 0.15 (lvt)
      -
@@ -86,17 +86,68 @@ Devices
      - Value
    * - Cx1, per side
      - 1.2 x 1.2
-     - 3.6 fF, against 2.7 fF of Cgd1
+     - 3.6 fF, against 3.2 fF of Cgd1
    * - Cx2, per side
-     - 1.75 x 1.75
-     - 7.2 fF, against 6.1 fF of Cgd2
+     - 2.6 x 2.6
+     - 15.1 fF, against 13.4 fF of Cgd2
    * - Cd1
-     - two of 35 x 35, plates swapped
-     - 4.9 pF
+     - two of 48 x 48, plates swapped
+     - 9.3 pF
 
-The pfet of each stage-1 inverter is 3.5 times as wide as the nfet, which puts the trip point at 0.69 V at tt, near vmid. Stage 2 at L = 0.5 um needs a ratio of 2. The gate-drain capacitances were measured from an AC current at the trip point.
+Every inverter is drawn at L = 1 um. The trip point of an inverter moves over the corners by an amount that depends on its length (Kit table of the lvt inverter), and each stage has a common-mode gain near -1, so two stages at different lengths move the output common mode by about twice the difference of their trip points. The pfet of the stage-2 inverters is 5.5 times as wide as the nfet, which puts their trip point at 0.71 V at tt. The stage-1 signal pfet is 6.5 times its nfet and the stage-1 loads 4.5 times, and this split centres the output common mode over the corners with and without signal (see Common mode). The gate-drain capacitances were measured from an AC current at the trip point at tt.
 
 Operating point
 ---------------
 
-The operating point of the ac_ol bench (`signoff sim signoff/umbra_drive.toml ac_ol --samples 0`, read from each device's vds and vdsat) keeps every inverter device in saturation at all three corners, with at least 0.22 V between vds and vdsat (the stage-1 signal pfet at fast). The trip points move with the corner, while the common-mode gain product near one holds the outputs close to vmid. The stage-1 outputs sit at 0.67 V at tt, 0.54 V at slow and 0.78 V at fast. The signal inverters therefore run unbalanced away from tt: at slow the stage-1 signal pfet has no overdrive and carries 3.5 uA against 39 uA in its nfet, and the diode and cross inverters take up the difference. The gain rows are met there, and the common-mode placement is an open item of the corners.
+The operating point of the ac_ol bench (`signoff sim signoff/umbra_drive.toml ac_ol --corner X --samples 0`, read from each device's vds and vdsat) keeps every inverter device in saturation at all three corners, with at least 0.13 V between vds and vdsat (the stage-1 signal pfet at fast). The stage-1 outputs sit at 0.73 V at tt, 0.57 V at slow and 0.88 V at fast.
+
+The input common mode is held at vmid by the source, while the trip points fall at slow, so the inverters run unbalanced there. At slow the stage-1 signal pfet has 3 mV of overdrive and carries 6.9 uA against 38 uA in its nfet, and the diode and cross inverters take up the difference. The stage-2 signal nfet (9 mV) and the stage-2 load pfets (-4 mV) have no overdrive either. The gm of the stage-1 signal inverter hardly suffers, because the nfet takes over from the pfet (572 uS at slow against 567 uS with the input at the stage-1 trip point).
+
+The cost at slow was measured by moving vmid, and with it the input and output common mode, to 0.64 V, near the trip point of the stage-1 signal inverter at slow, where its pfet has 66 mV of overdrive and carries 19.7 uA against 16 uA in its nfet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (slow)
+     - vmid 0.7 V
+     - vmid 0.64 V
+     - Run
+   * - THD, 0.8 Vpp at 100 kHz
+     - -52.1 dBc
+     - -50.3 dBc
+     - `signoff sim signoff/umbra_drive.toml typ --corner slow --samples 0`, and the same with `--at vmid=0.64`
+   * - Supply rejection at 1 MHz, worst of 20 draws
+     - 51.5 dB
+     - 53.1 dB
+     - `signoff sim signoff/umbra_drive.toml psrr --corner slow`, and the same with `--at vmid=0.64`
+
+The pfet without overdrive therefore costs no distortion at slow, where the THD at the balanced point is 1.8 dB worse, and 1.6 dB of supply rejection in the worst draw. The THD of -62.7 dBc at tt against -52.1 dBc at slow (typ) is therefore not recovered by balancing the inverters.
+
+Common mode
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Bench
+     - tt
+     - slow
+     - fast
+   * - No input
+     - ac_ol, out_cm_mv
+     - -5.6 mV
+     - 9.1 mV
+     - -10.9 mV
+   * - 100 mV DC at the input, 0.4 V at the output
+     - wake, out_cm_mv
+     - 14.1 mV
+     - -15.3 mV
+     - 5.4 mV
+   * - 0.8 Vpp sine at the output
+     - typ, out_cm_mv
+     - 4.6 mV
+     - -6.6 mV
+     - -2.4 mV
+
+The figures are the output common mode less vmid, from `signoff sim signoff/umbra_drive.toml BENCH --corner X --samples 0` with each bench and corner of the table. Every one lies within 25 mV of vmid. The signal moves the common mode because the stage-2 diode and cross inverters see the whole output swing away from their own trip point, where the transconductances of their nfet and pfet differ. At slow the shift is -24 mV at full scale and at fast 16 mV. The ratio split in stage 1 sets the no-input figures against these shifts. The mismatch draws of ac_ol spread the no-input figure by a sigma of 2.3 mV at slow and 1.3 mV at fast (`signoff sim signoff/umbra_drive.toml ac_ol --corner slow`, 30 draws).
