@@ -167,6 +167,6 @@ Listed misses
 
 Cases whose measurement is known to be wrong are listed in ``tests/measure_misses``, one case name and its reason per line. They are printed as listed misses and do not fail the run. A listed case that passes, or a listed name without a case, fails the run, so the list is cleaned up when a bench is fixed.
 
-wake_first_slower and wake_second_slower are listed. Their ready rises at 2.0 and 16.0 us, before the output's last exit from the band, so the wake deck fails both wakes since it times ready against a settled output, while the cases still expect the last exit alone (1.924 and 1.624 us). The first entries of the list were five cases that showed faults in the decks, which were then mended (see the design notes): psrr_output_offset, psrr_no_ripple, typ_low_distortion, stb_two_crossings and wake_ready_early.
+wake_first_slower and wake_second_slower are listed. Their ready rises at 2.0 and 16.0 us, before the output's last exit from the band, so the wake deck fails both of their wakes. The cases still expect the last exit alone (1.924 and 1.624 us). The first entries of the list were five cases that showed faults in the decks, which were then mended (see the design notes): psrr_output_offset, psrr_no_ripple, typ_low_distortion, stb_two_crossings and wake_ready_early.
 
 The noise deck has no failing number. With a source that drives nothing, ngspice prints about 1.6e11 nV/rtHz, which fails the noise row by size, so noise has no failing case.
