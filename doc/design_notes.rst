@@ -110,4 +110,4 @@ Clamp current into vmid at power-down
 
 The wake bench printed vmid_peak_ma = 1.23 at the fast corner, above the 1 mA that vmid may source or sink while clamped. The waveforms of a copy of the wake deck that saves them place the peak 0.1 us after clamp rose, on the edge where ldo_en and core_en fell together (5.31 us and 19.31 us). With the LDO off and the footer open, the charge on vdda left through the stage-2 pfets into the clamped outputs and through the clamps into vmid. Two smaller currents came from the clamped wait of the wake. While the LDO started, vmid fed the core through the clamps and the output pfets (0.98 mA at fast), and afterwards the clamps held the outputs against the core's own common mode, which lay below vmid at fast (0.30 mA).
 
-The sequencer now lowers ldo_en as clamp rises and core_en one period later, so that the footer drains vdda to vss while the outputs are held. The balanced common mode lowers the current of the clamped wait. The wake bench then printed vmid_peak_ma = 0.52 at slow, 0.59 at tt and 0.79 at fast (`signoff sim signoff/umbra_drive.toml wake --corner X --samples 0`). The clamps are unchanged.
+The sequencer now lowers ldo_en as clamp rises and core_en one period later, so that the footer drains vdda to vss while the outputs are held. The balanced common mode lowers the current of the clamped wait. The wake bench then printed vmid_peak_ma = 0.52 at slow, 0.59 at tt and 0.79 at fast (`signoff sim signoff/umbra_drive.toml wake --corner X --samples 0`). The clamps are unchanged. At fast the saved waveforms show three peaks of about 0.79 mA, all with vmid sourcing: as the footer turns on in the wake, as the LDO turns off, and as the footer turns off one period later.
