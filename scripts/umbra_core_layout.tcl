@@ -2,9 +2,6 @@ source scripts/umbra_core_table.tcl
 
 set output build/layout
 
-# target finger widths
-set finger_target {1 {n 2 p 4} 2 {n 5 p 5}}
-
 # pitches and widths in um
 set bus_width 0.4
 set bus_pitch 0.9
@@ -106,12 +103,14 @@ set trunks(right) {o1n vdda outn vssa in1n vss}
 foreach row $rows {
     lassign $row stage kind
     set prefix [string toupper "M$kind$stage"]
-    set target [dict get $finger_target $stage $kind]
     set groups {}
     foreach role {"" D C} {
         set a $prefix${role}A
         set b $prefix${role}B
-        set units [expr {2 * max(1, int(ceil([lindex $device($a) 1] / (4.0 * $target) - 1e-9)))}]
+        set units [expr {[lindex $device($a) 3] / 2}]
+        if {$units % 2 || $units != [lindex $device($b) 3] / 2} {
+            error "$a and $b need one finger count, a multiple of 4"
+        }
         lappend groups [list $a $b $units]
     }
     lassign [lindex $groups 0] a b units
@@ -187,8 +186,8 @@ proc draw_row {row edge direction sd_y gate_y} {
             rect metal1 [expr {$outer - 0.115}] [expr {$edge - $d * 0.1}] [expr {$outer + 0.115}] [expr {$edge + $d * $pad_high}]
             set drain $source_net
         } else {
-            set drain [lindex $device($name) 3]
-            lappend gate_points [list $position [lindex $device($name) 4]]
+            set drain [lindex $device($name) 4]
+            lappend gate_points [list $position [lindex $device($name) 5]]
         }
         rect metal1 $bar_left [expr {$edge + $d * $pad_low}] $bar_right [expr {$edge + $d * $pad_high}]
         dict set strips [expr {$position - $pitch}] $source_net
@@ -198,7 +197,10 @@ proc draw_row {row edge direction sd_y gate_y} {
 
     # stage 1 short, split in two
     if {$kind eq "n" && [dict exists $gate_y clamp]} {
-        lassign $device($switch_name) k w l drain gate source
+        lassign $device($switch_name) k w l fingers drain gate source
+        if {$fingers != 2} {
+            error "$switch_name is drawn as two halves and needs 2 fingers"
+        }
         set w [expr {round($w / 2.0 * 100) / 100.0}]
         set cell [device_cell sky130_fd_pr__nfet_01v8_lvt w $w l $l nf 1 guard 0 topc 1 botc 0]
         set reach [expr {$right_edge + $island_gap + 0.365}]

@@ -11,9 +11,11 @@ set ports {
     {in1p ipin} {in1n ipin} {outp opin} {outn opin} {vdda iopin} {vssa iopin} {vss iopin} {clamp ipin}
 }
 
-proc fet_attributes {name model w l} {
+# one finger a device, multiplied, so that the models bin on the finger width as drawn
+proc fet_attributes {name model w l fingers} {
+    set w [expr {round(double($w) / $fingers * 100) / 100.0}]
     set area {ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'"}
-    return "name=$name L=$l W=$w nf=1 mult=1 $area sa=0 sb=0 sd=0 model=$model spiceprefix=X"
+    return "name=$name L=$l W=$w nf=1 mult=$fingers $area sa=0 sb=0 sd=0 model=$model spiceprefix=X"
 }
 
 set path [expr {$argc > 0 ? [lindex $argv 0] : "xschem/umbra_core.sch"}]
@@ -45,9 +47,9 @@ set column 0
 foreach {nfet pfet} $devices {
     set x [expr {$column * 260}]
     foreach device [list $pfet $nfet] y {0 200} {
-        lassign $device name kind w l drain gate source bulk reason
+        lassign $device name kind w l fingers drain gate source bulk reason
         lassign [set lvt_$kind] symbol model
-        puts $out "C {$symbol} $x $y 0 0 {[fet_attributes $name $model $w $l]}"
+        puts $out "C {$symbol} $x $y 0 0 {[fet_attributes $name $model $w $l $fingers]}"
         if {$kind eq "p"} {
             pin $out [expr {$x + 20}] [expr {$y - 30}] $source
             pin $out [expr {$x + 20}] [expr {$y + 30}] $drain
@@ -64,8 +66,8 @@ foreach {nfet pfet} $devices {
 
 # stage 1 short switch
 set x [expr {$column * 260}]
-lassign $switch name kind w l drain gate source bulk reason
-puts $out "C {[lindex $lvt_n 0]} $x 200 0 0 {[fet_attributes $name [lindex $lvt_n 1] $w $l]}"
+lassign $switch name kind w l fingers drain gate source bulk reason
+puts $out "C {[lindex $lvt_n 0]} $x 200 0 0 {[fet_attributes $name [lindex $lvt_n 1] $w $l $fingers]}"
 pin $out [expr {$x + 20}] 170 $drain
 pin $out [expr {$x + 20}] 230 $source
 pin $out [expr {$x - 20}] 200 $gate
