@@ -24,7 +24,8 @@ set num_threads=1
 save outp outn xdut.in1p xdut.in1n xdut.xcore.o1p xdut.xcore.o1n vmid
 op
 let out_cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vmid))
-print out_cm_mv
+let stage1_cm_v = (v(xdut.xcore.o1p) + v(xdut.xcore.o1n)) / 2
+print out_cm_mv stage1_cm_v
 ac lin 1 1k 1k
 let in1 = v(xdut.in1p) - v(xdut.in1n)
 let out1 = v(xdut.xcore.o1p) - v(xdut.xcore.o1n)

@@ -82,11 +82,20 @@ The shift under signal comes from the stage-2 loads. Their diode and cross inver
      - Stage 1: signal 8 / 52, diode 4.04 / 18.18, cross 3.96 / 17.82. Stage 2: signal 35 / 192.5, diode 18.38 / 101.09, cross 16.62 / 91.41. Cd1 48 x 48 per half, Cx2 2.6 x 2.6
      - -5.6, 9.1, -10.9
      - 14.1, -15.3, 5.4
-     - Adopted, see the table below
+     - Adopted, then rebalanced once the schematic was netlisted finger by finger (next note)
 
 Matching the lengths removes the drift of the no-input figure, and raising the ratio of every inverter moves the trip points at slow towards vmid, which shrinks the shift there while it grows at fast. The stage-1 signal pfet at 6.5 times its nfet against 4.5 in the stage-1 loads lowers the slow figure and raises the fast one, which centres the six figures. The stage-2 cross pair is 10 % weaker than its diode pair, so that the larger output capacitance of the L = 1 um loads keeps its pole above the crossover, and Cd1 grows from 35 x 35 to 48 x 48 to bring the crossover down. The stage-1 cross pair at 2 % below its diode pair gives back the stage-1 gain that the wider pfets cost at fast.
 
-The adopted sizes give the figures below, from `signoff sim signoff/umbra_drive.toml BENCH --corner X --samples 0` for each bench and corner.
+These sizes gave ol_gain_db 50.5, 50.5 and 43.6 and pm_deg 49.4, 61.7 and 52.5 at tt, slow and fast on the schematic as it was then netlisted, with every device drawn as one finger.
+
+Schematic and layout in different model bins
+--------------------------------------------
+
+The first extraction of the rebalanced core read quite differently from its schematic. ac_ol printed out_cm_mv = -39.0, -19.5 and -38.4 at tt, slow and fast against -5.6, 9.1 and -10.9, and ol_gain_db = 37.4 at fast against 43.6. The schematic drew every device as one wide finger, while the layout splits it into fingers of 1 to 5 um, and the kit's models are binned by finger width with a different threshold in each bin. The stage-1 nfet loads were worse still: the diode fingers came out at 1.01 um and the cross fingers at 0.99 um, on either side of the 1.0 um bin edge, so the two halves of a pair whose strengths must differ by 2 % ran on different models.
+
+The device table now gives each device its finger count, the layout draws exactly that count, and the schematic netlists one finger multiplied by the count, so both simulate the same bins. The counts keep the diode and cross fingers of a pair inside one bin (0.51 and 0.50 um for the stage-1 nfet loads). After that change the schematic and the extraction agree within 0.2 mV in out_cm_mv and 0.1 dB in ol_gain_db, but the new bins moved the output common mode to -29.2, -9.6 and -21.5 mV and the gain at fast to 39.4 dB.
+
+A fourth attempt scaled the stage-1 signal pfet, the stage-1 load pfets, the stage-2 signal pfet and the stage-2 load pfets over a grid of 120 points (0.7 to 0.9, 0.8 to 0.95, 0.95 to 1 and 0.95 to 1.05 of the third attempt), in scratch copies of the project run with ac_ol and a full-scale operating point at the three corners. A lower stage-1 trip point gives the stage-1 pfets more headroom at fast and raises the gain there, while it raises the full-scale common mode at fast. The chosen point (0.85, 0.8, 1 and 0.95) is the one of highest gain at fast whose six common-mode figures lie within 18 mV of vmid. It gives the sizes of the present table, with the following figures on the extracted core from `signoff sim signoff/umbra_drive.toml ac_ol stb ac_cl latch --samples 0`.
 
 .. list-table::
    :header-rows: 1
@@ -96,39 +105,27 @@ The adopted sizes give the figures below, from `signoff sim signoff/umbra_drive.
      - slow
      - fast
    * - out_cm_mv, ac_ol (no input)
-     - -5.6
-     - 9.1
-     - -10.9
-   * - out_cm_mv, wake (100 mV DC input)
-     - 14.1
-     - -15.3
-     - 5.4
+     - -7.0
+     - 8.9
+     - 5.5
    * - ol_gain_db, ac_ol
-     - 50.5
-     - 50.5
-     - 43.6
+     - 50.1
+     - 50.4
+     - 41.7
    * - pm_deg, stb
-     - 49.4
-     - 61.7
-     - 52.5
+     - 50.9
+     - 64.7
+     - 54.9
    * - bw_mhz, ac_cl
-     - 28.1
-     - 13.7
-     - 34.4
+     - 24.0
+     - 10.8
+     - 29.7
    * - gdm_us, latch
-     - 36.3
-     - 18.7
-     - 81.2
-   * - dropout_mv, ldo
-     - 75.9
-     - 113.4
-     - 121.3
-   * - pm_deg, ldo_stb
-     - 87.2
-     - 58.4
-     - 89.3
+     - 33.8
+     - 15.7
+     - 92.9
 
-With 30 mismatch draws, ol_gain_db is at least 42.2 at fast and 47.0 at slow, and gdm_us at least 13.3 at slow and 30.7 at tt (`signoff sim signoff/umbra_drive.toml ac_ol --corner fast` and likewise for slow and for latch). The phase margin at tt is 6.8 degrees lower than before and the bandwidth at slow 4 MHz lower, both inside their rows. At the crossings of the ranges (`signoff run signoff/umbra_crossings.toml`) the phase margin is least at fast_high_cold, 46.2 degrees against the 45 of its row, so the margin at ff and -40 C is thin.
+The gain at fast and the bandwidth at slow are now the thinnest rows. A stage-2 cross pair 7 % rather than 10 % weaker than its diode pair raised the gain at fast to 42.9 dB, but took the margin at tt to 45.1 degrees, and a capacitor of 50 fF across each Rf, added to a scratch copy of the top level, cut the bandwidth at slow to 10.4 MHz in ac_cl, so neither was kept.
 
 Clamp current into vmid at power-down
 -------------------------------------

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a c
      - Cx1 of 1 to 2.5 pF shows the stage-1 inputs a negative conductance of about 100 uS per pF above the stage-1 pole, against 250 uS from the resistors. Margin falls to 30 degrees at 2 pF and a right-half-plane pole appears from 2.5 pF.
      - blocks pm, bw
      - Cx1 and Cx2 stay near their gate-drain capacitance (Cx1 - Cgd1 at most 0.5 pF). The dominant pole is set by Cd1, a MIM capacitor across the stage-1 outputs.
-     - stb at every corner, with a closed-loop step beside the Tian margin. The sweep of Cx1 is still to be recorded.
+     - stb at every corner, with a closed-loop step beside the Tian margin, and the sweep of Cx1 and Cx2 on the extracted core in doc/cx_sweep.rst.
    * - DR2
      - At L = 0.35 um the lvt inverter's gm/gds is near 19, and a cross-pair ratio of 0.85 caps a stage at 21.8 dB, so two stages reach about 38 dB.
      - blocks ol_gain
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a c
      - At ss and -40 C the lvt thresholds nearly use up the 1.38 V of core headroom. Sized at typical, the bandwidth at the slow corner lands near 8 MHz.
      - blocks latch_margin, bw, idd_active
      - Gain, latch margin and bandwidth are sized at the slow corner first. The dropout load is taken from the fast corner (4.5 mA).
-     - doc/inverter_table.rst, latch at every corner with 30 draws. The crossings outside CI are still to be run.
+     - doc/inverter_table.rst, latch at every corner with 30 draws, and the short benches at the crossings of the ranges in doc/crossings.rst.
    * - DR5
      - An LDO with no compensation element has about 13 degrees of margin.
      - blocks ldo_pm

@@ -46,35 +46,35 @@ Devices
    :header-rows: 1
 
    * - Group
-     - nfet W / L (um)
-     - pfet W / L (um)
+     - nfet W / L (um), fingers
+     - pfet W / L (um), fingers
      - Reason
    * - Stage 1 signal
-     - 8 / 1
-     - 52 / 1
+     - 8 / 1, 4
+     - 44.2 / 1, 16
      - L = 1 um for gm/gds near 70, gm1 about 1.1 mS at tt
    * - Stage 1 diode
-     - 4.04 / 1
-     - 18.18 / 1
-     - 0.505 of the signal nfet, pfet 4.5 times its nfet
+     - 4.04 / 1, 8
+     - 14.54 / 1, 4
+     - 0.505 of the signal nfet, pfet 3.6 times its nfet
    * - Stage 1 cross
-     - 3.96 / 1
-     - 17.82 / 1
+     - 3.96 / 1, 8
+     - 14.25 / 1, 4
      - 2 % weaker than the diode pair
    * - Stage 2 signal
-     - 35 / 1
-     - 192.5 / 1
+     - 35 / 1, 8
+     - 192.5 / 1, 40
      - L = 1 um as in stage 1, so that the trip points of both stages track
    * - Stage 2 diode
-     - 18.38 / 1
-     - 101.09 / 1
-     - 0.525 of the signal inverter
+     - 18.38 / 1, 4
+     - 96.04 / 1, 24
+     - 0.525 of the signal nfet and 0.5 of the signal pfet
    * - Stage 2 cross
-     - 16.62 / 1
-     - 91.41 / 1
+     - 16.62 / 1, 4
+     - 86.84 / 1, 24
      - 10 % weaker than the diode pair, which keeps the output pole above the crossover
    * - Stage 1 short
-     - 5 / 0.15 (lvt)
+     - 5 / 0.15, 2
      -
      - on only while clamped
 
@@ -94,7 +94,9 @@ Devices
      - two of 48 x 48, plates swapped
      - 9.3 pF
 
-Every inverter is drawn at L = 1 um. The trip point of an inverter moves over the corners by an amount that depends on its length (Kit table of the lvt inverter), and each stage has a common-mode gain near -1, so two stages at different lengths move the output common mode by about twice the difference of their trip points. The pfet of the stage-2 inverters is 5.5 times as wide as the nfet, which puts their trip point at 0.71 V at tt. The stage-1 signal pfet is 6.5 times its nfet and the stage-1 loads 4.5 times, and this split centres the output common mode over the corners with and without signal (see Common mode). The gate-drain capacitances were measured from an AC current at the trip point at tt.
+Every inverter is drawn at L = 1 um. The trip point of an inverter moves over the corners by an amount that depends on its length (Kit table of the lvt inverter), and each stage has a common-mode gain near -1, so two stages at different lengths move the output common mode by about twice the difference of their trip points. The stage-2 signal pfet is 5.5 times as wide as its nfet. The stage-1 signal pfet is 5.5 times its nfet and the stage-1 loads 3.6 times, and this split centres the output common mode over the corners with and without signal (see Common mode). The gate-drain capacitances of the capacitor table were measured from an AC current at the trip point at tt on the first sizing.
+
+The kit's models are binned by finger width, and each bin has its own threshold. The finger count of every device is therefore part of its size. The layout draws exactly that count, and the schematic is netlisted as one finger multiplied by it, so that both simulate the same bins. The diode and cross fingers of a pair stay inside one bin, because their strengths differ by only 2 % or 10 %.
 
 Operating point
 ---------------
@@ -157,7 +159,7 @@ Layout
 
 .. image:: umbra_core_layout.png
 
-The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 92.3 by 55.9 um.
+The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 248.9 by 58.4 um (14533 um2), most of it the stage-2 pfet row, which holds 176 fingers of L = 1 um.
 
 The four transistor rows run across the middle, from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets and stage 1 pfets. The two rows of a stage face each other across their gate channels, and their drain and source channels lie on the outer side of each row. The two nfet rows meet back to back at a substrate tap, and an n-well tap closes each pfet row. Wiring in the rows stays on metal 1 (strips and gate stubs) and metal 2 (buses). The halves of Cd1 cover the rows, Cx1 sits above them and Cx2 below. Every bus runs out to a vertical metal 3 trunk at the side of its net, and the capacitor plates reach the trunks on metal 4.
 
@@ -176,7 +178,7 @@ The ports are labelled on metal 3 at the top of their trunks, in the order of th
 Matching
 ~~~~~~~~
 
-A unit is a two-finger kit transistor whose fingers share the drain. Each device has an even number of units, and the finger width is its W over the finger count, rounded to 10 nm. The counts come from a target finger width for each row (2 and 4 um in stage 1 for nfets and pfets, 5 um in stage 2), rounded up. The signal pair lies in the centre of its row in ABBA order. The diode pair and then the cross pair follow on each side, with the right side mirroring the left, so that every A and B device has its centroid on the axis. A dummy unit with gate, drain and source on the row's source net ends each row. Units of one size share their source strips, and where the size changes the diffusion is broken.
+A unit is a two-finger kit transistor whose fingers share the drain. Each device is drawn with the finger count of the device table, which must be a multiple of four so that each device has an even number of units, and the finger width is its W over that count, rounded to 10 nm exactly as the schematic rounds it. The signal pair lies in the centre of its row in ABBA order. The diode pair and then the cross pair follow on each side, with the right side mirroring the left, so that every A and B device has its centroid on the axis. A dummy unit with gate, drain and source on the row's source net ends each row. Units of one size share their source strips, and where the size changes the diffusion is broken.
 
 .. list-table::
    :header-rows: 1
@@ -186,23 +188,23 @@ A unit is a two-finger kit transistor whose fingers share the drain. Each device
      - Diode
      - Cross
    * - Stage 2 pfets
-     - 12 x 5.00
-     - 8 x 3.83
-     - 8 x 3.68
+     - 40 x 4.81
+     - 24 x 4.00
+     - 24 x 3.62
    * - Stage 2 nfets
-     - 8 x 3.75
-     - 4 x 3.83
-     - 4 x 3.68
+     - 8 x 4.38
+     - 4 x 4.60
+     - 4 x 4.16
    * - Stage 1 nfets
      - 4 x 2.00
-     - 4 x 1.03
-     - 4 x 0.98
+     - 8 x 0.51
+     - 8 x 0.50
    * - Stage 1 pfets
-     - 8 x 3.50
-     - 4 x 3.59
-     - 4 x 3.41
+     - 16 x 2.76
+     - 4 x 3.64
+     - 4 x 3.56
 
-Entries are fingers times finger width (um) for each device of the pair, for the present table. The stage 1 short MSH is drawn as two single fingers of 2.5 um, one beyond each end of the stage 1 nfet row.
+Entries are fingers times finger width (um) for each device of the pair. The stage 1 short MSH is drawn as two single fingers of 2.5 um, one beyond each end of the stage 1 nfet row.
 
 Capacitors and taps
 ~~~~~~~~~~~~~~~~~~~
@@ -214,7 +216,7 @@ The substrate taps tie to vss only. vssa reaches the nfets only through their so
 Checks
 ~~~~~~
 
-The figures are from `signoff run signoff/umbra_core.toml` (sign-off 1.6c), which ended SIGNOFF PASS.
+The figures are from `signoff run signoff/umbra_core.toml` (sign-off 1.6c), which ended SIGNOFF PASS, and the couplings were read from the extracted netlist that it wrote (build/extracted/umbra_core.spice, C only).
 
 .. list-table::
    :header-rows: 1
@@ -226,12 +228,16 @@ The figures are from `signoff run signoff/umbra_core.toml` (sign-off 1.6c), whic
    * - LVS, Magic and netgen
      - match
    * - Area, umbra_core.area_um2
-     - 5159.8 um2
+     - 14533 um2
    * - Wiring capacitance, umbra_core.wiring_fF (C only)
-     - 1000.6 fF
+     - 2303 fF
    * - Open-loop gain, core_ol.ol_gain_db, 30 mismatch draws a corner
-     - 46.6 to 50.8 dB at tt, 43.7 to 53.8 dB at slow, 42.1 to 43.9 dB at fast
+     - 49.5 to 52.8 dB at tt, 49.5 to 56.0 dB at slow, 41.7 to 42.8 dB at fast
+   * - Planted fault cd1_half_not_mirrored
+     - caught by lvs
 
-The core_ol bench loads each output with 1 pF and biases the inputs through inductors from the 1:4 divider of the feedback network between vmid and the opposite output. Without mismatch the extracted core gives 48.5, 47.6 and 43.0 dB at tt, slow and fast (`signoff sim` on a copy of the configuration without samples), against 47.5, 46.8 and 44.3 dB for the schematic.
+The core_ol bench loads each output with 1 pF and biases the inputs through inductors from the 1:4 divider of the feedback network between vmid and the opposite output.
 
-The largest wiring capacitance lies between o1n and o1p (274.5 fF), in parallel with the 4.9 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 9.3 fF (in1p to o1n) and 9.9 fF (in1n to o1p), and to the opposite output with 6.1 fF (in1p to o1p) and 5.4 fF (in1n to o1n). In stage 2 it gives 16.6 fF from each input to its own output and 8.7 to 9.0 fF to the opposite one. These are of the size of Cx1 (3.6 fF) and Cx2 (7.2 fF). The Cx sweep and the macro's benches (stb, ac_cl, latch) have not been run on this extraction, and umbra_drive.toml still simulates the schematic core. Antenna and density rules were not run, and the extraction has no wire resistance.
+The largest wiring capacitance lies between o1n and o1p (503 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 13.4 fF (in1p to o1n) and 14.7 fF (in1n to o1p), and to the opposite output with 9.6 fF (in1p to o1p) and 8.2 fF (in1n to o1n). In stage 2 it gives 33.7 and 37.2 fF from each input to its own output and 19.0 and 21.6 fF to the opposite one. These are larger than Cx1 (3.6 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1. The clamp trunk runs on the left only and couples 9.9 fF to in1p against 4.1 fF to in1n. Clamp is held low while the amplifier is active, so this adds to the input capacitance of one side only, and it is the largest asymmetry of the extraction.
+
+Antenna and density rules were not run, and the extraction has no wire resistance.

@@ -122,6 +122,8 @@ proc rst_table {header rows} {
 set table [read_text scripts/umbra_core_table.tcl]
 set cx1_drawn [table_side $table CX1]
 set cx2_drawn [table_side $table CX2]
+set cx1_sides [lsort -real -unique [concat $cx1_sides $cx1_drawn]]
+set cx2_sides [lsort -real -unique [concat $cx2_sides $cx2_drawn]]
 file mkdir $sweep_dir
 
 # cx1 with cx2 as drawn
