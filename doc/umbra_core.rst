@@ -7,7 +7,7 @@ Each stage has, per side, a signal inverter, a diode-connected inverter on its o
 
 Neutralization capacitors run from each stage output to the opposite stage input (Cx1 from o1p to in1p, Cx2 from outn to o1n) and cancel the gate-drain capacitance of the signal inverter. They start at that capacitance. The dominant pole is set by Cd1, a MIM capacitor across the stage-1 outputs, which loads the difference only and is no Miller capacitor. A large Cx1 is avoided because above the stage-1 pole it shows the inputs a negative conductance. While clamp is high, an lvt switch shorts o1p to o1n, so that the output clamps of umbra_pd carry only common-mode current.
 
-The schematic xschem/umbra_core.sch is written by scripts/umbra_core_sch.tcl from the device table in scripts/umbra_core_table.tcl, which the layout script reads too and which also holds the reason for each size.
+The schematic xschem/umbra_core.sch is written by scripts/umbra_core_sch.tcl from the device table in scripts/umbra_core_table.tcl, which the layout script reads too and which also holds the reason for each size. The leaf holds kit devices only and carries no wire loads, because every sign-off configuration simulates the core from its extraction, which carries its own wiring. A simulation of the schematic (``signoff sim ... --schematic``) leaves the wiring out.
 
 Ports
 -----
@@ -101,11 +101,9 @@ The kit's models are binned by finger width, and each bin has its own threshold.
 Operating point
 ---------------
 
-The operating point of the ac_ol bench (`signoff sim signoff/umbra_drive.toml ac_ol --corner X --samples 0`, read from each device's vds and vdsat) keeps every inverter device in saturation at all three corners, with at least 0.13 V between vds and vdsat (the stage-1 signal pfet at fast). The stage-1 outputs sit at 0.73 V at tt, 0.57 V at slow and 0.88 V at fast.
+The ac_ol bench prints the common mode of the stage-1 outputs (stage1_cm_v), which sits at 0.74 V at tt, 0.58 V at slow and 0.86 V at fast (`signoff sim signoff/umbra_drive.toml ac_ol --samples 0`). The input common mode is held at vmid by the source, while the trip points fall at slow and rise at fast, and each stage has a common-mode gain near -1, so the stage-1 outputs move by about twice the shift of the stage-1 trip point. The inverters therefore run unbalanced away from tt. At slow the stage-1 signal pfet is left with almost no overdrive, and the nfet of the same inverter carries its current. At fast the stage-1 pfets keep only about 0.5 V of source-drain voltage, which is what limits the open-loop gain there.
 
-The input common mode is held at vmid by the source, while the trip points fall at slow, so the inverters run unbalanced there. At slow the stage-1 signal pfet has 3 mV of overdrive and carries 6.9 uA against 38 uA in its nfet, and the diode and cross inverters take up the difference. The stage-2 signal nfet (9 mV) and the stage-2 load pfets (-4 mV) have no overdrive either. The gm of the stage-1 signal inverter hardly suffers, because the nfet takes over from the pfet (572 uS at slow against 567 uS with the input at the stage-1 trip point).
-
-The cost at slow was measured by moving vmid, and with it the input and output common mode, to 0.64 V, near the trip point of the stage-1 signal inverter at slow, where its pfet has 66 mV of overdrive and carries 19.7 uA against 16 uA in its nfet.
+The cost at slow was measured by moving vmid, and with it the input and output common mode, to 0.64 V, near the trip point of the stage-1 signal inverter at slow.
 
 .. list-table::
    :header-rows: 1
@@ -115,15 +113,15 @@ The cost at slow was measured by moving vmid, and with it the input and output c
      - vmid 0.64 V
      - Run
    * - THD, 0.8 Vpp at 100 kHz
-     - -52.1 dBc
-     - -50.3 dBc
+     - -50.9 dBc
+     - -48.9 dBc
      - `signoff sim signoff/umbra_drive.toml typ --corner slow --samples 0`, and the same with `--at vmid=0.64`
    * - Supply rejection at 1 MHz, worst of 20 draws
-     - 51.5 dB
-     - 53.1 dB
+     - 47.3 dB
+     - 49.5 dB
      - `signoff sim signoff/umbra_drive.toml psrr --corner slow`, and the same with `--at vmid=0.64`
 
-The pfet without overdrive therefore costs no distortion at slow, where the THD at the balanced point is 1.8 dB worse, and 1.6 dB of supply rejection in the worst draw. The THD of -62.7 dBc at tt against -52.1 dBc at slow (typ) is therefore not recovered by balancing the inverters.
+The pfet without overdrive therefore costs no distortion at slow, where the THD at the balanced point is 2.0 dB worse, and it costs 2.2 dB of supply rejection in the worst draw. The THD of -59.6 dBc at tt against -50.9 dBc at slow (typ) is not recovered by balancing the inverters. The figures at vmid 0.7 V are those of the sign-off run of the README.
 
 Common mode
 -----------
@@ -138,21 +136,26 @@ Common mode
      - fast
    * - No input
      - ac_ol, out_cm_mv
-     - -5.6 mV
-     - 9.1 mV
-     - -10.9 mV
+     - -7.0 mV
+     - 8.9 mV
+     - 5.5 mV
    * - 100 mV DC at the input, 0.4 V at the output
      - wake, out_cm_mv
-     - 14.1 mV
-     - -15.3 mV
-     - 5.4 mV
+     - 6.4 mV
+     - -17.9 mV
+     - 16.4 mV
    * - 0.8 Vpp sine at the output
      - typ, out_cm_mv
-     - 4.6 mV
-     - -6.6 mV
-     - -2.4 mV
+     - -0.1 mV
+     - -7.8 mV
+     - 11.3 mV
 
-The figures are the output common mode less vmid, from `signoff sim signoff/umbra_drive.toml BENCH --corner X --samples 0` with each bench and corner of the table. Every one lies within 25 mV of vmid. The signal moves the common mode because the stage-2 diode and cross inverters see the whole output swing away from their own trip point, where the transconductances of their nfet and pfet differ. At slow the shift is -24 mV at full scale and at fast 16 mV. The ratio split in stage 1 sets the no-input figures against these shifts. The mismatch draws of ac_ol spread the no-input figure by a sigma of 2.3 mV at slow and 1.3 mV at fast (`signoff sim signoff/umbra_drive.toml ac_ol --corner slow`, 30 draws).
+The figures are the output common mode less vmid on the extracted core. The ac_ol figures come from `signoff sim signoff/umbra_drive.toml ac_ol --samples 0`, and the wake and typ figures from the sign-off run of the README. Every one lies within 25 mV of vmid. The signal moves the common mode because the stage-2 diode and cross inverters see the whole output swing away from their own trip point, where the transconductances of their nfet and pfet differ. At slow the shift is -27 mV at full scale and at fast 11 mV. The ratio split in stage 1 sets the no-input figures against these shifts. The mismatch draws of ac_ol in the same sign-off run spread the no-input figure by a sigma of 2.6 mV at tt, 3.9 mV at slow and 1.6 mV at fast (30 draws a corner).
+
+Neutralization on the extraction
+--------------------------------
+
+Cx1 and Cx2 were swept on the extracted core at the three corners (doc/cx_sweep.rst, written by ``make cx-sweep``). The wiring already couples each stage input to both of its outputs by more than the drawn capacitors, and Cd1 sets the dominant pole, so neither capacitor does much. Cx1 from 1.0 to 6.0 um a side lowers the phase margin from 50.9 to 49.4 degrees at tt and from 54.9 to 53.4 degrees at fast, because it adds to the capacitance of the stage-1 inputs more than it cancels. Cx2 from 1.2 to 4.0 um a side raises the bandwidth at slow from 10.7 to 10.9 MHz and the peaking at fast from 1.0 to 1.1 dB. Cx1 stays at 1.2 um a side and Cx2 at 2.6 um.
 
 Layout
 ------

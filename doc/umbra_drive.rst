@@ -61,7 +61,7 @@ Operation
 
 In operation ldo_en and core_en are high, the core is supplied from vdda and grounded through the footer, and the clamps are open. The gain is set by the resistor ratio of umbra_rnet, Rf / (Rs + Rin) with Rs the 1 kohm source, centred for the amplifier's finite loop gain.
 
-The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 6 clock periods for the LDO to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 1.09 us at every corner, in a transistor-level run of the sequencer alone with 50 fF on each output. In the wake bench the output settles before ready rises. Its last exit from the 0.5 % band comes 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them, so wake_us is set by ready's rise at 1.10 us. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
+The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 6 clock periods for the LDO to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 1.09 us at every corner, in a transistor-level run of the sequencer alone with 50 fF on each output. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core of the present sizing wake_us is 1.096 us at tt and fast and 1.097 us at slow, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
 
 The sequencer that the wake and typ benches simulate is the synthesised netlist, which has no clock tree yet. The routed sequencer will have clock buffers ahead of the clock gate and the synchroniser, and these switch at 10 MHz through the whole sleep. At 1.98 V every 0.1 pF switched at 10 MHz draws 2 uA against the 5 uA of the sleep row, so the clock may pass through small buffers or none ahead of the gate, and the wake bench must simulate the routed netlist with its wiring capacitance once the flow is built.
 
@@ -146,4 +146,4 @@ The wake and typ decks set ngspice's truncation-error tolerance to 1. At the def
 Run times
 ---------
 
-One psrr run takes 18 to 20 s (tt, one sample, `signoff sim signoff/umbra_drive.toml psrr --corner tt --samples 2`), so the 60 draws of the supply-rejection row take about 3.5 minutes on 5 cores. One wake run takes 11.8 minutes at tt (`signoff sim signoff/umbra_drive.toml wake --corner tt`), and the wake and typ benches at all three corners together took 12 minutes on 6 cores. The .ac benches take seconds each. The whole of `.ci/run` on a clean clone, with every row, both planted faults and the project's own tests, took 14 minutes on 8 cores.
+With the core extracted, one psrr run takes about 40 s, and one wake run about 18 minutes while the other runs of the sign-off share the 8 cores, against 12 minutes on the schematic core. The .ac benches take seconds each. The spec checks of `signoff run signoff/umbra_drive.toml` took 1386 s on 8 cores, with the wake and typ runs started after the short ones. The configuration now lists the long transients first, so that they start at once, and gives the wake runs a time-out of 30 minutes, as the typ runs have.

@@ -21,50 +21,55 @@ umbra_drive is a SKY130 hard macro that buffers a differential sensor signal int
 
 ## Results
 
-Figures from the schematic netlists at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). They are the values that `signoff run signoff/umbra_drive.toml` wrote to its `spec/values.csv` in the run of `.ci/run` on a clean clone of this design (sign-off 1.6c, 14 minutes on 8 cores). Rows with draws include the fixed-seed mismatch samples. No layout is drawn yet, so no figure is extracted.
+Figures from the netlists at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). umbra_core is simulated from its layout, extracted with capacitance only. umbra_rnet, umbra_pd, umbra_ldo and the sequencer stay schematic, so signoff labels every row "met on the schematic". The figures are the values that `signoff run signoff/umbra_drive.toml` wrote to its `spec/values.csv`, in a run on this design with sign-off 1.6c that took 23 minutes on 8 cores. Rows with draws include the fixed-seed mismatch samples.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Closed-loop gain, 100 kHz, woken by the sequencer | 3.84 (fast) | 3.99 | 4.04 (slow) | V/V | 3.7 to 4.3, 3.9 to 4.1 at tt | typ |
-| Open-loop differential gain, 30 draws a corner | 42.0 (slow) | 46.4 | 47.6 (tt) | dB | at least 40 | ac_ol |
-| Loop-gain phase margin | 55.9 (tt) | 55.9 | 67.2 (slow) | deg | at least 45 | stb |
-| Common-mode loop gain, peak | 0.14 (slow) | 0.17 | 0.19 (fast) | V/V | at most 1 | stb |
-| Closed-loop bandwidth | 17.7 (slow) | 41.6 | 54.1 (fast) | MHz | at least 10 | ac_cl |
-| Latch margin, 30 draws a corner | 18.7 (slow) | 41.6 | 68.5 (fast) | uS | above 0 | latch |
-| Supply rejection at 1 MHz, 20 draws a corner | 55.4 (slow) | | 93.1 (fast) | dB | at least 40 | psrr |
-| Wake from en to 0.5 % | 0.81 (fast) | 0.87 | 0.88 (slow) | us | at most 2 | wake |
-| Active current | 0.98 (slow) | 1.78 | 2.84 (fast) | mA | at most 2.5 at tt | wake |
-| Power-down current | 0.26 (slow) | 0.31 | 0.54 (fast) | uA | at most 5 | wake |
+| Closed-loop gain, 100 kHz, woken by the sequencer | 3.81 (fast) | 4.03 | 4.10 (slow) | V/V | 3.7 to 4.3, 3.9 to 4.1 at tt | typ |
+| Open-loop differential gain, 30 draws a corner | 40.3 (fast) | 50.1 | 54.3 (slow) | dB | at least 40 | ac_ol |
+| Loop-gain phase margin | 50.9 (tt) | 50.9 | 64.7 (slow) | deg | at least 45 | stb |
+| Common-mode loop gain, peak | 0.21 (fast) | 0.24 | 0.32 (slow) | V/V | at most 1 | stb |
+| Closed-loop bandwidth | 10.8 (slow) | 24.0 | 29.7 (fast) | MHz | at least 10 | ac_cl |
+| Latch margin, 30 draws a corner | 9.6 (slow) | 33.8 | 108.4 (fast) | uS | above 0 | latch |
+| Supply rejection at 1 MHz, 20 draws a corner | 47.3 (slow) | | 94.8 (fast) | dB | at least 40 | psrr |
+| Wake from en to ready and 0.5 % | 1.096 (tt) | 1.096 | 1.097 (slow) | us | at most 2 | wake |
+| Active current | 0.85 (slow) | 1.70 | 2.75 (fast) | mA | at most 2.5 at tt | wake |
+| Power-down current | 0.21 (slow) | 0.26 | 0.54 (fast) | uA | at most 5 | wake |
 | LDO dropout at 4.5 mA | 76 (tt) | 76 | 121 (fast) | mV | at most 200 | ldo |
-| LDO phase margin, amplifier as load | 67.3 (slow) | 85.9 | 88.4 (fast) | deg | at least 45 | ldo_stb |
-| THD, 0.8 Vpp out, 100 kHz (stretch) | -58.1 (tt) | -58.1 | -51.3 (slow) | dBc | at most -50 | typ |
-| Noise at 1 MHz, input-referred (stretch) | 19.7 (slow) | 20.4 | 21.6 (fast) | nV/rtHz | at most 20 | noise |
+| LDO phase margin, amplifier as load | 52.2 (slow) | 87.3 | 88.8 (fast) | deg | at least 45 | ldo_stb |
+| THD, 0.8 Vpp out, 100 kHz (stretch) | -59.6 (tt) | -59.6 | -50.9 (slow) | dBc | at most -50 | typ |
+| Noise at 1 MHz, input-referred (stretch) | 18.7 (tt) | 18.7 | 19.9 (fast) | nV/rtHz | at most 20 | noise |
+| Output common mode less vmid, no input | -7.0 (tt) | -7.0 | 8.9 (slow) | mV | within 25 of the plan | ac_ol |
+| Output common mode less vmid, 100 mV DC input | -17.9 (slow) | 6.4 | 16.4 (fast) | mV | within 25 of the plan | wake |
+| umbra_core area | | 14533 | | um2 | | layout |
 
-Typ is tt with no mismatch draw. The model, the sequencer's own benches in the sign-off run and its flow are not built yet, and are listed with every other open item in `signoff/pending`.
+Typ is tt with no mismatch draw, and the typical open-loop gain and latch margin are those of `signoff sim signoff/umbra_drive.toml ac_ol latch --samples 0`. The supply rejection has no typical figure, because with no draw the two halves cancel the ripple. The active current is bounded at tt only, and the slow and fast figures are those that the wake bench printed in the same run. The short benches also run at five crossings of the ranges (doc/crossings.rst), where the least phase margin is 47.2 degrees at ff, 1.98 V and -40 C. The model, the sequencer's own benches in the sign-off run and its flow are not built yet, and are listed with every other open item in `signoff/pending`.
+
+![umbra_core layout](doc/umbra_core_layout.png)
 
 ## Status
 
 | View | umbra_core | umbra_rnet | umbra_pd | umbra_ldo | umbra_seq |
 |---|---|---|---|---|---|
 | Schematic | xschem, generated by script | xschem | xschem | xschem | SystemVerilog, synthesised to sky130_fd_sc_hd |
-| Schematic simulation | every row met at three corners | met | met | met | met (wake, typ) |
-| Layout | not drawn | stays schematic | stays schematic | stays schematic | not placed |
-| Extracted simulation | none | | | | |
-| LVS | none | | | | |
-| DRC | none | | | | |
+| Schematic simulation | met at three corners | met | met | met | met (wake, typ) |
+| Layout | Magic, generated by script | stays schematic | stays schematic | stays schematic | not placed |
+| Extracted simulation | every amplifier row met, C only | | | | |
+| LVS | match (netgen) | | | | |
+| DRC | no errors (KLayout deck and Magic) | | | | |
 
-The last line of `signoff run` in `.ci/run` is SIGNOFF OPEN: every failing item is on the pending list.
+`signoff run signoff/umbra_core.toml` ends SIGNOFF PASS. The last line of `signoff run signoff/umbra_drive.toml` is SIGNOFF OPEN: every failing item is on the pending list. `signoff run signoff/umbra_crossings.toml` ends SIGNOFF PASS.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `make typ` | the main job: builds the netlists and runs the whole macro at typical, woken by its sequencer, with a 100 kHz sine |
-| `make test` | the tests: the project's own tests, then `signoff run signoff/umbra_drive.toml` |
+| `make test` | the tests: the project's own tests, then `signoff run` on signoff/umbra_core.toml, signoff/umbra_drive.toml and signoff/umbra_crossings.toml |
 
-`make corners` runs every bench at every corner, `make mc` the mismatch draws and `make wake` the wake bench. `make model`, `make flow` and `make layout lvs pex` are not built yet and fail with a message.
+`make corners` runs every bench at every corner, `make mc` the mismatch draws and `make wake` the wake bench. `make layout` draws the core in Magic, `make lvs` and `make pex` run signoff's checks of it, and `make layout-png` redraws its picture. `make crossings` runs the short benches at the crossings of the ranges and writes doc/crossings.rst, and `make cx-sweep` sweeps the neutralization capacitors on the extracted core and writes doc/cx_sweep.rst. `make model` and `make flow` are not built yet and fail with a message.
 
-The project needs the sign-off command `signoff`, which judges the benches, the lock and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The other tools are ngspice, xschem, Yosys, OpenROAD, Icarus Verilog and Tcl, with the sky130A PDK under `$PDK_ROOT` and the OpenROAD flow under `$FLOW_HOME`.
+The project needs the sign-off command `signoff`, which judges the benches, the lock and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The other tools are ngspice, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD, Icarus Verilog and Tcl, with the sky130A PDK under `$PDK_ROOT` and the OpenROAD flow under `$FLOW_HOME`.
 
 ## Layout of the project
 
@@ -74,7 +79,7 @@ The project needs the sign-off command `signoff`, which judges the benches, the 
 | `spice/umbra_drive.spice` | the hand-written top level above the leaves |
 | `rtl/` | the sequencer umbra_seq |
 | `benches/` | the ngspice decks, one a figure group |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the generator of the core schematic, the sequencer's synthesis and the kit table |
+| `signoff/` | the sign-off configurations of the macro, the drawn core and the crossings, the locked limits and the pending list |
+| `scripts/` | the core's device table with its schematic and layout generators, the layout picture, the sequencer's synthesis, the kit table and the sweep and crossing tables |
 | `tests/` | the sequencer's benches, the known-answer tests of the measurements, the planted faults |
 | `doc/` | the reference manual of each block, the design review and the design notes |
