@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The short benches run at the crossings of the specification's ranges of process, supply, temperature and passives, beyond the three corners of the sign-off. The table was written by scripts/crossings_table.tcl from the figures of ``signoff run signoff/umbra_crossings.toml`` (``make crossings``), simulated on the schematic netlist. Each row's limit is that of the row of the same name in signoff/umbra_drive.toml, and must hold at every crossing.
+The short benches run at the crossings of the specification's ranges of process, supply, temperature and passives, beyond the three corners of the sign-off. The table was written by scripts/crossings_table.tcl from the figures of ``signoff run signoff/umbra_crossings.toml`` (``make crossings``), with umbra_core simulated from its extracted layout and the other blocks from their schematics. Each row's limit is that of the row of the same name in signoff/umbra_drive.toml, and must hold at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -51,43 +51,43 @@ The short benches run at the crossings of the specification's ranges of process,
    * - ol_gain
      - at least 40
      - dB
-     - 43.62
-     - 46.41
-     - 46.5
-     - 44.8
-     - 43.78
+     - 41.88
+     - 49.37
+     - 50.98
+     - 49.93
+     - 41.95
    * - pm
      - at least 45
      - deg
-     - 59.03
-     - 57.28
-     - 55.29
-     - 67.32
-     - 59.96
+     - 54.79
+     - 55.02
+     - 47.17
+     - 63.99
+     - 56.74
    * - cm_loop
      - at most 1
      - V/V
-     - 0.1939
-     - 0.1732
-     - 0.1709
-     - 0.1415
-     - 0.186
+     - 0.2064
+     - 0.2386
+     - 0.2381
+     - 0.331
+     - 0.1971
    * - bw
      - at least 10
      - MHz
-     - 53.78
-     - 32.24
-     - 54.13
-     - 22.31
-     - 42.56
+     - 29.52
+     - 18.32
+     - 31.53
+     - 13.21
+     - 24.26
    * - latch_margin
      - at least 0
      - uS
-     - 62.09
-     - 36.91
-     - 46.51
-     - 23.25
-     - 62.66
+     - 90.51
+     - 30.7
+     - 36.64
+     - 15.68
+     - 92.34
    * - ldo_dropout
      - at most 200
      - mV
@@ -99,8 +99,8 @@ The short benches run at the crossings of the specification's ranges of process,
    * - ldo_pm
      - at least 45
      - deg
-     - 89.36
-     - 86.99
-     - 85.38
-     - 67.85
-     - 87.98
+     - 89.65
+     - 88.44
+     - 86.31
+     - 52.3
+     - 88.39

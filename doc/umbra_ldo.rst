@@ -157,7 +157,7 @@ The ldo_stb load is the core at the corner's own current, so the lightest load o
 Results
 -------
 
-The table comes from ``signoff sim signoff/umbra_drive.toml ldo ldo_stb --samples 0``, which runs both decks at tt, slow and fast on the netlist of the schematic.
+The table comes from ``signoff sim signoff/umbra_drive.toml ldo ldo_stb --samples 0``, which runs both decks at tt, slow and fast with the LDO's schematic and, in ldo_stb, the extracted core as its load.
 
 .. list-table::
    :header-rows: 1
@@ -182,26 +182,26 @@ The table comes from ``signoff sim signoff/umbra_drive.toml ldo ldo_stb --sample
      - 200 mV
    * - load_ma
      - the amplifier
-     - 1.40 mA
-     - 0.63 mA
-     - 2.54 mA
+     - 1.34 mA
+     - 0.49 mA
+     - 2.52 mA
      -
    * - pm_deg
      - the amplifier
-     - 85.9
-     - 67.4
-     - 88.4
+     - 87.3
+     - 52.2
+     - 88.8
      - 45
    * - Crossover
      - the amplifier
-     - 3.5 MHz
-     - 6.3 MHz
+     - 3.1 MHz
+     - 5.7 MHz
      - 3.0 MHz
      -
    * - psrr_ldo_db
      - the amplifier
-     - 22.5 dB
-     - 22.2 dB
+     - 22.6 dB
+     - 22.0 dB
      - 22.0 dB
      -
 

@@ -22,6 +22,7 @@ proc read_text {path} {
 set corners {}
 set conditions [dict create]
 set limits [dict create]
+set extracted {}
 set section ""
 set name ""
 foreach line [split [read_text $config] \n] {
@@ -37,6 +38,8 @@ foreach line [split [read_text $config] \n] {
             }
         } elseif {$name ne "" && $section eq {[[corner]]}} {
             dict set conditions $name $key $value
+        } elseif {$name ne "" && $section eq {[[cell]]} && $key eq "layout"} {
+            lappend extracted $name
         } elseif {$name ne "" && $section eq {[[spec]]} && $key in {min max}} {
             dict set limits $name "[expr {$key eq "min" ? "at least" : "at most"}] $value"
         }
@@ -67,13 +70,11 @@ foreach line $lines {
     }
     dict set figures $row $where [format %.4g $value]
     dict set figures $row unit $unit
-    dict lappend figures netlists $netlist
 }
-set netlists [lsort -unique [dict get $figures netlists]]
 
 set text "Crossings\n=========\n\n"
 append text "The short benches run at the crossings of the specification's ranges of process, supply, temperature and passives, beyond the three corners of the sign-off. "
-append text "The table was written by scripts/crossings_table.tcl from the figures of ``signoff run $config`` (``make crossings``), simulated on the [join $netlists { and }] netlist. "
+append text "The table was written by scripts/crossings_table.tcl from the figures of ``signoff run $config`` (``make crossings``), with [expr {[llength $extracted] ? "[join $extracted {, }] simulated from its extracted layout and the other blocks from their schematics" : "every block simulated from its schematic"}]. "
 append text "Each row's limit is that of the row of the same name in signoff/umbra_drive.toml, and must hold at every crossing.\n\n"
 
 append text ".. list-table::\n   :header-rows: 1\n\n   * - Corner\n     - Process\n     - vdd (V)\n     - Temperature (C)\n     - Resistors and capacitors\n"
