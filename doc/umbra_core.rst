@@ -244,3 +244,5 @@ The core_ol bench loads each output with 1 pF and biases the inputs through indu
 The largest wiring capacitance lies between o1n and o1p (503 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 13.4 fF (in1p to o1n) and 14.7 fF (in1n to o1p), and to the opposite output with 9.6 fF (in1p to o1p) and 8.2 fF (in1n to o1n). In stage 2 it gives 33.7 and 37.2 fF from each input to its own output and 19.0 and 21.6 fF to the opposite one. These are larger than Cx1 (3.6 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1. The clamp trunk runs on the left only and couples 9.9 fF to in1p against 4.1 fF to in1n. Clamp is held low while the amplifier is active, so this adds to the input capacitance of one side only, and it is the largest asymmetry of the extraction.
 
 Antenna and density rules were not run, and the extraction has no wire resistance.
+
+The core is four times as wide as it is high, because the stage-2 pfets (176 fingers) lie in one row. Folding that row in two would bring the core near a square, at the cost of longer output wiring and new couplings. It has not been done, and the block that places the core must take its present outline.
