@@ -146,4 +146,4 @@ The wake and typ decks set ngspice's truncation-error tolerance to 1. At the def
 Run times
 ---------
 
-With the core extracted, one psrr run takes about 40 s, and one wake run about 18 minutes while the other runs of the sign-off share the 8 cores, against 12 minutes on the schematic core. The .ac benches take seconds each. The spec checks of `signoff run signoff/umbra_drive.toml` took 1386 s on 8 cores, with the wake and typ runs started after the short ones. The configuration now lists the long transients first, so that they start at once, and gives the wake runs a time-out of 30 minutes, as the typ runs have.
+With the core extracted, one psrr run takes about 40 s and one wake run 18 to 21 minutes while the other runs of the sign-off share the 8 cores, against 12 minutes on the schematic core. The .ac benches take seconds each. signoff starts the wake runs after the short ones, whatever the order of the benches in the configuration, and in the run of `.ci/run` on a clean clone they began 6.5 minutes in and took 20.5 minutes. The wake runs therefore have a time-out of 30 minutes, as the typ runs have. The spec checks of `signoff run signoff/umbra_drive.toml` took 1670 s there, and the whole of `.ci/run` 28 minutes 45 s on 8 cores, close to the 30 minutes that CI aims at.

@@ -21,7 +21,7 @@ umbra_drive is a SKY130 hard macro that buffers a differential sensor signal int
 
 ## Results
 
-Figures from the netlists at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). umbra_core is simulated from its layout, extracted with capacitance only. umbra_rnet, umbra_pd, umbra_ldo and the sequencer stay schematic, so signoff labels every row "met on the schematic". The figures are the values that `signoff run signoff/umbra_drive.toml` wrote to its `spec/values.csv`, in a run on this design with sign-off 1.6c that took 23 minutes on 8 cores. Rows with draws include the fixed-seed mismatch samples.
+Figures from the netlists at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). umbra_core is simulated from its layout, extracted with capacitance only. umbra_rnet, umbra_pd, umbra_ldo and the sequencer stay schematic, so signoff labels every row "met on the schematic". The figures are the values that `signoff run signoff/umbra_drive.toml` wrote to its `spec/values.csv`, in the run of `.ci/run` on a clean clone of this design (sign-off 1.6c, 28 minutes 45 s on 8 cores). Rows with draws include the fixed-seed mismatch samples.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|
