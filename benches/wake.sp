@@ -78,12 +78,9 @@ foreach wake 1 2
   let outside = abs(out - final) gt 0.005 * abs(final)
   let exit = vecmax(time * outside * awake)
 
-  * ready must rise on a settled output that then stays in the band
-  let settled = ready_rise
-  if exit gt ready_rise
-    let settled = exit
-  end
-  let wake_us = 1e6 * (settled - $rise)
+  * ready must rise on a settled output that then stays in the band, so the
+  * wake is ready's rise whenever the run passes
+  let wake_us = 1e6 * (ready_rise - $rise)
   if exit ge ready_rise
     let wake_us = 1000
   end
