@@ -101,7 +101,9 @@ The kit's models are binned by finger width, and each bin has its own threshold.
 Operating point
 ---------------
 
-The ac_ol bench prints the common mode of the stage-1 outputs (stage1_cm_v), which sits at 0.74 V at tt, 0.58 V at slow and 0.86 V at fast (`signoff sim signoff/umbra_drive.toml ac_ol --samples 0`). The input common mode is held at vmid by the source, while the trip points fall at slow and rise at fast, and each stage has a common-mode gain near -1, so the stage-1 outputs move by about twice the shift of the stage-1 trip point. The inverters therefore run unbalanced away from tt. At slow the stage-1 signal pfet is left with almost no overdrive, and the nfet of the same inverter carries its current. At fast the stage-1 pfets keep only about 0.5 V of source-drain voltage, which is what limits the open-loop gain there.
+The ac_ol bench prints the common mode of the stage-1 outputs (stage1_cm_v), which sits at 0.74 V at tt, 0.58 V at slow and 0.86 V at fast (`signoff sim signoff/umbra_drive.toml ac_ol --samples 0`). The input common mode is held at vmid by the source, while the trip points fall at slow and rise at fast, and each stage has a common-mode gain near -1, so the stage-1 outputs move by about twice the shift of the stage-1 trip point. The inverters therefore run unbalanced away from tt.
+
+The operating point of every device was read at the three corners from the schematic netlist, which bins as the layout does, with a copy of the ac_ol deck that prints vgs, vth, vds and vdsat of each device (`signoff sim ... ac_ol --schematic`). The copy is not kept, because the extracted netlist renames the devices. Every device is in saturation at every corner. At tt every overdrive lies between 206 and 259 mV and every vds exceeds vdsat by at least 417 mV. At slow four devices run near threshold, with an overdrive of 12 to 23 mV: the stage-1 signal pfet (8 uA against 31 uA in its nfet), the stage-1 load nfets, the stage-2 signal nfet and the stage-2 load pfets. The other device of each of those inverters carries the current. At fast the stage-1 pfets keep only 0.52 V of source-drain voltage, and the signal pfet's vds exceeds its vdsat by 124 mV, the least margin of any device at any corner. This is what limits the open-loop gain there.
 
 The cost at slow was measured by moving vmid, and with it the input and output common mode, to 0.64 V, near the trip point of the stage-1 signal inverter at slow.
 

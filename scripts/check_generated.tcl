@@ -3,12 +3,7 @@
 
 cd [file dirname [file dirname [file normalize [info script]]]]
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source scripts/text_files.tcl
 
 set generated {xschem/umbra_core.sch scripts/umbra_core_sch.tcl}
 set failures 0
@@ -16,7 +11,7 @@ file mkdir build/generated
 foreach {path generator} $generated {
     set fresh build/generated/[file tail $path]
     exec tclsh $generator $fresh
-    if {[slurp $path] ne [slurp $fresh]} {
+    if {[read_text $path] ne [read_text $fresh]} {
         puts "FAIL: $path is not what $generator writes"
         incr failures
     }

@@ -11,12 +11,7 @@ if {![file exists $values]} {
     error "$values is missing: run make crossings first"
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source scripts/text_files.tcl
 
 # corners in the order of the configuration with their conditions, and the limits of the rows
 set corners {}

@@ -10,18 +10,7 @@ set config signoff/umbra_drive.toml
 set sweep_dir build/cx_sweep
 set path [expr {$argc > 0 ? [lindex $argv 0] : "doc/cx_sweep.rst"}]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source scripts/text_files.tcl
 
 # table side of one capacitor pair, as the table holds it
 proc table_side {table pair} {
@@ -126,23 +115,21 @@ set cx1_sides [lsort -real -unique [concat $cx1_sides $cx1_drawn]]
 set cx2_sides [lsort -real -unique [concat $cx2_sides $cx2_drawn]]
 file mkdir $sweep_dir
 
-# cx1 with cx2 as drawn
-set cx1_rows {}
-foreach side $cx1_sides {
-    set copy [make_copy cx1_$side [list CX1 $side CX2 $cx2_drawn]]
-    set figures [run_benches $copy stb]
-    lappend cx1_rows [concat [list "$side x $side"] [table_rows $figures stb]]
-    puts "cx1 $side done"
+# one capacitor pair over its sides with the other pair as drawn
+proc sweep {pair sides other other_side bench} {
+    set rows {}
+    foreach side $sides {
+        set name [string tolower $pair]_$side
+        set copy [make_copy $name [list $pair $side $other $other_side]]
+        set figures [run_benches $copy $bench]
+        lappend rows [concat [list "$side x $side"] [table_rows $figures $bench]]
+        puts "$name done"
+    }
+    return $rows
 }
 
-# cx2 with cx1 as drawn
-set cx2_rows {}
-foreach side $cx2_sides {
-    set copy [make_copy cx2_$side [list CX1 $cx1_drawn CX2 $side]]
-    set figures [run_benches $copy ac_cl]
-    lappend cx2_rows [concat [list "$side x $side"] [table_rows $figures ac_cl]]
-    puts "cx2 $side done"
-}
+set cx1_rows [sweep CX1 $cx1_sides CX2 $cx2_drawn stb]
+set cx2_rows [sweep CX2 $cx2_sides CX1 $cx1_drawn ac_cl]
 
 set corner_names [join $corners ", "]
 set text "Neutralization capacitor sweep\n==============================\n\n"

@@ -8,18 +8,7 @@ set out_dir build/measure_tests
 set time_limit 120
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source scripts/text_files.tcl
 
 # the bench's own .control block, exactly as written
 proc control_block {bench} {
