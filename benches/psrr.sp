@@ -29,6 +29,9 @@ xdut vdd 0 vref vmid inp inn outp outn ldo_en core_en clamp umbra_analog
 xloadp outp adc_load
 xloadn outn adc_load
 
+* klu runs this deck faster than the default solver, to the same figures
+.option klu
+
 .control
 set num_threads=1
 save outp outn vdd

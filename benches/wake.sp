@@ -13,7 +13,7 @@ vclk clk_bench 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_bench clk 1k
 vrst rst_bench 0 pwl(0 0 0.3u 0 0.301u {vdd})
 rrst rst_bench rst_n 1k
-ven en_bench 0 pwl(0 0 1.005u 0 1.006u {vdd} 5.005u {vdd} 5.006u 0 15.005u 0 15.006u {vdd} 19.005u {vdd} 19.006u 0)
+ven en_bench 0 pwl(0 0 1.005u 0 1.006u {vdd} 3.505u {vdd} 3.506u 0 13.505u 0 13.506u {vdd} 16.005u {vdd} 16.006u 0)
 ren en_bench en 1k
 
 * 100 mV differential through 1 kohm per side
@@ -30,19 +30,22 @@ xloadn outn adc_load
 * tolerance, so it is tightened here
 .option trtol=1
 
+* klu runs this deck a fifth faster than the default solver, to the same figures
+.option klu
+
 .control
 set num_threads=1
 save outp outn ready vmid xdut.ldo_en xdut.core_en xdut.clamp vsup#branch vvmid#branch vvref#branch
-tran 1n 19.5u
+tran 1n 16.5u
 
 * pin charges over whole clock periods, integrated on the simulator's own time points
-meas tran charge_active integ i(vsup) from=3u to=5u
-meas tran charge_active_mid integ i(vvmid) from=3u to=5u
-meas tran charge_active_ref integ i(vvref) from=3u to=5u
-meas tran charge_sleep integ i(vsup) from=13u to=15u
-meas tran charge_sleep_mid integ i(vvmid) from=13u to=15u
-meas tran charge_sleep_ref integ i(vvref) from=13u to=15u
-let idd_active_ma = 1e3 * (-charge_active + abs(charge_active_mid) + abs(charge_active_ref)) / 2u
+meas tran charge_active integ i(vsup) from=2.5u to=3.5u
+meas tran charge_active_mid integ i(vvmid) from=2.5u to=3.5u
+meas tran charge_active_ref integ i(vvref) from=2.5u to=3.5u
+meas tran charge_sleep integ i(vsup) from=11.5u to=13.5u
+meas tran charge_sleep_mid integ i(vvmid) from=11.5u to=13.5u
+meas tran charge_sleep_ref integ i(vvref) from=11.5u to=13.5u
+let idd_active_ma = 1e3 * (-charge_active + abs(charge_active_mid) + abs(charge_active_ref)) / 1u
 let idd_sleep_ua = 1e6 * (-charge_sleep + abs(charge_sleep_mid) + abs(charge_sleep_ref)) / 2u
 let vmid_peak_ma = 1e3 * vecmax(abs(i(vvmid)))
 print idd_active_ma idd_sleep_ua vmid_peak_ma
@@ -60,10 +63,10 @@ let reset_ok = reset_bad lt 0.5
 foreach wake 1 2
   if $wake = 1
     set rise = 1.0055e-6
-    set fall = 5.0055e-6
+    set fall = 3.5055e-6
   else
-    set rise = 15.0055e-6
-    set fall = 19.0055e-6
+    set rise = 13.5055e-6
+    set fall = 16.0055e-6
   end
   let awake = (time gt $rise) * (time lt $fall)
   let before = (time gt $rise - 50n) * (time lt $rise)

@@ -117,7 +117,7 @@ Cases
      - ready low for 100 ns inside the window
      - Fails, gain = 0
    * - wake_second_slower
-     - Last exits from the 0.5 % band at 2.63 and 16.93 us, pin currents of both signs
+     - Last exits from the 0.5 % band at 2.63 and 15.43 us, pin currents of both signs
      - wake_us = 1.624 then 1.924, final_v = 0.4, idd_active_ma = 1.5015, idd_sleep_ua = 3.5, vmid_peak_ma = 0.8
    * - wake_first_slower
      - As above with the two wakes swapped and the vmid and vref currents reversed
@@ -147,13 +147,13 @@ Cases
      - ready rises before en and never falls
      - Fails, wake_us = 1000 for both wakes
    * - wake_first_ready_early
-     - ready rises at 2.0 us, before the last exit from the band at 2.93 us, and at 16.9 us, after the last exit at 16.63 us
+     - ready rises at 2.0 us, before the last exit from the band at 2.93 us, and at 15.4 us, after the last exit at 15.13 us
      - wake_us = 1000 then 1.8955, out_cm_mv = 0
    * - wake_second_ready_early
-     - ready rises at 2.8 us, after the last exit at 2.33 us, and at 16.0 us, before the last exit at 16.93 us, with both outputs 20 mV below vmid
+     - ready rises at 2.8 us, after the last exit at 2.33 us, and at 14.5 us, before the last exit at 15.43 us, with both outputs 20 mV below vmid
      - wake_us = 1.7955 then 1000, out_cm_mv = -20
    * - wake_glitch_while_ready
-     - The output settles at 1.7 us and ready rises at 2.0 us, then the output leaves the band from 3.5 to 3.6 us. The second wake settles at 15.7 us and ready rises at 16.0 us
+     - The output settles at 1.7 us and ready rises at 2.0 us, then the output leaves the band from 2.9 to 2.96 us. The second wake settles at 14.2 us and ready rises at 14.5 us
      - wake_us = 1000 then 0.9955, out_cm_mv = 0
 
 The wake time is the later of ready's rise and the last exit from the band, and is failed when the output is outside the band at or after ready's rise. Each wake case puts an excursion out of the band after the output has first settled, so the last exit and not the first entry is taken, and the three ready cases tell a ready that rises on a settled output from one that rises early. The latch cases hold a 20 mV input offset, so both closed-loop stage outputs sit away from zero (one of them negative) and the unforced outputs are checked against a non-zero reference. The two unforced cases use ``.nodeset`` to start the held operating point in a latched state.
@@ -167,6 +167,6 @@ Listed misses
 
 Cases whose measurement is known to be wrong are listed in ``tests/measure_misses``, one case name and its reason per line. They are printed as listed misses and do not fail the run. A listed case that passes, or a listed name without a case, fails the run, so the list is cleaned up when a bench is fixed.
 
-wake_first_slower and wake_second_slower are listed. Their ready rises at 2.0 and 16.0 us, before the output's last exit from the band, so the wake deck fails both of their wakes. The cases still expect the last exit alone (1.924 and 1.624 us). The first entries of the list were five cases that showed faults in the decks, which were then mended (see the design notes): psrr_output_offset, psrr_no_ripple, typ_low_distortion, stb_two_crossings and wake_ready_early.
+wake_first_slower and wake_second_slower are listed. Their ready rises at 2.0 and 14.5 us, before the output's last exit from the band, so the wake deck fails both of their wakes. The cases still expect the last exit alone (1.924 and 1.624 us). The first entries of the list were five cases that showed faults in the decks, which were then mended (see the design notes): psrr_output_offset, psrr_no_ripple, typ_low_distortion, stb_two_crossings and wake_ready_early.
 
 The noise deck has no failing number. With a source that drives nothing, ngspice prints about 1.6e11 nV/rtHz, which fails the noise row by size, so noise has no failing case.

@@ -7,21 +7,21 @@
 * expect: vmid_peak_ma = 0.8 +- 0.001
 
 * sequencer outputs
-vldo_en xdut.ldo_en 0 pwl(0 0 1.1u 0 1.101u {vdd} 5.1u {vdd} 5.101u 0 15.1u 0 15.101u {vdd} 19.1u {vdd} 19.101u 0)
-vcore_en xdut.core_en 0 pwl(0 0 1.1u 0 1.101u {vdd} 5.1u {vdd} 5.101u 0 15.1u 0 15.101u {vdd} 19.1u {vdd} 19.101u 0)
-vclamp xdut.clamp 0 pwl(0 {vdd} 1.6u {vdd} 1.601u 0 5.1u 0 5.101u {vdd} 15.6u {vdd} 15.601u 0 19.1u 0 19.101u {vdd})
-vready ready 0 pwl(0 0 2u 0 2.001u {vdd} 5.1u {vdd} 5.101u 0 16u 0 16.001u {vdd} 19.1u {vdd} 19.101u 0)
+vldo_en xdut.ldo_en 0 pwl(0 0 1.1u 0 1.101u {vdd} 3.6u {vdd} 3.601u 0 13.6u 0 13.601u {vdd} 16.1u {vdd} 16.101u 0)
+vcore_en xdut.core_en 0 pwl(0 0 1.1u 0 1.101u {vdd} 3.6u {vdd} 3.601u 0 13.6u 0 13.601u {vdd} 16.1u {vdd} 16.101u 0)
+vclamp xdut.clamp 0 pwl(0 {vdd} 1.6u {vdd} 1.601u 0 3.6u 0 3.601u {vdd} 14.1u {vdd} 14.101u 0 16.1u 0 16.101u {vdd})
+vready ready 0 pwl(0 0 2u 0 2.001u {vdd} 3.6u {vdd} 3.601u 0 14.5u 0 14.501u {vdd} 16.1u {vdd} 16.101u 0)
 
 * differential output, split around vmid
-vout out 0 pwl(0 0 1.5u 0 1.7u 0.4 2.8u 0.4 2.85u 0.41 2.95u 0.4 5.1u 0.4 5.2u 0 15.5u 0 15.7u 0.4 16.5u 0.4 16.55u 0.41 16.65u 0.4 19.1u 0.4 19.2u 0)
+vout out 0 pwl(0 0 1.5u 0 1.7u 0.4 2.8u 0.4 2.85u 0.41 2.95u 0.4 3.6u 0.4 3.7u 0 14u 0 14.2u 0.4 15u 0.4 15.05u 0.41 15.15u 0.4 16.1u 0.4 16.2u 0)
 eoutp outp vmid out 0 0.5
 eoutn outn vmid out 0 -0.5
 
 * pins: 1.5 mA awake and 2 uA asleep from vdd, 1 uA out of vmid with a pulse of
 * 0.8 mA into it at the clamp, 0.5 uA into vref
 vsup vdd_bench 0 {vdd}
-isup vdd_bench 0 pwl(0 2u 1.2u 2u 1.201u 1.5m 5.1u 1.5m 5.101u 2u 15.2u 2u 15.201u 1.5m 19.1u 1.5m 19.101u 2u)
+isup vdd_bench 0 pwl(0 2u 1.2u 2u 1.201u 1.5m 3.6u 1.5m 3.601u 2u 13.7u 2u 13.701u 1.5m 16.1u 1.5m 16.101u 2u)
 vvmid vmid 0 {vmid}
-ivmid vmid 0 pwl(0 1u 5.1u 1u 5.15u -0.8m 5.2u 1u)
+ivmid vmid 0 pwl(0 1u 3.6u 1u 3.65u -0.8m 3.7u 1u)
 vvref vref 0 {vref}
 ivref 0 vref 0.5u
