@@ -7,6 +7,7 @@ PYTHON_EXE ?= python3
 LEAVES := umbra_core umbra_rnet umbra_pd umbra_ldo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac_ol stb ac_cl latch psrr wake ldo ldo_stb typ noise
+MODEL_PARAMS := model/umbra_drive_model.tt.params
 
 .PHONY: all netlist seq typ corners mc wake crossings cx-sweep model flow layout layout-png lvs pex test clean
 
@@ -66,7 +67,12 @@ lvs: layout build/xschem/umbra_core.spice
 pex: layout build/xschem/umbra_core.spice
 	$(SIGNOFF) run $(CORE) --only pex
 
-model flow:
+# the model fitted and checked at every corner, then the typical set that the logic bench reads
+model: all
+	$(SIGNOFF) sim $(CONFIG) model
+	cp build/model/tt/umbra_drive_model.params $(MODEL_PARAMS)
+
+flow:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 
@@ -74,6 +80,7 @@ test: all
 	tclsh scripts/check_generated.tcl
 	tclsh tests/run_seq_tests.tcl
 	tclsh tests/run_measure_tests.tcl
+	tclsh tests/run_fit_tests.tcl
 	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/umbra_crossings.toml

@@ -80,8 +80,8 @@ set release_ns [expr {$ldo_on_ns + $clamp_cycles * $period_ns}]
 set sleep_ns [expr {$release_ns + 900.0}]
 set footer_off_ns [expr {$sleep_ns + $period_ns}]
 set stop_ns [expr {$footer_off_ns + 200.0}]
-set timing [dict create vdd $vdd vref $vref ldo_on_ns $ldo_on_ns release_ns $release_ns \
-    sleep_ns $sleep_ns stop_ns $stop_ns reference_hz $reference_hz ripple_hz $ripple_hz]
+set timing [dict create vdd $vdd vref $vref vmid $vmid ldo_on_ns $ldo_on_ns release_ns $release_ns \
+    sleep_ns $sleep_ns footer_off_ns $footer_off_ns stop_ns $stop_ns reference_hz $reference_hz ripple_hz $ripple_hz]
 
 set bench_pins {* supplies and bench pins
 vsup vdd_bench 0 dc {vdd} ac 0
@@ -209,24 +209,8 @@ file mkdir $params_dir
 write_text $params_dir/umbra_drive_model.params $text
 
 # the model in Icarus
-set image model_bench.vvp
-if {[catch {exec iverilog -g2012 -o $image -P model_bench.PARAMS="[file normalize umbra_drive_model.params]" \
-        $root/model/umbra_drive_model.sv $root/benches/model.sv 2>@1} message]} {
-    fail "iverilog: $message"
-}
-set status [catch {exec vvp -n $image +vdd=$vdd +vref=$vref +vmid=$vmid +ldo_on_ns=$ldo_on_ns \
-        +release_ns=$release_ns +sleep_ns=$sleep_ns +footer_off_ns=$footer_off_ns 2>@1} output]
-write_text model_bench.log $output
-if {$status || [regexp {(?n)^(FATAL|ERROR|Error)} $output]} {
-    fail "the model bench failed, see [file normalize model_bench.log]"
-}
-set model [dict create]
-foreach name {model_final_v model_settle_ns model_gain_db model_bw_hz model_gain_1mhz model_psrr_db} {
-    set found [regexp -all -inline -line "^$name = (\\S+)\$" $output]
-    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
-        fail "the model bench printed no single $name, see [file normalize model_bench.log]"
-    }
-    dict set model $name [lindex $found 1]
+if {[catch {model_fit::run_model $root . umbra_drive_model.params $timing} model]} {
+    fail $model
 }
 
 # figures: transistors, fit, model

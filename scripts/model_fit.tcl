@@ -424,3 +424,31 @@ proc model_fit::params_text {params} {
     }
     return $text
 }
+
+# benches/model.sv on a parameter file; the model's figures, or an error
+proc model_fit::run_model {root folder params timing} {
+    dict with timing {}
+    set image $folder/model_bench.vvp
+    set log $folder/model_bench.log
+    if {[catch {exec iverilog -g2012 -o $image -P model_bench.PARAMS="[file normalize $params]" \
+            $root/model/umbra_drive_model.sv $root/benches/model.sv 2>@1} message]} {
+        error "iverilog: $message"
+    }
+    set status [catch {exec vvp -n $image +vdd=$vdd +vref=$vref +vmid=$vmid +ldo_on_ns=$ldo_on_ns \
+            +release_ns=$release_ns +sleep_ns=$sleep_ns +footer_off_ns=$footer_off_ns 2>@1} output]
+    set channel [open $log w]
+    puts $channel $output
+    close $channel
+    if {$status || [regexp {(?n)^(FATAL|ERROR|Error)} $output]} {
+        error "the model bench failed, see [file normalize $log]"
+    }
+    set model [dict create]
+    foreach name {model_final_v model_settle_ns model_gain_db model_bw_hz model_gain_1mhz model_psrr_db} {
+        set found [regexp -all -inline -line "^$name = (\\S+)\$" $output]
+        if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+            error "the model bench printed no single $name, see [file normalize $log]"
+        }
+        dict set model $name [lindex $found 1]
+    }
+    return $model
+}

@@ -17,6 +17,7 @@ module umbra_seq_reset_tb;
   int seed = 11;
   int passed = 0;
   int failed = 0;
+  int unknowns = 0;
   bit checking = 1'b0;
 
   umbra_seq dut (
@@ -45,6 +46,7 @@ module umbra_seq_reset_tb;
     // reduction xor, because Icarus gets $isunknown wrong on a concatenation
     if ((^{ldo_en, core_en, clamp, ready}) === 1'bx) begin
       failed++;
+      unknowns++;
       if (failed <= 10)
         $display("FAIL at %0.1f ns: unknown output %s (ldo_en %b core_en %b clamp %b ready %b)",
                  $realtime, phase, ldo_en, core_en, clamp, ready);
@@ -97,6 +99,7 @@ module umbra_seq_reset_tb;
       repeat (RUN_CYCLES) #(PERIOD) check_known("after release");
     join
 
+    $display("%0d unknown outputs", unknowns);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
