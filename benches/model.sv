@@ -168,6 +168,8 @@ module model_bench #(
     ldo_en = 1'b0;
     #(footer_off_ns - sleep_ns);
     core_en = 1'b0;
+
+    // awake again for the sine bursts
     offset_v = 0.0;
     ldo_en = 1'b1;
     core_en = 1'b1;

@@ -133,3 +133,20 @@ Clamp current into vmid at power-down
 The wake bench printed vmid_peak_ma = 1.23 at the fast corner, above the 1 mA that vmid may source or sink while clamped. The waveforms of a copy of the wake deck that saves them place the peak 0.1 us after clamp rose, on the edge where ldo_en and core_en fell together (5.31 us and 19.31 us). With the LDO off and the footer open, the charge on vdda left through the stage-2 pfets into the clamped outputs and through the clamps into vmid. Two smaller currents came from the clamped wait of the wake. While the LDO started, vmid fed the core through the clamps and the output pfets (0.98 mA at fast), and afterwards the clamps held the outputs against the core's own common mode, which lay below vmid at fast (0.30 mA).
 
 The sequencer now lowers ldo_en as clamp rises and core_en one period later, so that the footer drains vdda to vss while the outputs are held. The balanced common mode lowers the current of the clamped wait. The wake bench then printed vmid_peak_ma = 0.52 at slow, 0.59 at tt and 0.79 at fast (`signoff sim signoff/umbra_drive.toml wake --corner X --samples 0`). The clamps are unchanged. At fast the saved waveforms show three peaks of about 0.79 mA, all with vmid sourcing: as the footer turns on in the wake, as the LDO turns off, and as the footer turns off one period later.
+
+Model fit that missed the rail at slow and the bandwidth everywhere
+-------------------------------------------------------------------
+
+The first model bench took the sleeping level of vdda from the operating point that starts the wake run. With the LDO off the rail floats, and at slow the leakage left it at 0.905 V, so the rail seemed to rise by 0.486 V only and the fit stopped. After a drain the rail sleeps at 0.705 V at slow, and the level is now taken after the drain at the end of the run.
+
+A closed-loop fit with two poles and no zero put the bandwidth 7.4 % low at tt, 5.8 % at slow and 8.5 % at fast, with errors of up to 17 % in the response near the bandwidth, because the higher poles of both stages add phase there. A zero, which the fit places in the right half-plane near 100 MHz, brings the bandwidth within 0.7 % and the response within 3 %. The LDO's transfer from vdd to vdda peaks near 6 MHz at slow (0.50 V/V against 0.08 at 1 MHz), and a fit with one pole up to 10 MHz missed it by 150 %. It is now fitted from 10 kHz to 3 MHz with one zero and two poles, within 0.5 % at every corner.
+
+Model parameter file read too kindly
+------------------------------------
+
+The test of a garbled parameter file first passed: ``$sscanf`` with ``%f`` read 4.0x3 as 4.0 and stopped there. The model now reads each value as a word and rejects any character after the number. Icarus also refused to bind a string-typed parameter passed from a testbench to the model, so the model's PARAMS parameter is untyped.
+
+Logic bench with no reset edge
+------------------------------
+
+The first logic bench declared rst_n with its initial value low. No falling edge then reached the sequencer's asynchronous reset, and its outputs stayed unknown until the first clock, which the bench counted as a failure at 30 ns. rst_n is now driven low from the bench's initial block, as in the other sequencer benches.

@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
+// PARAMS is untyped, because Icarus does not bind a string-typed parameter that a
+// parent passes down
 module umbra_drive_model #(
-  parameter       PARAMS  = "",
-  parameter real   STEP_NS = 1.0
+  parameter      PARAMS  = "",
+  parameter real STEP_NS = 1.0
 ) (
   input  real  vdd,
   input  real  vref,
@@ -158,8 +160,8 @@ module umbra_drive_model #(
     real target;
     real headroom;
 
-    // rail: held for the LDO's delay after ldo_en, then a first-order rise to
-    // vref times the divider, which the model takes from the fitted level
+    // rail start: held for the LDO's delay, then a first-order rise to the
+    // regulated level, which follows vref
     target = vdda_active * vref / vref_nominal;
     if (ldo_en === 1'b1) begin
       if (ldo_on_since < 0) ldo_on_since = $realtime;
@@ -167,7 +169,8 @@ module umbra_drive_model #(
         rail = rail + (target - rail) * (1.0 - $exp(-STEP_NS / ldo_tau_ns));
     end else begin
       ldo_on_since = -1.0;
-      // with the footer open the rail has no path in the model, so it holds
+      // With the footer open the rail's charge can leave only through the clamps
+      // into vmid, which the model leaves out, so the rail holds.
       if (core_en === 1'b1)
         rail = rail + (vdda_sleep - rail) * (1.0 - $exp(-STEP_NS / drain_tau_ns));
     end
@@ -177,7 +180,8 @@ module umbra_drive_model #(
     if (ldo_en !== 1'b1) rail_ripple = 0.0;
     vdda = rail + rail_ripple;
 
-    // closed loop, started from rest when the clamps open
+    // closed loop, started from rest when the clamps open, its gain scaled by the
+    // rail's rise so that clamps opened on a rail that has not started give nothing
     if (clamp !== 1'b0 || core_en !== 1'b1) begin
       clear(AMPLIFIER);
       differential = 0.0;
