@@ -149,4 +149,4 @@ The test of a garbled parameter file first passed: ``$sscanf`` with ``%f`` read 
 Logic bench with no reset edge
 ------------------------------
 
-The first logic bench declared rst_n with its initial value low. No falling edge then reached the sequencer's asynchronous reset, and its outputs stayed unknown until the first clock, which the bench counted as a failure at 30 ns. rst_n is now driven low from the bench's initial block, as in the other sequencer benches.
+The first logic bench declared rst_n with its initial value low. No falling edge then reached the sequencer's asynchronous reset, and its outputs were still unknown at 30 ns, where the bench checks the reset state. rst_n is now driven low from the bench's initial block, as in the other sequencer benches.
