@@ -2,7 +2,6 @@ package require math::linearalgebra
 
 namespace eval model_fit {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable pi [expr {acos(-1.0)}]
 
     # sweeps of the rational fit, a fixed count so that every run does the same work
     variable sweeps 40
@@ -241,19 +240,6 @@ proc model_fit::fitted_bandwidth {parameters reference_hz} {
         }
     }
     return [expr {sqrt($low * $high)}]
-}
-
-# first-order rail transfer: DC gain, zero and pole
-proc model_fit::first_order {numerator denominator scale_hz} {
-    lassign $numerator b0 b1
-    lassign $denominator one a1
-    if {$a1 <= 0} {
-        error "the fitted rail pole is not stable (a1 $a1)"
-    }
-    if {$b0 == 0 || $b1 == 0} {
-        error "the fitted rail transfer has no finite zero"
-    }
-    return [dict create dc_gain $b0 zero_hz [expr {$scale_hz * $b0 / $b1}] pole_hz [expr {$scale_hz / $a1}]]
 }
 
 # value of a complex response at one of its frequencies, as a signed magnitude
