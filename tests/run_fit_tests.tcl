@@ -9,7 +9,6 @@ source scripts/model_fit.tcl
 set out_dir build/fit_tests
 set passed 0
 set failed 0
-set pi [expr {acos(-1.0)}]
 
 proc check {condition what} {
     global passed failed
@@ -113,7 +112,6 @@ proc write_columns {path points} {
 }
 
 proc make_folder {folder} {
-    global pi
     file delete -force $folder
     file mkdir $folder
     write_text $folder/model_ac.log "Circuit: synthetic\nout_cm_v = -7.000000e-03\ngain_db             =  1.210000e+01\nbw_hz               =  2.400000e+07 at=  2.400000e+07\n"
