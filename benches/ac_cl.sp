@@ -30,5 +30,6 @@ meas ac peak_db max gain
 let bw_mhz = bw_hz / 1e6
 let peaking_db = peak_db - gain_db
 print bw_mhz peaking_db
+wrdata ac_cl.dat gain
 .endc
 .end

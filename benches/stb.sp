@@ -62,6 +62,7 @@ if last_phase_deg lt phase_deg
 end
 let crossover_mhz = crossover_hz / 1e6
 print pm_deg crossover_mhz loop_dc_db
+wrdata stb.dat loop_db loop_deg
 
 * common-mode loop
 alterparam iacp=0

@@ -108,5 +108,6 @@ foreach wake 1 2
   let final_v = final
   print final_v wake_us out_cm_mv
 end
+wrdata wake.dat out v(ready) v(xdut.clamp) v(xdut.ldo_en)
 .endc
 .end

@@ -133,3 +133,13 @@ Clamp current into vmid at power-down
 The wake bench printed vmid_peak_ma = 1.23 at the fast corner, above the 1 mA that vmid may source or sink while clamped. The waveforms of a copy of the wake deck that saves them place the peak 0.1 us after clamp rose, on the edge where ldo_en and core_en fell together (5.31 us and 19.31 us). With the LDO off and the footer open, the charge on vdda left through the stage-2 pfets into the clamped outputs and through the clamps into vmid. Two smaller currents came from the clamped wait of the wake. While the LDO started, vmid fed the core through the clamps and the output pfets (0.98 mA at fast), and afterwards the clamps held the outputs against the core's own common mode, which lay below vmid at fast (0.30 mA).
 
 The sequencer now lowers ldo_en as clamp rises and core_en one period later, so that the footer drains vdda to vss while the outputs are held. The balanced common mode lowers the current of the clamped wait. The wake bench then printed vmid_peak_ma = 0.52 at slow, 0.59 at tt and 0.79 at fast (`signoff sim signoff/umbra_drive.toml wake --corner X --samples 0`). The clamps are unchanged. At fast the saved waveforms show three peaks of about 0.79 mA, all with vmid sourcing: as the footer turns on in the wake, as the LDO turns off, and as the footer turns off one period later.
+
+Sampling switch of the settling bench at slow
+---------------------------------------------
+
+The first settle deck reconnected the loads through transmission gates of nfet_01v8 (4 / 0.15 um) and pfet_01v8 (8 / 0.15 um). At slow it printed settle_ns = 1000, the failing number, while tt and fast read 86 and 68 ns. The waveform data showed the amplifier's output settled by 300 ns, and the capacitor voltage still approaching it with a time constant of about 160 ns at the end of the run. At 1.62 V and -40 C the switch on the 0.9 V side (outp) leaves the nfet about 0.7 V of gate drive and the pfet about 0.9 V, both close to their thresholds at ss. The gates are now nfet_01v8_lvt (8 / 0.15 um) and pfet_01v8_lvt (16 / 0.35 um), whose replicas in the same deck print 1448 ohm at 0.9 V and 161 ohm at 0.5 V at slow, and the capacitor voltage follows the output within 0.2 mV from 20 ns after the edge.
+
+Figures printed twice by the datasheet decks
+--------------------------------------------
+
+The first idd and psrr_ac decks measured their figures with ``meas`` under the names that they print, then overwrote them with the failing number when the macro was not awake or the ripple was missing. ``meas`` prints its own line, so the log held the measured value beside the failing one, and the known-answer cases idd_asleep and psrr_ac_no_ripple failed because a valid number was printed. ``meas`` now writes to a name of its own, and the figure is a ``let`` of it.

@@ -155,6 +155,45 @@ Cases
    * - wake_glitch_while_ready
      - The output settles at 1.7 us and ready rises at 2.0 us, then the output leaves the band from 3.5 to 3.6 us. The second wake settles at 15.7 us and ready rises at 16.0 us
      - wake_us = 1000 then 0.9955, out_cm_mv = 0
+   * - settle_exponential
+     - Capacitor voltage from -0.4 to 0.4 V with a time constant of 10 ns from 50 ns, replica switches of 300 and 120 ohm
+     - settle_ns = 82.94, which is 10 ns times ln(4000), switch_high_ohm = 300, switch_low_ohm = 120
+   * - settle_late_excursion
+     - As settle_exponential, then 1 mV out of the band from 300 to 310 ns
+     - settle_ns = 260
+   * - settle_never_connected
+     - Capacitors held at the opposite full scale
+     - Fails, settle_ns = 1000
+   * - settle_too_slow
+     - As settle_exponential with a time constant of 150 ns, still outside the band in the last 0.2 us
+     - Fails, settle_ns = 1000
+   * - cm_even
+     - Gain of four, common mode 10 mV above vmid plus 0.1 V per V squared of input
+     - out_cm_zero_mv = 10, out_cm_neg_mv = out_cm_pos_mv = out_cm_max_mv = 11, the 11.44 mV at the ends of the sweep lying outside full scale
+   * - cm_odd_negative
+     - Common mode 5 mV below vmid plus 0.1 V per V of input
+     - out_cm_neg_mv = -15, out_cm_pos_mv = 5, out_cm_max_mv = 15
+   * - cm_odd_positive
+     - As cm_odd_negative with the slope reversed
+     - out_cm_neg_mv = 5, out_cm_pos_mv = -15, out_cm_max_mv = 15
+   * - cm_no_gain
+     - Outputs held at vmid
+     - Fails, out_cm_max_mv = 1000
+   * - idd_known
+     - 1.8 kohm on the supply, 0.2 mA into vmid, 0.1 mA out of vref
+     - idd_low_ma = 1.2, idd_mid_ma = 1.3, idd_high_ma = 1.4
+   * - idd_pin_signs
+     - As idd_known with the vmid and vref currents reversed
+     - The same figures
+   * - idd_asleep
+     - Outputs at vmid below a supply of 1.8 V
+     - Fails, all three figures 1000
+   * - psrr_ac_known
+     - Three quarters of the bench ripple at the pin, 4 mV per V of it at the output through a 1 MHz pole, gain of four with a 2 MHz pole
+     - psrr_1mhz_db = 62.04, against 64.54 if the bench's ripple were taken for the pin's
+   * - psrr_ac_no_ripple
+     - 1 % of the bench ripple at the pin
+     - Fails, psrr_1mhz_db = 0
 
 The wake time is the later of ready's rise and the last exit from the band, and is failed when the output is outside the band at or after ready's rise. Each wake case puts an excursion out of the band after the output has first settled, so the last exit and not the first entry is taken, and the three ready cases tell a ready that rises on a settled output from one that rises early. The latch cases hold a 20 mV input offset, so both closed-loop stage outputs sit away from zero (one of them negative) and the unforced outputs are checked against a non-zero reference. The two unforced cases use ``.nodeset`` to start the held operating point in a latched state.
 

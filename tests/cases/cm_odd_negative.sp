@@ -1,0 +1,14 @@
+* bench: cm
+* expect: dc_gain = 4 +- 0.001
+* expect: out_cm_zero_mv = -5 +- 0.01
+* expect: out_cm_neg_mv = -15 +- 0.01
+* expect: out_cm_pos_mv = 5 +- 0.01
+* expect: out_cm_max_mv = 15 +- 0.01
+
+* common mode 5 mV below vmid plus 0.1 V per V of input, largest at negative full scale
+vvmid vmid 0 {vmid}
+vsp srcp vmid dc 0
+bsn srcn 0 v = 2 * v(vmid) - v(srcp)
+bin in 0 v = v(srcp) - v(srcn)
+boutp outp 0 v = v(vmid) - 0.005 + 0.1 * v(in) + 2 * v(in)
+boutn outn 0 v = v(vmid) - 0.005 + 0.1 * v(in) - 2 * v(in)
