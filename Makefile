@@ -8,7 +8,7 @@ LEAVES := umbra_core umbra_rnet umbra_pd umbra_ldo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac_ol stb ac_cl latch psrr wake ldo ldo_stb typ noise
 
-.PHONY: all netlist seq typ corners mc wake crossings cx-sweep model flow layout layout-png lvs pex test clean
+.PHONY: all netlist seq typ corners mc wake crossings cx-sweep model flow layout layout-png lvs pex datasheet datasheet-benches plots test clean
 
 all: netlist seq layout
 
@@ -65,6 +65,27 @@ lvs: layout build/xschem/umbra_core.spice
 
 pex: layout build/xschem/umbra_core.spice
 	$(SIGNOFF) run $(CORE) --only pex
+
+# the datasheet's benches, tables and plots. The characteristics and the wake curve come from the
+# whole sign-off run in DRIVE_SPEC, which DRIVE_RUN names, because a wake run takes 20 minutes a corner
+DATASHEET := signoff/umbra_datasheet.toml
+DRIVE_SPEC ?= build/signoff/umbra_drive/spec
+WAKE_DAT ?= $(DRIVE_SPEC)/wake/tt/wake.dat
+DATASHEET_RUN = the run of ``signoff run $(DATASHEET)`` by ``make datasheet`` at commit $(shell git describe --always --dirty)
+
+datasheet:
+	@test -n "$(DRIVE_RUN)" || { echo "make datasheet: DRIVE_RUN must name the run in $(DRIVE_SPEC)"; exit 1; }
+	$(MAKE) datasheet-benches
+	tclsh scripts/datasheet_table.tcl $(DRIVE_SPEC)/values.csv '$(DRIVE_RUN)'
+	tclsh scripts/datasheet_table.tcl build/signoff/umbra_datasheet/spec/values.csv '$(DATASHEET_RUN)' $(DATASHEET) doc/datasheet_benches.rst
+	$(MAKE) plots
+
+datasheet-benches: all
+	$(SIGNOFF) run -j 2 $(DATASHEET)
+
+plots:
+	command -v gnuplot >/dev/null || apt-get install -y --no-install-recommends gnuplot-nox
+	tclsh scripts/datasheet_plots.tcl -wake $(WAKE_DAT) -values $(DRIVE_SPEC)/values.csv
 
 model flow:
 	@echo "make $@: not built yet, see signoff/pending"
