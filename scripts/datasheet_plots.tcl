@@ -139,8 +139,8 @@ set y2tics 0.6
 set xlabel \"Time (us)\"
 set ylabel \"Differential output (V)\"
 set y2label \"Sequencer outputs (V)\"
-set key bottom right
+set key center right
 plot \"$wake\" using (\$1*1e6):2 with lines linewidth 1.5 linecolor rgb \"#1f77b4\" title \"outp - outn\", \\
      \"$wake\" using (\$5*1e6):6 axes x1y2 with lines linecolor rgb \"#7f7f7f\" title \"clamp\", \\
-     \"$wake\" using (\$7*1e6):8 axes x1y2 with lines linecolor rgb \"#2ca02c\" dashtype 2 title \"ldo_en\", \\
+     \"$wake\" using (\$7*1e6):8 axes x1y2 with lines linecolor rgb \"#2ca02c\" dashtype 2 title 'ldo\\_en', \\
      \"$wake\" using (\$3*1e6):4 axes x1y2 with lines linewidth 1.5 linecolor rgb \"#d62728\" title \"ready\""

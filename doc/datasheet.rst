@@ -1,0 +1,367 @@
+umbra_drive datasheet
+=====================
+
+umbra_drive is a SKY130 hard macro that drives the two 1 pF sampling capacitors of a SAR ADC from a differential sensor signal. It is a fully differential, inverter-based amplifier with a closed-loop gain of four: two Nauta transconductor stages with cross-coupled neutralization capacitors and res_high_po feedback. The amplifier runs from a 1.4 V rail that its own capless LDO makes from the shared 1.8 V supply, so a ripple on that supply reaches the outputs only through the LDO's rejection and the mismatch of the two halves. Between conversions the macro sleeps with both outputs clamped to vmid, and a small sequencer on the 1.8 V supply wakes it when en rises and raises ready once the outputs are valid.
+
+The figures below come from simulation only. umbra_core is simulated from its layout, extracted with capacitance only, and umbra_rnet, umbra_pd, umbra_ldo and the synthesised sequencer from their schematics and netlists. No silicon has been measured.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - LDO input and sequencer supply, shared with the chip's logic
+   * - vss
+     - ground
+     - 0 V
+     - substrate and return
+   * - vref
+     - input
+     - 0.9 V
+     - LDO reference, gate load only
+   * - vmid
+     - input
+     - 0.7 V
+     - clamp level of the outputs in power-down, and the common mode of the source
+   * - inp, inn
+     - input
+     - vmid +- 0.1 V
+     - signal, each through 1 kohm of source resistance
+   * - outp, outn
+     - output
+     - vmid +- 0.2 V
+     - to the ADC sampling capacitors, 1 pF each
+   * - clk
+     - input
+     - 1.8 V logic
+     - 10 MHz
+   * - en
+     - input
+     - 1.8 V logic, asynchronous
+     - high wakes the macro, low puts it to sleep
+   * - rst_n
+     - input
+     - 1.8 V logic, asynchronous
+     - low forces the power-down state
+   * - ready
+     - output
+     - 1.8 V logic
+     - high once the outputs are valid
+
+The differential gain is positive, so outp - outn follows inp - inn. Each input sees 4 kohm of res_high_po at tt (Rin) to the virtual ground at the stage-1 input, and the gain is set by Rf / (Rs + Rin) with Rs the 1 kohm of the source, so a source of another impedance changes the gain.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - vref
+     -
+     - 0.9
+     -
+     - V
+   * - vmid, and the common mode of the source
+     -
+     - 0.7
+     -
+     - V
+   * - Current that vmid must source or sink while the outputs are clamped
+     -
+     -
+     - 1
+     - mA
+   * - Differential input at the source, full scale
+     - -0.1
+     -
+     - 0.1
+     - V
+   * - Source resistance, each side
+     -
+     - 1
+     -
+     - kohm
+   * - Load, each output (cap_mim_m3_1)
+     -
+     - 1
+     -
+     - pF
+   * - Clock clk
+     -
+     - 10
+     -
+     - MHz
+
+Every figure is simulated at three corners, which span the ranges above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - fast
+     - ff
+     - 1.98
+     - 85
+     - low
+
+The short benches also run at five crossings of these ranges, listed in doc/crossings.rst.
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_table.rst
+
+The rows are those of the specification and of the sign-off configuration signoff/umbra_drive.toml, and their limits are the specification's. signoff labels every row "met on the schematic", because umbra_rnet, umbra_pd, umbra_ldo and the sequencer stay schematic. The typical supply rejection is the mean of the draws, because with no mismatch the two halves cancel the ripple. The active current is bounded at tt alone, and its other corners are in the next table.
+
+Further characteristics
+-----------------------
+
+The benches of signoff/umbra_datasheet.toml measure what an ADC designer needs beyond the specification's rows. They run outside CI, in ``make datasheet``. The specification sets no limit for most of them, so their rows are stretch rows with a bound of this document's own, which gates nothing. The common-mode row keeps the 25 mV of the plan (umbra_drive architecture, Budgets) and is judged.
+
+.. include:: datasheet_benches.rst
+
+The figures in the rest of this section come from the same run as the table. The benches, in the order of the table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Setup
+     - Figure
+   * - settle
+     - 100 mV DC differential at the source, so 0.4 V differential at the output. Each 1 pF load starts at the opposite full scale (-0.4 V differential) and is connected to its output at 50 ns through a kit transmission gate (nfet_01v8_lvt 8 / 0.15 um, pfet_01v8_lvt 16 / 0.35 um) driven by kit inverters
+     - last exit of the capacitor voltage from 0.05 % of its final value, from the switch's edge. Replicas of the switch print its on-resistance at 0.9 and 0.5 V (1448 and 161 ohm at slow, 269 and 135 ohm at tt)
+   * - cm
+     - .dc sweep of the source from -0.12 to 0.12 V differential, symmetric about vmid
+     - largest output common mode less vmid within full scale, and its values at -0.1, 0 and 0.1 V
+   * - idd
+     - .dc sweep of the supply from 1.62 to 1.98 V, 100 mV DC differential at the source, sequencer outputs held active by kit tie cells
+     - I(vdd) plus the magnitudes of I(vmid) and I(vref)
+   * - psrr_ac
+     - the circuit of the psrr bench with an .ac source on the bench supply, then on the signal
+     - the output's ripple referred to the input by the gain at each frequency, over the ripple at the vdd pin
+   * - ac_cl
+     - the closed-loop bandwidth bench
+     - peak of the closed-loop response above its 10 kHz value
+   * - stb
+     - the loop-gain bench, with its 10 mV differential step
+     - overshoot of the step
+
+The settling includes the charge that the capacitors share with the output at the switch's edge and the slew that follows, so it is a large-signal figure. In the waveform data of the slow run the capacitor voltage follows the output within 0.2 mV from 20 ns after the edge, so the figure is set by the amplifier and not by the switch. The output overshoots by up to 13 % before it settles (peak_v 0.456 V at tt against 0.403 V final). The bound of 300 ns is the settling share of the wake budget in the plan (umbra_drive architecture, Budgets).
+
+The common mode moves with the signal because the stage-2 loads see the whole output swing (doc/design_notes.rst, Output common mode at the corners). From no input to either end of full scale it moves from -7.0 to 6.4 mV at tt, from 8.9 to -17.9 mV at slow and from 5.5 to 16.4 mV at fast. The two ends agree within 0.01 mV at every corner.
+
+The supply current changes little with the supply, because the core runs from the LDO's fixed rail. Between 1.62 and 1.98 V it rises by 0.029 mA at tt, 0.015 mA at slow and 0.045 mA at fast. The .dc figure of 1.704 mA at tt and 1.8 V matches the 1.704 mA that the wake bench integrates from its transient, in which the sequencer also runs. At fast the macro draws 2.71 to 2.75 mA, above the 2.5 mA that the specification allows at tt.
+
+The small-signal rejection runs on two fixed-seed draws a corner, with the netlist of the psrr bench, so each draw is the same mismatch as the psrr bench's draw of the same number. On draw 1 it reads 66.05, 58.54 and 74.11 dB at 1 MHz at tt, slow and fast, against 66.05, 58.53 and 74.11 dB from the psrr bench's transient with the logic aggressor switching. The small-signal figure is one draw and no substitute for the 20 draws of the psrr row.
+
+Curves
+------
+
+.. figure:: datasheet_ac_cl.png
+
+   Closed-loop differential gain from the source, 1 pF per output, at the three corners. ac_cl, from the run named in the table of further characteristics.
+
+.. figure:: datasheet_stb.png
+
+   Differential loop gain and phase at the stage-1 inputs, from the Tian probe of the stb bench, at the three corners. The phase margin is 180 degrees plus the phase where the gain crosses 0 dB. From the run named in the table of further characteristics.
+
+.. figure:: datasheet_psrr.png
+
+   Input-referred rejection of a ripple on the vdd pin, small signal, on mismatch draw 1 at each corner (psrr_ac, from the run named in the table of further characteristics). The dots are the 1 MHz figures of the psrr bench's transient on the same draw, from the run named in the table of electrical characteristics.
+
+Above 1 MHz the rejection of some draws falls below 40 dB. On draw 1 at slow it dips to 38.4 dB near 7 MHz, and on draw 2 at slow it falls to 33.8 dB at 100 MHz. The specification bounds the rejection at 1 MHz only.
+
+Sequence and timing
+-------------------
+
+The sequencer samples en on the falling edge of clk through two flops, so en may change at any time. Its state register, counter and outputs run on the rising edge of a gated copy of clk, which is stopped in the two resting states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - ldo_en
+     - core_en
+     - clamp
+     - ready
+     - Next
+   * - OFF
+     - 0
+     - 0
+     - 1
+     - 0
+     - CLAMPED when the synchronised en is high
+   * - CLAMPED
+     - 1
+     - 1
+     - 1
+     - 0
+     - SETTLING after CLAMP_CYCLES = 6 periods, DRAINING if en falls
+   * - SETTLING
+     - 1
+     - 1
+     - 0
+     - 0
+     - ACTIVE after READY_CYCLES = 3 periods, DRAINING if en falls
+   * - ACTIVE
+     - 1
+     - 1
+     - 0
+     - 1
+     - DRAINING when the synchronised en is low
+   * - DRAINING
+     - 0
+     - 1
+     - 1
+     - 0
+     - OFF on the next period
+
+While clamp is high the clamps hold both outputs at vmid and a switch in umbra_core shorts the stage-1 outputs, so that the clamps carry only common-mode current. rst_n low gives the OFF state at once, whatever the clock.
+
+A wake takes the following steps at 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Periods
+     - Time
+   * - en to the second flop of the synchroniser
+     - 1 to 2 falling edges
+     - 0.1 to 0.2 us
+   * - to the next rising edge, where ldo_en and core_en rise with the clamps on
+     - half a period
+     - 0.05 us
+   * - clamped wait, in which the LDO starts and the core finds its operating point
+     - 6
+     - 0.6 us
+   * - clamps released, the outputs settle
+     - 3
+     - 0.3 us
+   * - en to ready
+     - 10.5 to 11.5
+     - 1.05 to 1.15 us
+
+The counts are fixed in the RTL for a clock of 10 MHz. A slower clock lengthens every step, while a faster one shortens the LDO's start below what the wake bench has covered.
+
+.. figure:: datasheet_wake.png
+
+   The first wake of the wake bench at tt, with 100 mV DC differential at the source. en rises at 1.005 us, 5 ns after a rising clock edge. ldo_en rises at 1.2 us, the clamps open at 1.8 us and ready rises at 2.1 us. From one run of ``signoff sim signoff/umbra_drive.toml wake --corner tt`` on the sources of commit 372c210, whose circuits are those of 5a0c024, because the CI run of 5a0c024 wrote no curve.
+
+In the CI run of commit 5a0c024, en to ready is 1.0955 us at tt and fast and 1.0965 us at slow (the wake row). The wake bench fails a wake whose output leaves the 0.5 % band after ready rises, so in that run the output had settled before ready rose, on both wakes at every corner. The wake bench has one phase of en against the clock, so the other end of the range in the table above is computed from the counts and was not simulated.
+
+A falling en reaches the state register after the same synchroniser delay. On that edge clamp rises, ready falls and ldo_en falls, and one period later core_en falls. The footer stays on for that period so that the charge left on vdda drains through the core to vss rather than through the clamps into vmid. The ADC must stop sampling when ready falls.
+
+Power-down
+----------
+
+In power-down the LDO's pass device is off and vdda floats, the footer is open, and the clamps hold both outputs at vmid. The clock still runs, and only the synchroniser and the clock gate see it. The power-down current (idd_sleep) counts I(vdd) plus the magnitudes of I(vmid) and I(vref) over whole clock periods at the end of a sleep of 10 us, because the leakage of the pass device flows through the floating rail and the core into vmid.
+
+vmid carries current at both transitions, against the 1 mA that it may source or sink while the outputs are clamped. The peak is printed by the wake bench as vmid_peak_ma, which is no row and so is not in the table. The run of the wake curve above printed 0.58 mA at tt, and the design notes record 0.52 mA at slow and 0.79 mA at fast (Clamp current into vmid at power-down). At fast the peaks come as the footer turns on in a wake, as the LDO turns off and as the footer turns off one period later, all with vmid sourcing.
+
+Behavioural model and its agreement
+-----------------------------------
+
+The specification asks for a real-number SystemVerilog model whose gain, poles, rail rejection and wake delay are fitted by Tcl from block simulations at each corner, and whose closed-loop bandwidth must match the transistors' within 15 %. The sequencer must also pass the stock OpenROAD flow with no negative slack at the slow and fast libraries with a 5 % derate, and with no routing violation. Neither was built at commit 5a0c024, so the rows model_bw_error, model_bw, logic_bench, reset_test, setup_slack, hold_slack and route_violations of the characteristics table read open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Run
+   * - Closed-loop bandwidth of the model against the transistors (model_bw_error, %)
+     - open, model not built
+     - open, model not built
+     - open, model not built
+     - none yet
+   * - Closed-loop bandwidth of the model (model_bw, MHz)
+     - open, model not built
+     - open, model not built
+     - open, model not built
+     - none yet
+
+.. list-table::
+   :header-rows: 1
+
+   * - Routed sequencer
+     - Value
+     - Run
+   * - Worst setup slack, slow and fast libraries, 5 % derate (ns)
+     - open, flow not built
+     - none yet
+   * - Worst hold slack, slow and fast libraries, 5 % derate (ns)
+     - open, flow not built
+     - none yet
+   * - Violations left by the detailed router
+     - open, flow not built
+     - none yet
+   * - Placed area of the sequencer (um2)
+     - open, flow not built
+     - none yet
+
+When the model and the flow are built, the two tables above take their figures and the name of the run that made them, and the characteristics table is regenerated from a whole sign-off run that holds their rows.
+
+Layout
+------
+
+.. figure:: umbra_core_layout.png
+
+   umbra_core as drawn by scripts/umbra_core_layout.tcl.
+
+Only umbra_core is drawn. Its outline is 248.9 by 58.4 um, or 14533 um2. In the CI run of commit 5a0c024, ``signoff run signoff/umbra_core.toml`` passed with no DRC violation, and its LVS matched 31 devices and 8 ports. umbra_rnet, umbra_pd and umbra_ldo exist as schematics only and the sequencer has not been placed, so the macro as a whole has no layout, outline or abstract yet, and its area is not known.
+
+Known limits
+------------
+
+* Only umbra_core is simulated from its layout. The other blocks carry estimated wire loads in their schematics, and the wiring between the blocks is not simulated.
+* The power-down current is simulated with the synthesised sequencer, which has no clock tree. The buffers and wiring of the routed sequencer switch at 10 MHz through the whole sleep, and every 0.1 pF of them draws 2 uA at 1.98 V against the 5 uA limit. This is open in signoff/pending until the wake bench runs the routed netlist.
+* The thinnest margins are the bandwidth at slow (10.8 MHz against 10), the open-loop gain of the worst draw at fast (40.3 dB against 40), the phase margin at ff, 1.98 V and -40 C (47.2 degrees against 45, doc/crossings.rst) and the LDO's phase margin at slow (52.2 degrees). The design notes record why a larger cross-pair ratio and a capacitor across Rf were not kept.
+* The gain is untrimmed and spans 3.81 at fast to 4.10 at slow at 100 kHz. It also depends on the 1 kohm source resistance.
+* The closed loop peaks by up to 1.45 dB (tt), and its step overshoots by up to 17.7 %, within the limits of a 45 degree margin but enough that the ADC must sample after the settling time and not at the first crossing of the final value.
+* The active current at fast is 2.7 mA, above the 2.5 mA bound that the specification sets at tt alone.
+* THD at slow is -50.9 dBc against the stretch row's -50 dBc.
+* The noise is an estimate from .noise, which ngspice runs on the operating point. The switching of the sequencer and of the ADC is not included.
+* The rejection is specified and simulated at 1 MHz. Above a few MHz it falls below 40 dB on some draws at slow.
+* The wake time has been simulated for one phase of en against the clock, and en to ready can vary by one clock period with that phase.
+* The real-number model, the sequencer's self-checking bench as a sign-off bench, and its OpenROAD flow are not built. Their rows are open, and every open item stands in signoff/pending.

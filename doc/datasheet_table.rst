@@ -1,0 +1,235 @@
+This table was written by scripts/datasheet_table.tcl from the figures of ``signoff run signoff/umbra_drive.toml`` in the CI run of commit 5a0c024 on a clean clone (sign-off 1.6c), read from its spec/values.csv and spec/table.md. Min and max are the least and greatest figure over the corners and draws, with the place of each in parentheses. Typ is the figure at tt with no mismatch, or the mean of the draws at tt where the row has draws only. Where a bench simulated umbra_core from its layout (extracted with capacitance only), the netlist says so, and the other blocks of that bench are schematics. A row that the run left open says so in place of its figures, with the reason from signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Corners
+     - Netlist
+     - Sign-off
+   * - ol_gain
+     - Open-loop differential DC gain, loaded, extracted core, every corner and mismatch
+     - 40.301 (fast, draw 20)
+     - 50.127 (mean)
+     - 54.347 (slow, draw 6)
+     - dB
+     - at least 40
+     - tt, slow, fast, 30 draws each
+     - ac_ol, umbra_core extracted
+     - met on the schematic
+   * - pm
+     - Differential loop-gain phase margin at a closed-loop gain of four, extracted core
+     - 50.889 (tt)
+     - 50.889
+     - 64.683 (slow)
+     - deg
+     - at least 45
+     - tt, slow, fast
+     - stb, umbra_core extracted
+     - met on the schematic
+   * - bw
+     - Closed-loop -3 dB bandwidth, 1 kohm source, 1 pF MIM load per output, extracted core
+     - 10.773 (slow)
+     - 24.043
+     - 29.654 (fast)
+     - MHz
+     - at least 10
+     - tt, slow, fast
+     - ac_cl, umbra_core extracted
+     - met on the schematic
+   * - cm_loop
+     - Largest magnitude over frequency of the positive common-mode loop gain through the feedback resistors
+     - 0.2055 (fast)
+     - 0.23703
+     - 0.32272 (slow)
+     - V/V
+     - at most 1
+     - tt, slow, fast
+     - stb, umbra_core extracted
+     - met on the schematic
+   * - latch_margin
+     - Smallest differential output conductance of either Nauta stage with its inputs held, every corner and mismatch
+     - 9.567 (slow, draw 6)
+     - 33.969 (mean)
+     - 108.44 (fast, draw 20)
+     - uS
+     - at least 0
+     - tt, slow, fast, 30 draws each
+     - latch, umbra_core extracted
+     - met on the schematic
+   * - psrr
+     - Input-referred rejection of a 1 MHz ripple on the 1.8 V pin while logic switches on it, with the LDO, every corner and mismatch
+     - 47.265 (slow, draw 3)
+     - 71.669 (mean)
+     - 94.845 (fast, draw 20)
+     - dB
+     - at least 40
+     - tt, slow, fast, 20 draws each
+     - psrr, umbra_core extracted
+     - met on the schematic
+   * - wake
+     - Enable to within 0.5 % of the final differential output, 100 mV DC differential input, with the sequencer
+     - 1.0955 (tt)
+     - 1.0955
+     - 1.0965 (slow)
+     - us
+     - at most 2
+     - tt, slow, fast
+     - wake, umbra_core extracted
+     - met on the schematic
+   * - idd_active
+     - Active current of the whole macro, typical
+     - -
+     - 1.7043
+     - -
+     - mA
+     - at most 2.5
+     - tt
+     - wake, umbra_core extracted
+     - met on the schematic
+   * - idd_sleep
+     - Power-down current, I(vdd) plus the magnitudes of I(vmid) and I(vref), over whole periods of the running clock at the end of a sleep of at least 10 us
+     - 0.21162 (slow)
+     - 0.26336
+     - 0.53845 (fast)
+     - uA
+     - at most 5
+     - tt, slow, fast
+     - wake, umbra_core extracted
+     - met on the schematic
+   * - ldo_dropout
+     - LDO dropout at the largest load current over corners
+     - 75.933 (tt)
+     - 75.933
+     - 121.27 (fast)
+     - mV
+     - at most 200
+     - tt, slow, fast
+     - ldo, schematic
+     - met on the schematic
+   * - ldo_pm
+     - LDO loop phase margin with the amplifier as its load
+     - 52.227 (slow)
+     - 87.255
+     - 88.797 (fast)
+     - deg
+     - at least 45
+     - tt, slow, fast
+     - ldo_stb, umbra_core extracted
+     - met on the schematic
+   * - gain_typ
+     - Whole macro woken by its sequencer, 100 kHz differential sine through 1 kohm per side, typical
+     - -
+     - 4.0289
+     - -
+     - V/V
+     - at least 3.9, at most 4.1
+     - tt
+     - typ, umbra_core extracted
+     - met on the schematic
+   * - gain
+     - Whole macro woken by its sequencer, 100 kHz differential sine through 1 kohm per side, every corner
+     - 3.8129 (fast)
+     - 4.0289
+     - 4.1026 (slow)
+     - V/V
+     - at least 3.7, at most 4.3
+     - tt, slow, fast
+     - typ, umbra_core extracted
+     - met on the schematic
+   * - thd
+     - THD at 0.8 Vpp differential output, 100 kHz, transistors
+     - -59.629 (tt)
+     - -59.629
+     - -50.918 (slow)
+     - dBc
+     - at most -50, stretch
+     - tt, slow, fast
+     - typ, umbra_core extracted
+     - met on the schematic (stretch)
+   * - noise
+     - Input-referred noise at 1 MHz at the source, input resistors included, estimated from .noise
+     - 18.741 (tt)
+     - 18.741
+     - 19.948 (fast)
+     - nV/rtHz
+     - at most 20, stretch
+     - tt, slow, fast
+     - noise, umbra_core extracted
+     - met on the schematic (stretch)
+   * - model_bw_error
+     - Closed-loop bandwidth of the fitted real-number model against the transistors at the same corner
+     - open
+     - open
+     - open
+     - %
+     - at most 15
+     - tt, slow, fast
+     - model
+     - not measured, pending: the real-number model and its Tcl fit are not built yet
+   * - model_bw
+     - The bandwidth row, on the fitted real-number model
+     - open
+     - open
+     - open
+     - MHz
+     - at least 10
+     - tt, slow, fast
+     - model
+     - not measured, pending: the real-number model and its Tcl fit are not built yet
+   * - logic_bench
+     - Failures of the self-checking sequencer bench around the model
+     - open
+     - open
+     - open
+     - 
+     - at most 0
+     - tt
+     - logic
+     - not measured, pending: the self-checking sequencer bench around the model is not built yet, so no logic bench runs here (the RTL benches run in make test)
+   * - reset_test
+     - Outputs unknown after reset in the Icarus reset test
+     - open
+     - open
+     - open
+     - 
+     - at most 0
+     - tt
+     - logic
+     - not measured, pending: the Icarus reset test runs in make test but is not yet a bench of this configuration
+   * - setup_slack
+     - Worst setup slack of the routed sequencer, slow and fast libraries, 5 % derate
+     - open
+     - open
+     - open
+     - ns
+     - at least 0
+     - tt
+     - flow
+     - not measured, pending: the sequencer has not been through the stock OpenROAD flow yet
+   * - hold_slack
+     - Worst hold slack of the routed sequencer, slow and fast libraries, 5 % derate
+     - open
+     - open
+     - open
+     - ns
+     - at least 0
+     - tt
+     - flow
+     - not measured, pending: the sequencer has not been through the stock OpenROAD flow yet
+   * - route_violations
+     - Violations left by the detailed router in the sequencer
+     - open
+     - open
+     - open
+     - 
+     - at most 0
+     - tt
+     - flow
+     - not measured, pending: the sequencer has not been through the stock OpenROAD flow yet
