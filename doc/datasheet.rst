@@ -153,7 +153,7 @@ The rows are those of the specification and of the sign-off configuration signof
 Further characteristics
 -----------------------
 
-The benches of signoff/umbra_datasheet.toml measure what an ADC designer needs beyond the specification's rows. They run outside CI, in ``make datasheet``. The specification sets no limit for most of them, so their rows are stretch rows with a bound of this document's own, which gates nothing. The common-mode row keeps the 25 mV of the plan (umbra_drive architecture, Budgets) and is judged.
+The benches of signoff/umbra_datasheet.toml measure what an ADC designer needs beyond the specification's rows. They run outside CI, in ``make datasheet``. The specification sets no limit for most of them, so their rows are stretch rows with a bound of this document's own, which gates nothing. The common-mode row keeps the 25 mV of the plan (umbra_drive architecture, Budgets) and is judged. The supply-current rows hold every corner to the 2.5 mA that the specification sets at tt, to show where it is exceeded. The bounds of 2.3 dB of peaking and 23 % of overshoot are what a two-pole loop with the 45 degrees of the pm row would show.
 
 .. include:: datasheet_benches.rst
 
@@ -190,7 +190,7 @@ The common mode moves with the signal because the stage-2 loads see the whole ou
 
 The supply current changes little with the supply, because the core runs from the LDO's fixed rail. Between 1.62 and 1.98 V it rises by 0.029 mA at tt, 0.015 mA at slow and 0.045 mA at fast. The .dc figure of 1.704 mA at tt and 1.8 V matches the 1.704 mA that the wake bench integrates from its transient, in which the sequencer also runs. At fast the macro draws 2.71 to 2.75 mA, above the 2.5 mA that the specification allows at tt.
 
-The small-signal rejection runs on two fixed-seed draws a corner, with the netlist of the psrr bench, so each draw is the same mismatch as the psrr bench's draw of the same number. On draw 1 it reads 66.05, 58.54 and 74.11 dB at 1 MHz at tt, slow and fast, against 66.05, 58.53 and 74.11 dB from the psrr bench's transient with the logic aggressor switching. The small-signal figure is one draw and no substitute for the 20 draws of the psrr row.
+The small-signal rejection runs on two fixed-seed draws a corner, with the netlist of the psrr bench, so each draw is the same mismatch as the psrr bench's draw of the same number. On draw 1 it reads 66.05, 58.54 and 74.11 dB at 1 MHz at tt, slow and fast, against 66.05, 58.53 and 74.11 dB from the psrr bench's transient with the logic aggressor switching. Two draws are no substitute for the 20 of the psrr row.
 
 Curves
 ------
