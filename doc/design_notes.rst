@@ -150,3 +150,13 @@ Logic bench with no reset edge
 ------------------------------
 
 The first logic bench declared rst_n with its initial value low. No falling edge then reached the sequencer's asynchronous reset, and its outputs were still unknown at 30 ns, where the bench checks the reset state. rst_n is now driven low from the bench's initial block, as in the other sequencer benches.
+
+Sampling switch of the settling bench at slow
+---------------------------------------------
+
+The first settle deck reconnected the loads through transmission gates of nfet_01v8 (4 / 0.15 um) and pfet_01v8 (8 / 0.15 um). At slow it printed settle_ns = 1000, the failing number, while tt and fast read 86 and 68 ns. The waveform data showed the amplifier's output settled by 300 ns, and the capacitor voltage still approaching it with a time constant of about 160 ns at the end of the run. At 1.62 V and -40 C the switch on the 0.9 V side (outp) leaves the nfet about 0.7 V of gate drive and the pfet about 0.9 V, both close to their thresholds at ss. The gates are now nfet_01v8_lvt (8 / 0.15 um) and pfet_01v8_lvt (16 / 0.35 um), whose replicas in the same deck print 1448 ohm at 0.9 V and 161 ohm at 0.5 V at slow, and the capacitor voltage follows the output within 0.2 mV from 20 ns after the edge.
+
+Figures printed twice by the datasheet decks
+--------------------------------------------
+
+The first idd and psrr_ac decks measured their figures with ``meas`` under the names that they print, then overwrote them with the failing number when the macro was not awake or the ripple was missing. ``meas`` prints its own line, so the log held the measured value beside the failing one, and the known-answer cases idd_asleep and psrr_ac_no_ripple failed because a valid number was printed. ``meas`` now writes to a name of its own, and the figure is a ``let`` of it.
