@@ -19,13 +19,28 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@
 
+FLOW_RUN := build/flow/results/sky130hd/umbra_seq/base
+FLOW_INPUTS := build/seq/umbra_seq.v flow/config.mk flow/constraint.sdc flow/tie_padding.tcl
+
+# the routed sequencer, with its clock tree and wiring
 seq: build/seq/umbra_seq.spice
 
 build/seq/umbra_seq.v: rtl/umbra_seq.sv scripts/synth_seq.tcl
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl
 
-build/seq/umbra_seq.spice: build/seq/umbra_seq.v scripts/seq_cdl.tcl
+build/seq/umbra_seq.spice: $(FLOW_RUN)/6_final.odb scripts/seq_cdl.tcl
 	openroad -no_init -exit scripts/seq_cdl.tcl
+
+# the stock OpenROAD flow from the synthesised netlist, always from a clean
+# folder, because ORFS does not track its own configuration
+flow: $(FLOW_RUN)/6_final.odb
+
+$(FLOW_RUN)/6_final.odb: $(FLOW_INPUTS)
+	rm -rf build/flow
+	@mkdir -p build/flow
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk finish >build/flow/make.log 2>&1 || { tail -30 build/flow/make.log; exit 1; }
+	@sed -n '/^Log /,/^Total /p' build/flow/make.log
+	@test -s $@
 
 # the whole macro at typical
 typ: all
@@ -66,7 +81,7 @@ lvs: layout build/xschem/umbra_core.spice
 pex: layout build/xschem/umbra_core.spice
 	$(SIGNOFF) run $(CORE) --only pex
 
-model flow:
+model:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

@@ -4,7 +4,11 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 
 set out_dir build/seq/tests
 set benches {umbra_seq_tb umbra_seq_reset_tb}
-set views {rtl rtl/umbra_seq.sv gate build/seq/umbra_seq.v}
+set views {
+    rtl rtl/umbra_seq.sv
+    gate build/seq/umbra_seq.v
+    route build/flow/results/sky130hd/umbra_seq/base/6_final.v
+}
 set time_limit 300
 set failures 0
 
