@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 FLOW_RUN := build/flow/results/sky130hd/umbra_seq/base
-FLOW_INPUTS := build/seq/umbra_seq.v flow/config.mk flow/constraint.sdc flow/tie_padding.tcl
+FLOW_INPUTS := build/seq/umbra_seq.v $(wildcard flow/*)
 
 # the routed sequencer, with its clock tree and wiring
 seq: build/seq/umbra_seq.spice

@@ -19,7 +19,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 40.48 40.8
 export CORE_AREA = 2.76 2.72 37.72 38.08
 export PLACE_DENSITY = 0.6
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1
+export PRE_GLOBAL_PLACE_TCL = flow/output_drivers.tcl
 
 # Only the gated clock gets a tree. A buffer between the clk pin and the clock
 # gate would switch through power-down and add to the sleep current.
