@@ -133,3 +133,18 @@ Clamp current into vmid at power-down
 The wake bench printed vmid_peak_ma = 1.23 at the fast corner, above the 1 mA that vmid may source or sink while clamped. The waveforms of a copy of the wake deck that saves them place the peak 0.1 us after clamp rose, on the edge where ldo_en and core_en fell together (5.31 us and 19.31 us). With the LDO off and the footer open, the charge on vdda left through the stage-2 pfets into the clamped outputs and through the clamps into vmid. Two smaller currents came from the clamped wait of the wake. While the LDO started, vmid fed the core through the clamps and the output pfets (0.98 mA at fast), and afterwards the clamps held the outputs against the core's own common mode, which lay below vmid at fast (0.30 mA).
 
 The sequencer now lowers ldo_en as clamp rises and core_en one period later, so that the footer drains vdda to vss while the outputs are held. The balanced common mode lowers the current of the clamped wait. The wake bench then printed vmid_peak_ma = 0.52 at slow, 0.59 at tt and 0.79 at fast (`signoff sim signoff/umbra_drive.toml wake --corner X --samples 0`). The clamps are unchanged. At fast the saved waveforms show three peaks of about 0.79 mA, all with vmid sourcing: as the footer turns on in the wake, as the LDO turns off, and as the footer turns off one period later.
+
+Clock buffers ahead of the clock gate
+-------------------------------------
+
+With the flow's default clock-tree settings, the first routed sequencer had nine clkbuf_8 that switch at 10 MHz through the whole power-down. The tree builder split clk into a net for the clock gate and one for the two synchroniser flops, gave each a root and branch buffers, and added three delay buffers to balance the two, besides three clkbuf_8 and a dummy load behind the gate. The sequencer alone then drew 4.38 uA from vdd in power-down at tt in a scratch transient (0.289 uA for the synthesised netlist), against the 5 uA of the whole macro. The tree is now built for the gated clock only, from clkbuf_2 and with no dummy load, so clk reaches the gate and the synchroniser with no buffer, and the routed sequencer draws 0.282 uA (doc/umbra_seq.rst).
+
+Clamp edges from port buffers sized for the load
+------------------------------------------------
+
+The first constraint file gave every output a load of 20 fF, and the flow put buf_2 port buffers on core_en and clamp, which drive 1.5 pF (the footer) and 0.6 pF (the clamps) in the macro. Once the constraint file gave each output its real load, the flow sized both buffers up to buf_8. The wake bench at tt then printed vmid_peak_ma = 2.07 (`signoff sim signoff/umbra_drive.toml wake --corner tt`), against 0.59 with the synthesised netlist and the 1 mA that vmid may carry. A scratch copy of that run, cut to the first wake and sleep, put the peaks on the edges of clamp: 1.72 mA as the clamps opened and 2.16 mA as they closed, with clamp switching in 0.3 and 0.9 ns. The charge of the clamp gates couples through their channels into vmid. With buf_2 in place of the buf_8 the same copy gave 0.58 and 0.76 mA. The flow now drives core_en and clamp with buf_1, which it inserts before global placement and may not resize or buffer, although the loads lie beyond the range that buf_1 is characterised for. The wake bench at tt then printed vmid_peak_ma = 0.553, and the cut copy gave 0.76 mA at fast. The flow's timing reports list two slew and two capacitance violations, on these two pins alone.
+
+Supply names in the routed netlist
+----------------------------------
+
+The first netlist written from the routed database kept the supply names VDD and VSS in the header and on every cell, although the script had renamed the two nets to vdd and vss. write_cdl names a net that reaches a pin by the pin's name, and the power grid gives each supply a pin. The script now renames the pins as well, and its header check fails on any other name.
