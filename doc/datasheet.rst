@@ -3,7 +3,7 @@ umbra_drive datasheet
 
 umbra_drive is a SKY130 hard macro that drives the two 1 pF sampling capacitors of a SAR ADC from a differential sensor signal. It is a fully differential, inverter-based amplifier with a closed-loop gain of four: two Nauta transconductor stages with cross-coupled neutralization capacitors and res_high_po feedback. The amplifier runs from a 1.4 V rail that its own capless LDO makes from the shared 1.8 V supply, so a ripple on that supply reaches the outputs only through the LDO's rejection and the mismatch of the two halves. Between conversions the macro sleeps with both outputs clamped to vmid, and a small sequencer on the 1.8 V supply wakes it when en rises and raises ready once the outputs are valid.
 
-The figures below come from simulation only. umbra_core is simulated from its layout, extracted with capacitance only, and umbra_rnet, umbra_pd, umbra_ldo and the synthesised sequencer from their schematics and netlists. No silicon has been measured.
+The figures below come from simulation only. umbra_core is simulated from its layout, extracted with capacitance only, umbra_rnet, umbra_pd and umbra_ldo from their schematics, and the sequencer from its routed netlist with the wiring capacitance of each net. No silicon has been measured.
 
 Pins
 ----
@@ -153,7 +153,7 @@ The rows are those of the specification and of the sign-off configuration signof
 Further characteristics
 -----------------------
 
-The benches of signoff/umbra_datasheet.toml measure what an ADC designer needs beyond the specification's rows. They run outside CI, in ``make datasheet``. The specification sets no limit for most of them, so their rows are stretch rows with a bound of this document's own, which gates nothing. The common-mode row keeps the 25 mV of the plan (umbra_drive architecture, Budgets) and is judged. The supply-current rows hold every corner to the 2.5 mA that the specification sets at tt, to show where it is exceeded. The bounds of 2.3 dB of peaking and 23 % of overshoot are what a two-pole loop with the 45 degrees of the pm row would show.
+The benches of signoff/umbra_datasheet.toml measure what an ADC designer needs beyond the specification's rows. CI runs them after the sign-off of the macro, and ``make datasheet`` runs them on their own. The specification sets no limit for most of them, so their rows are stretch rows with a bound of this document's own, which gates nothing. The common-mode row keeps the 25 mV of the plan (umbra_drive architecture, Budgets) and is judged. The supply-current rows are judged at tt, against the 2.5 mA that the specification sets there. The wake bench gives the active current at the other corners (0.85 mA at slow and 2.75 mA at fast in the same run). The bounds of 2.3 dB of peaking and 23 % of overshoot are what a two-pole loop with the 45 degrees of the pm row would show.
 
 .. include:: datasheet_benches.rst
 
@@ -188,7 +188,7 @@ The settling includes the charge that the capacitors share with the output at th
 
 The common mode moves with the signal because the stage-2 loads see the whole output swing (doc/design_notes.rst, Output common mode at the corners). From no input to either end of full scale it moves from -7.0 to 6.4 mV at tt, from 8.9 to -17.9 mV at slow and from 5.5 to 16.4 mV at fast. The two ends agree within 0.01 mV at every corner.
 
-The supply current changes little with the supply, because the core runs from the LDO's fixed rail. Between 1.62 and 1.98 V it rises by 0.029 mA at tt, 0.015 mA at slow and 0.045 mA at fast. The .dc figure of 1.704 mA at tt and 1.8 V matches the 1.704 mA that the wake bench integrates from its transient, in which the sequencer also runs. At fast the macro draws 2.71 to 2.75 mA, above the 2.5 mA that the specification allows at tt.
+The supply current changes little with the supply, because the core runs from the LDO's fixed rail. Between 1.62 and 1.98 V it rises by 0.029 mA at tt. The .dc figure of 1.704 mA at 1.8 V matches the 1.704 mA that the wake bench integrates from its transient, in which the sequencer also runs. An earlier run of this bench at every corner gave a rise of 0.015 mA at slow and 0.045 mA at fast, and 2.71 to 2.75 mA at fast, above the 2.5 mA that the specification allows at tt.
 
 The small-signal rejection runs on two fixed-seed draws a corner, with the netlist of the psrr bench, so each draw is the same mismatch as the psrr bench's draw of the same number. On draw 1 it reads 66.05, 58.54 and 74.11 dB at 1 MHz at tt, slow and fast, against 66.05, 58.53 and 74.11 dB from the psrr bench's transient with the logic aggressor switching. Two draws are no substitute for the 20 of the psrr row.
 
@@ -284,9 +284,9 @@ The counts are fixed in the RTL for a clock of 10 MHz. A slower clock lengthens 
 
 .. figure:: datasheet_wake.png
 
-   The first wake of the wake bench at tt, with 100 mV DC differential at the source. en rises at 1.005 us, 5 ns after a rising clock edge. ldo_en rises at 1.2 us, the clamps open at 1.8 us and ready rises at 2.1 us. From one run of ``signoff sim signoff/umbra_drive.toml wake --corner tt`` on the sources of commit 372c210, whose circuits are those of 5a0c024, because the CI run of 5a0c024 wrote no curve.
+   The first wake of the wake bench at tt, with 100 mV DC differential at the source. en rises at 1.005 us, 5 ns after a rising clock edge. ldo_en rises at 1.2 us, the clamps open at 1.8 us and ready rises at 2.1 us. From the run of .ci/run on a clean clone of commit 7420178.
 
-In the CI run of commit 5a0c024, en to ready is 1.0955 us at tt and fast and 1.0965 us at slow (the wake row). The wake bench fails a wake whose output leaves the 0.5 % band after ready rises, so in that run the output had settled before ready rose, on both wakes at every corner. The wake bench has one phase of en against the clock, so the other end of the range in the table above is computed from the counts and was not simulated.
+In that run en to ready is 1.0965 us at tt and slow and 1.0955 us at fast (the wake row). The wake bench fails a wake whose output leaves the 0.5 % band after ready rises, so in that run the output had settled before ready rose, on both wakes at every corner. The wake bench has one phase of en against the clock, so the other end of the range in the table above is computed from the counts and was not simulated.
 
 A falling en reaches the state register after the same synchroniser delay. On that edge clamp rises, ready falls and ldo_en falls, and one period later core_en falls. The footer stays on for that period so that the charge left on vdda drains through the core to vss rather than through the clamps into vmid. The ADC must stop sampling when ready falls.
 
@@ -295,12 +295,14 @@ Power-down
 
 In power-down the LDO's pass device is off and vdda floats, the footer is open, and the clamps hold both outputs at vmid. The clock still runs, and only the synchroniser and the clock gate see it. The power-down current (idd_sleep) counts I(vdd) plus the magnitudes of I(vmid) and I(vref) over whole clock periods at the end of a sleep of 10 us, because the leakage of the pass device flows through the floating rail and the core into vmid.
 
-vmid carries current at both transitions, against the 1 mA that it may source or sink while the outputs are clamped. The peak is printed by the wake bench as vmid_peak_ma, which is no row and so is not in the table. The run of the wake curve above printed 0.58 mA at tt, and the design notes record 0.52 mA at slow and 0.79 mA at fast (Clamp current into vmid at power-down). At fast the peaks come as the footer turns on in a wake, as the LDO turns off and as the footer turns off one period later, all with vmid sourcing.
+The routed sequencer is simulated with its clock tree, which is built for the gated clock only, so that no buffer ahead of the clock gate switches through the sleep (doc/umbra_seq.rst). In the run of .ci/run on a clean clone of commit 7420178 the power-down current is 0.26 uA at tt, 0.21 uA at slow and 0.54 uA at fast.
+
+vmid carries current at both transitions, against the 1 mA that it may source or sink while the outputs are clamped. The wake bench prints its peak, and the row vmid_clamp_current of the sign-off configuration, added after that run, holds it to 1 mA at every corner. In that run it is 0.56 mA at tt, 0.46 mA at slow and 0.79 mA at fast. At fast the peaks come as the footer turns on in a wake, as the LDO turns off and as the footer turns off one period later, all with vmid sourcing (doc/design_notes.rst, Clamp current into vmid at power-down).
 
 Behavioural model and its agreement
 -----------------------------------
 
-The specification asks for a real-number SystemVerilog model whose gain, poles, rail rejection and wake delay are fitted by Tcl from block simulations at each corner, and whose closed-loop bandwidth must match the transistors' within 15 %. The sequencer must also pass the stock OpenROAD flow with no negative slack at the slow and fast libraries with a 5 % derate, and with no routing violation. Neither was built at commit 5a0c024, so the rows model_bw_error, model_bw, logic_bench, reset_test, setup_slack, hold_slack and route_violations of the characteristics table read open.
+The real-number SystemVerilog model (model/umbra_drive_model.sv, doc/umbra_drive_model.rst) has the closed-loop gain with two poles and a zero, the output common mode, the rail's transfer to the output and the wake. Its parameters are fitted at each corner by the model bench from short simulations of umbra_analog on the same netlists as the other benches, and the model's closed-loop bandwidth is then measured in Icarus the way ac_cl measures the transistors'. The model of one draw's supply rejection stands for that draw only, and no row judges it.
 
 .. list-table::
    :header-rows: 1
@@ -309,38 +311,42 @@ The specification asks for a real-number SystemVerilog model whose gain, poles, 
      - tt
      - slow
      - fast
-     - Run
-   * - Closed-loop bandwidth of the model against the transistors (model_bw_error, %)
-     - open, model not built
-     - open, model not built
-     - open, model not built
-     - none yet
+   * - Closed-loop bandwidth of the transistors, umbra_core extracted (MHz)
+     - 24.04
+     - 10.77
+     - 29.65
    * - Closed-loop bandwidth of the model (model_bw, MHz)
-     - open, model not built
-     - open, model not built
-     - open, model not built
-     - none yet
+     - 24.15
+     - 10.78
+     - 29.77
+   * - Bandwidth error of the model (model_bw_error, %)
+     - 0.44
+     - 0.08
+     - 0.40
+   * - Settling into 0.5 % after the clamps open, transistors and model (ns)
+     - 66 and 98
+     - 119 and 107
+     - 48 and 64
+
+The figures are from the run of .ci/run on a clean clone of commit 7420178. The sequencer's own bench runs the RTL around the model with its committed typical parameters, and the reset test runs on the RTL and the synthesised netlist. Both printed no failure in that run.
+
+The sequencer passes the stock OpenROAD flow with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries of the PDK timed together with a 5 % derate (doc/umbra_seq.rst).
 
 .. list-table::
    :header-rows: 1
 
    * - Routed sequencer
      - Value
-     - Run
    * - Worst setup slack, slow and fast libraries, 5 % derate (ns)
-     - open, flow not built
-     - none yet
+     - 4.38
    * - Worst hold slack, slow and fast libraries, 5 % derate (ns)
-     - open, flow not built
-     - none yet
+     - 0.12
    * - Violations left by the detailed router
-     - open, flow not built
-     - none yet
-   * - Placed area of the sequencer (um2)
-     - open, flow not built
-     - none yet
+     - 0
+   * - Die of the sequencer (um2)
+     - 1652
 
-When the model and the flow are built, the two tables above take their figures and the name of the run that made them, and the characteristics table is regenerated from a whole sign-off run that holds their rows.
+The slack and violations are from the same run, and the die is that of the flow's floorplan.
 
 Layout
 ------
@@ -349,14 +355,14 @@ Layout
 
    umbra_core as drawn by scripts/umbra_core_layout.tcl.
 
-Only umbra_core is drawn. Its outline is 248.9 by 58.4 um, or 14533 um2. In the CI run of commit 5a0c024, ``signoff run signoff/umbra_core.toml`` passed with no DRC violation, and its LVS matched 31 devices and 8 ports. umbra_rnet, umbra_pd and umbra_ldo exist as schematics only and the sequencer has not been placed, so the macro as a whole has no layout, outline or abstract yet, and its area is not known.
+umbra_core is drawn in Magic. Its outline is 248.9 by 58.4 um, or 14533 um2. In the run of .ci/run on a clean clone of commit 7420178, ``signoff run signoff/umbra_core.toml`` passed with no DRC violation, and its LVS matched. The sequencer is placed and routed alone by the OpenROAD flow on a die of 40.48 by 40.80 um, checked by the detailed router only, with no DRC or LVS of its GDS. umbra_rnet, umbra_pd and umbra_ldo exist as schematics only, so the macro as a whole has no layout, outline or abstract yet, and its area is not known.
 
 Known limits
 ------------
 
 * Only umbra_core is simulated from its layout. The other blocks carry estimated wire loads in their schematics, and the wiring between the blocks is not simulated.
-* The power-down current is simulated with the synthesised sequencer, which has no clock tree. The buffers and wiring of the routed sequencer switch at 10 MHz through the whole sleep, and every 0.1 pF of them draws 2 uA at 1.98 V against the 5 uA limit. This is open in signoff/pending until the wake bench runs the routed netlist.
-* The thinnest margins are the bandwidth at slow (10.8 MHz against 10), the open-loop gain of the worst draw at fast (40.3 dB against 40), the phase margin at ff, 1.98 V and -40 C (47.2 degrees against 45, doc/crossings.rst) and the LDO's phase margin at slow (52.2 degrees). The design notes record why a larger cross-pair ratio and a capacitor across Rf were not kept.
+* The sequencer's drivers of core_en and clamp are buf_1 cells, which the flow may not resize. Their loads (1.5 and 0.6 pF) lie beyond the range that buf_1 is characterised for, so the flow's report lists their slew and capacitance, and their edges are judged at transistor level by the wake bench alone. A stronger driver coupled up to 2.2 mA into vmid through the clamps (doc/design_notes.rst).
+* The thinnest margins are the bandwidth at slow (10.8 MHz against 10), the sequencer's hold slack (0.12 ns, from the first synchroniser flop to the second at the fast library), the open-loop gain of the worst draw at fast (40.3 dB against 40), the phase margin at ff, 1.98 V and -40 C (47.2 degrees against 45, doc/crossings.rst) and the LDO's phase margin at slow (52.2 degrees). The design notes record why a larger cross-pair ratio and a capacitor across Rf were not kept.
 * The gain is untrimmed and spans 3.81 at fast to 4.10 at slow at 100 kHz. It also depends on the 1 kohm source resistance.
 * The closed loop peaks by up to 1.45 dB (tt), and its step overshoots by up to 17.7 %, within the limits of a 45 degree margin but enough that the ADC must sample after the settling time and not at the first crossing of the final value.
 * The active current at fast is 2.7 mA, above the 2.5 mA bound that the specification sets at tt alone.
@@ -364,4 +370,4 @@ Known limits
 * The noise is an estimate from .noise, which ngspice runs on the operating point. The switching of the sequencer and of the ADC is not included.
 * The rejection is specified and simulated at 1 MHz. Above a few MHz it falls below 40 dB on some draws at slow.
 * The wake time has been simulated for one phase of en against the clock, and en to ready can vary by one clock period with that phase.
-* The real-number model, the sequencer's self-checking bench as a sign-off bench, and its OpenROAD flow are not built. Their rows are open, and every open item stands in signoff/pending.
+* The model's settling after the clamps open differs from the transistors' by up to 32 ns, and its rail transfer is that of one mismatch draw.

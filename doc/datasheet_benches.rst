@@ -1,4 +1,4 @@
-This table was written by scripts/datasheet_table.tcl from the figures of the run of ``signoff run signoff/umbra_datasheet.toml`` by ``make datasheet`` at commit b760f21, read from its spec/values.csv and spec/table.md. Min and max are the least and greatest figure over the corners and draws, with the place of each in parentheses. Typ is the figure at tt with no mismatch, or the mean of the draws at tt where the row has draws only. Where a bench simulated umbra_core from its layout (extracted with capacitance only), the netlist says so, and the other blocks of that bench are schematics. A row that the run left open says so in place of its figures, with the reason from signoff/pending.
+This table was written by scripts/datasheet_table.tcl from the figures of the run of .ci/run on a clean clone of commit 7420178 (25 minutes 37 s on 8 cores), read from its spec/values.csv and spec/table.md. Min and max are the least and greatest figure over the corners and draws, with the place of each in parentheses. Typ is the figure at tt with no mismatch, or the mean of the draws at tt where the row has draws only. Where a bench simulated umbra_core from its layout (extracted with capacitance only), the netlist says so, and the other blocks of that bench are schematics. A row that the run left open says so in place of its figures, with the reason from signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -35,34 +35,34 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - idd_low_supply
      - Active current at a supply of 1.62 V, input 100 mV DC differential
-     - 0.84614 (slow)
+     - -
      - 1.6875
-     - 2.7081 (fast)
+     - -
      - mA
      - at most 2.5, stretch
-     - tt, slow, fast
+     - tt
      - idd, umbra_core extracted
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
    * - idd_mid_supply
      - Active current at a supply of 1.8 V, input 100 mV DC differential
-     - 0.8548 (slow)
+     - -
      - 1.704
-     - 2.7342 (fast)
+     - -
      - mA
      - at most 2.5, stretch
-     - tt, slow, fast
+     - tt
      - idd, umbra_core extracted
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
    * - idd_high_supply
      - Active current at a supply of 1.98 V, input 100 mV DC differential
-     - 0.86144 (slow)
+     - -
      - 1.7166
-     - 2.7537 (fast)
+     - -
      - mA
      - at most 2.5, stretch
-     - tt, slow, fast
+     - tt
      - idd, umbra_core extracted
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
    * - psrr_small_signal
      - Input-referred supply rejection at 1 MHz, small signal, two fixed-seed mismatch draws
      - 58.541 (slow, draw 1)

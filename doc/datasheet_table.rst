@@ -1,4 +1,4 @@
-This table was written by scripts/datasheet_table.tcl from the figures of ``signoff run signoff/umbra_drive.toml`` in the CI run of commit 5a0c024 on a clean clone (sign-off 1.6c), read from its spec/values.csv and spec/table.md. Min and max are the least and greatest figure over the corners and draws, with the place of each in parentheses. Typ is the figure at tt with no mismatch, or the mean of the draws at tt where the row has draws only. Where a bench simulated umbra_core from its layout (extracted with capacitance only), the netlist says so, and the other blocks of that bench are schematics. A row that the run left open says so in place of its figures, with the reason from signoff/pending.
+This table was written by scripts/datasheet_table.tcl from the figures of the run of .ci/run on a clean clone of commit 7420178 (25 minutes 37 s on 8 cores), read from its spec/values.csv and spec/table.md. Min and max are the least and greatest figure over the corners and draws, with the place of each in parentheses. Typ is the figure at tt with no mismatch, or the mean of the draws at tt where the row has draws only. Where a bench simulated umbra_core from its layout (extracted with capacitance only), the netlist says so, and the other blocks of that bench are schematics. A row that the run left open says so in place of its figures, with the reason from signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ This table was written by scripts/datasheet_table.tcl from the figures of ``sign
      - met on the schematic
    * - wake
      - Enable to within 0.5 % of the final differential output, 100 mV DC differential input, with the sequencer
-     - 1.0955 (tt)
-     - 1.0955
+     - 1.0955 (fast)
+     - 1.0965
      - 1.0965 (slow)
      - us
      - at most 2
@@ -86,7 +86,7 @@ This table was written by scripts/datasheet_table.tcl from the figures of ``sign
    * - idd_active
      - Active current of the whole macro, typical
      - -
-     - 1.7043
+     - 1.7042
      - -
      - mA
      - at most 2.5
@@ -95,9 +95,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of ``sign
      - met on the schematic
    * - idd_sleep
      - Power-down current, I(vdd) plus the magnitudes of I(vmid) and I(vref), over whole periods of the running clock at the end of a sleep of at least 10 us
-     - 0.21162 (slow)
-     - 0.26336
-     - 0.53845 (fast)
+     - 0.21178 (slow)
+     - 0.26416
+     - 0.53842 (fast)
      - uA
      - at most 5
      - tt, slow, fast
@@ -165,71 +165,71 @@ This table was written by scripts/datasheet_table.tcl from the figures of ``sign
      - met on the schematic (stretch)
    * - model_bw_error
      - Closed-loop bandwidth of the fitted real-number model against the transistors at the same corner
-     - open
-     - open
-     - open
+     - 0.082614 (slow)
+     - 0.43767
+     - 0.43767 (tt)
      - %
      - at most 15
      - tt, slow, fast
-     - model
-     - not measured, pending: the real-number model and its Tcl fit are not built yet
+     - model, real-number model fitted to umbra_core extracted
+     - met on the schematic
    * - model_bw
      - The bandwidth row, on the fitted real-number model
-     - open
-     - open
-     - open
+     - 10.782 (slow)
+     - 24.148
+     - 29.771 (fast)
      - MHz
      - at least 10
      - tt, slow, fast
-     - model
-     - not measured, pending: the real-number model and its Tcl fit are not built yet
+     - model, real-number model fitted to umbra_core extracted
+     - met on the schematic
    * - logic_bench
      - Failures of the self-checking sequencer bench around the model
-     - open
-     - open
-     - open
+     - -
+     - 0
+     - -
      - 
      - at most 0
      - tt
-     - logic
-     - not measured, pending: the self-checking sequencer bench around the model is not built yet, so no logic bench runs here (the RTL benches run in make test)
+     - logic, RTL and synthesised sequencer in Icarus
+     - met
    * - reset_test
      - Outputs unknown after reset in the Icarus reset test
-     - open
-     - open
-     - open
+     - -
+     - 0
+     - -
      - 
      - at most 0
      - tt
-     - logic
-     - not measured, pending: the Icarus reset test runs in make test but is not yet a bench of this configuration
+     - logic, RTL and synthesised sequencer in Icarus
+     - met
    * - setup_slack
      - Worst setup slack of the routed sequencer, slow and fast libraries, 5 % derate
-     - open
-     - open
-     - open
+     - -
+     - 4.38
+     - -
      - ns
      - at least 0
      - tt
-     - flow
-     - not measured, pending: the sequencer has not been through the stock OpenROAD flow yet
+     - flow, routed sequencer, the flow's reports
+     - met
    * - hold_slack
      - Worst hold slack of the routed sequencer, slow and fast libraries, 5 % derate
-     - open
-     - open
-     - open
+     - -
+     - 0.12
+     - -
      - ns
      - at least 0
      - tt
-     - flow
-     - not measured, pending: the sequencer has not been through the stock OpenROAD flow yet
+     - flow, routed sequencer, the flow's reports
+     - met
    * - route_violations
      - Violations left by the detailed router in the sequencer
-     - open
-     - open
-     - open
+     - -
+     - 0
+     - -
      - 
      - at most 0
      - tt
-     - flow
-     - not measured, pending: the sequencer has not been through the stock OpenROAD flow yet
+     - flow, routed sequencer, the flow's reports
+     - met

@@ -61,9 +61,9 @@ Operation
 
 In operation ldo_en and core_en are high, the core is supplied from vdda and grounded through the footer, and the clamps are open. The gain is set by the resistor ratio of umbra_rnet, Rf / (Rs + Rin) with Rs the 1 kohm source, centred for the amplifier's finite loop gain.
 
-The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 6 clock periods for the LDO to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 1.09 us at every corner, in a transistor-level run of the sequencer alone with 50 fF on each output. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core of the present sizing wake_us is 1.096 us at tt and fast and 1.097 us at slow, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
+The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 6 clock periods for the LDO to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 1.09 us at every corner, in a transistor-level run of the sequencer alone with 50 fF on each output. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core with the routed sequencer, in the run of `.ci/run` on a clean clone of commit 7420178, wake_us is 1.0965 us at tt and slow and 1.0955 us at fast, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
 
-The sequencer that the wake and typ benches simulate is the synthesised netlist, which has no clock tree yet. The routed sequencer will have clock buffers ahead of the clock gate and the synchroniser, and these switch at 10 MHz through the whole sleep. At 1.98 V every 0.1 pF switched at 10 MHz draws 2 uA against the 5 uA of the sleep row, so the clock may pass through small buffers or none ahead of the gate, and the wake bench must simulate the routed netlist with its wiring capacitance once the flow is built.
+The sequencer that the wake and typ benches simulate is the routed one. `make seq` takes the synthesised netlist through the stock OpenROAD flow and writes the final database as SPICE against the PDK's cells, with the wiring capacitance of each net from the flow's extraction lumped to ground (doc/umbra_seq.rst). The clock tree is built for the gated clock only, so clk reaches the clock gate and the two synchroniser flops with no buffer, and nothing ahead of the gate switches through the sleep but the wire. core_en and clamp are driven by buf_1 cells that the flow may not resize, because a stronger driver's edges coupled current into vmid through the clamps (see the design notes).
 
 In power-down the LDO's pass device is off and vdda floats, the footer is open, and the clamps hold both outputs at vmid. The leakage of the pass device flows through the floating rail and the core's pfets into vmid, so the sleep current counts the magnitude of the vmid and vref currents beside the vdd current.
 
@@ -89,8 +89,11 @@ Blocks
      - xschem
      - capless LDO with a sense port for the loop probe (doc/umbra_ldo.rst)
    * - umbra_seq
-     - SystemVerilog, synthesised to sky130_fd_sc_hd
-     - the sequencer, simulated as the PDK's transistors
+     - SystemVerilog, synthesised to sky130_fd_sc_hd and routed by the OpenROAD flow
+     - the sequencer, simulated as the PDK's transistors from its routed netlist (doc/umbra_seq.rst)
+   * - umbra_drive_model
+     - real-number SystemVerilog
+     - the model of umbra_analog, fitted at each corner (doc/umbra_drive_model.rst)
    * - umbra_drive
      - hand-written SPICE
      - the top level, with umbra_analog (every analog block) beneath it
@@ -138,12 +141,23 @@ Every figure comes from a plain ngspice deck in ``benches/`` that includes ``spi
    * - ldo_stb
      - .ac with a Tian probe between vdda and sense, the amplifier as the load
      - LDO phase margin, LDO rejection at 1 MHz
+   * - model
+     - command: three short ngspice decks of umbra_analog, the Tcl fit and the model in Icarus
+     - closed-loop bandwidth of the model and its error against the transistors at the same corner
+   * - logic
+     - command, no corner: the RTL sequencer around the model in Icarus, and the reset test on the RTL and the synthesised netlist
+     - failures of the sequencer bench, unknown outputs after reset
+   * - flow
+     - command, no corner: the reports of the OpenROAD flow that make seq ran
+     - worst setup and hold slack over the slow and fast libraries with a 5 % derate, violations left by the detailed router
+
+The datasheet's own benches (settle, cm, idd and psrr_ac, with ac_cl and stb again for their curves) are judged in signoff/umbra_datasheet.toml, which CI runs after the others. They give the settling to 0.05 % after the loads are reconnected from the opposite full scale, the output common mode against a DC differential input, the active current against the supply, and the small-signal rejection against frequency (doc/datasheet.rst). ac_cl, stb and wake write their curves with wrdata for the datasheet's plots.
 
 The measurements of every deck are tested against circuits of ideal elements with known answers (doc/measure_tests.rst).
 
-The wake and typ decks set ngspice's truncation-error tolerance to 1. At the default of 7 the flops of the PDK's cells flip falsely on clock edges, because their internal nodes carry no junction capacitance (doc/design_notes.rst).
+The wake and typ decks set ngspice's truncation-error tolerance to 1. At the default of 7 the flops of the PDK's cells flip falsely on clock edges, because their internal nodes carry no junction capacitance (doc/design_notes.rst). The wake, typ and psrr decks use the KLU solver. At tt it gave the figures of the default solver to five digits or more (psrr on its first draw, wake and typ with no draw) and took a fifth less time.
 
 Run times
 ---------
 
-With the core extracted, one psrr run takes about 40 s and one wake run 18 to 21 minutes while the other runs of the sign-off share the 8 cores, against 12 minutes on the schematic core. The .ac benches take seconds each. signoff starts the wake runs after the short ones, whatever the order of the benches in the configuration, and in the run of `.ci/run` on a clean clone they began 6.5 minutes in and took 20.5 minutes. The wake runs therefore have a time-out of 30 minutes, as the typ runs have. The spec checks of `signoff run signoff/umbra_drive.toml` took 1670 s there, and the whole of `.ci/run` 28 minutes 45 s on 8 cores, close to the 30 minutes that CI aims at.
+In the run of `.ci/run` on a clean clone of commit 7420178, with the core extracted and the other runs of the sign-off sharing the 8 cores, one psrr run took 60 to 75 s, one wake run 14 to 15 minutes and one typ run 6 to 8 minutes. The .ac benches take seconds each, a run of the model bench about 12 s and the logic and flow benches a second. signoff starts the wake runs after the supply-rejection draws, whatever the order of the benches in the configuration, and in that run they began 7.8 minutes in. The wake and typ runs have a time-out of 30 minutes. The spec checks of `signoff run signoff/umbra_drive.toml` took 1381 s, the OpenROAD flow under a minute, and the whole of `.ci/run` 25 minutes 37 s, within the 30 minutes that CI aims at. The wake deck was 19.5 us long before, with 4 us awake in each wake, and ran with the default solver, and a wake run then took 25 minutes in the same setting.

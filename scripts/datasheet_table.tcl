@@ -124,7 +124,7 @@ foreach line [lrange $lines 1 end] {
     if {[dict exists $row_keys $row unit] && $unit ne [dict get $row_keys $row unit]} {
         error "unread line in $values, $row is in [dict get $row_keys $row unit]: $line"
     }
-    if {$netlist ni {schematic extracted model}} {
+    if {$netlist ni {schematic extracted model configured}} {
         error "unread line in $values, $netlist is no netlist: $line"
     }
     dict lappend figures $row [list $corner $sample $value $netlist]
@@ -163,6 +163,12 @@ proc bench_extracted {bench} {
         }
     }
     return [lsort $cells]
+}
+
+# what the command benches without a cell netlist simulate or read
+set command_netlists {
+    logic "RTL and synthesised sequencer in Icarus"
+    flow "routed sequencer, the flow's reports"
 }
 
 proc figure {value} {
@@ -270,6 +276,16 @@ foreach row $rows {
         if {[llength $cells]} {
             set netlist "[join $cells {, }] extracted"
         }
+    }
+
+    # command benches name what they ran themselves
+    if {$bench eq "model"} {
+        set netlist "real-number model fitted to $netlist"
+    } elseif {$netlist eq "configured"} {
+        if {![dict exists $command_netlists $bench]} {
+            error "$row comes from the command bench $bench, whose netlist this script does not know"
+        }
+        set netlist [dict get $command_netlists $bench]
     }
     append text "   * - $row\n     - $about\n     - $low\n     - $typical\n     - $high\n     - $unit\n     - [limit $keys]\n     - $where\n     - $bench, $netlist\n     - $result\n"
 }

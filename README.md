@@ -21,7 +21,7 @@ umbra_drive is a SKY130 hard macro that buffers a differential sensor signal int
 
 ## Results
 
-Figures from the netlists at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). umbra_core is simulated from its layout, extracted with capacitance only. umbra_rnet, umbra_pd, umbra_ldo and the sequencer stay schematic, so signoff labels every row "met on the schematic". The figures are the values that `signoff run signoff/umbra_drive.toml` wrote to its `spec/values.csv`, in the run of `.ci/run` on a clean clone of this design (sign-off 1.6c, 28 minutes 45 s on 8 cores). Rows with draws include the fixed-seed mismatch samples.
+Figures from the netlists at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). umbra_core is simulated from its layout, extracted with capacitance only. umbra_rnet, umbra_pd and umbra_ldo stay schematic and the sequencer is simulated from its routed netlist, so signoff labels every analog row "met on the schematic". The figures are the values that `signoff run signoff/umbra_drive.toml` wrote to its `spec/values.csv`, in the run of `.ci/run` on a clean clone of commit 7420178 (25 minutes 37 s on 8 cores). Rows with draws include the fixed-seed mismatch samples.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -32,18 +32,24 @@ Figures from the netlists at the three corners of the specification: tt (1.8 V, 
 | Closed-loop bandwidth | 10.8 (slow) | 24.0 | 29.7 (fast) | MHz | at least 10 | ac_cl |
 | Latch margin, 30 draws a corner | 9.6 (slow) | 33.8 | 108.4 (fast) | uS | above 0 | latch |
 | Supply rejection at 1 MHz, 20 draws a corner | 47.3 (slow) | | 94.8 (fast) | dB | at least 40 | psrr |
-| Wake from en to ready and 0.5 % | 1.096 (tt) | 1.096 | 1.097 (slow) | us | at most 2 | wake |
+| Wake from en to ready and 0.5 % | 1.096 (fast) | 1.097 | 1.097 (slow) | us | at most 2 | wake |
 | Active current | 0.85 (slow) | 1.70 | 2.75 (fast) | mA | at most 2.5 at tt | wake |
-| Power-down current | 0.21 (slow) | 0.26 | 0.54 (fast) | uA | at most 5 | wake |
+| Power-down current, routed sequencer | 0.21 (slow) | 0.26 | 0.54 (fast) | uA | at most 5 | wake |
+| Peak vmid current through the clamps | 0.46 (slow) | 0.56 | 0.79 (fast) | mA | at most 1 | wake |
 | LDO dropout at 4.5 mA | 76 (tt) | 76 | 121 (fast) | mV | at most 200 | ldo |
 | LDO phase margin, amplifier as load | 52.2 (slow) | 87.3 | 88.8 (fast) | deg | at least 45 | ldo_stb |
 | THD, 0.8 Vpp out, 100 kHz (stretch) | -59.6 (tt) | -59.6 | -50.9 (slow) | dBc | at most -50 | typ |
 | Noise at 1 MHz, input-referred (stretch) | 18.7 (tt) | 18.7 | 19.9 (fast) | nV/rtHz | at most 20 | noise |
 | Output common mode less vmid, no input | -7.0 (tt) | -7.0 | 8.9 (slow) | mV | within 25 of the plan | ac_ol |
 | Output common mode less vmid, 100 mV DC input | -17.9 (slow) | 6.4 | 16.4 (fast) | mV | within 25 of the plan | wake |
+| Closed-loop bandwidth of the fitted model | 10.78 (slow) | 24.15 | 29.77 (fast) | MHz | at least 10 | model |
+| Model bandwidth against the transistors | 0.08 (slow) | 0.44 | 0.44 (tt) | % | at most 15 | model |
+| Sequencer bench failures, unknown outputs after reset | | 0, 0 | | | 0 | logic |
+| Setup and hold slack of the routed sequencer | | 4.38, 0.12 | | ns | at least 0 | flow |
+| Violations left by the detailed router | | 0 | | | 0 | flow |
 | umbra_core area | | 14533 | | um2 | | layout |
 
-Typ is tt with no mismatch draw, and the typical open-loop gain and latch margin are those of `signoff sim signoff/umbra_drive.toml ac_ol latch --samples 0`. The supply rejection has no typical figure, because with no draw the two halves cancel the ripple. The active current is bounded at tt only, and the slow and fast figures are those that the wake bench printed in the same run. The short benches also run at five crossings of the ranges (doc/crossings.rst), where the least phase margin is 47.2 degrees at ff, 1.98 V and -40 C. The model, the sequencer's own benches in the sign-off run and its flow are not built yet, and are listed with every other open item in `signoff/pending`.
+Typ is tt with no mismatch draw, and the typical open-loop gain and latch margin are those of `signoff sim signoff/umbra_drive.toml ac_ol latch --samples 0`. The supply rejection has no typical figure, because with no draw the two halves cancel the ripple. The active current is bounded at tt only, and the slow and fast figures are those that the wake bench printed in the same run. The short benches also run at five crossings of the ranges (doc/crossings.rst), where the least phase margin is 47.2 degrees at ff, 1.98 V and -40 C. The model's figures are those of the real-number model fitted in the same run to the extracted core, and the slack is the worst over the slow and fast libraries with a 5 % derate. `signoff/pending` lists no open item. The peak vmid current is held to the 1 mA that the pin is rated for by a row of the project's own (vmid_clamp_current), added after that run, and its figures are those that the wake bench printed in it. The datasheet (doc/datasheet.rst) gives the same figures with their conditions, and the settling, output common mode, supply current and rejection curves that a user of the driver needs.
 
 ![umbra_core layout](doc/umbra_core_layout.png)
 
@@ -52,22 +58,22 @@ Typ is tt with no mismatch draw, and the typical open-loop gain and latch margin
 | View | umbra_core | umbra_rnet | umbra_pd | umbra_ldo | umbra_seq |
 |---|---|---|---|---|---|
 | Schematic | xschem, generated by script | xschem | xschem | xschem | SystemVerilog, synthesised to sky130_fd_sc_hd |
-| Schematic simulation | met at three corners | met | met | met | met (wake, typ) |
-| Layout | Magic, generated by script | stays schematic | stays schematic | stays schematic | not placed |
-| Extracted simulation | every amplifier row met, C only | | | | |
-| LVS | match (netgen) | | | | |
-| DRC | no errors (KLayout deck and Magic) | | | | |
+| Schematic simulation | met at three corners | met | met | met | met (logic bench around the model, reset test) |
+| Layout | Magic, generated by script | stays schematic | stays schematic | stays schematic | placed and routed alone by the OpenROAD flow, not joined to the core |
+| Extracted simulation | every amplifier row met, C only | | | | routed netlist with the wiring capacitance of each net (wake, typ) |
+| LVS | match (netgen) | | | | not run |
+| DRC | no errors (KLayout deck and Magic) | | | | the detailed router's own check only |
 
-`signoff run signoff/umbra_core.toml` ends SIGNOFF PASS. The last line of `signoff run signoff/umbra_drive.toml` is SIGNOFF OPEN: every failing item is on the pending list. `signoff run signoff/umbra_crossings.toml` ends SIGNOFF PASS.
+In that run `signoff run` ended SIGNOFF PASS on all four configurations: signoff/umbra_core.toml, signoff/umbra_drive.toml, signoff/umbra_crossings.toml and signoff/umbra_datasheet.toml.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `make typ` | the main job: builds the netlists and runs the whole macro at typical, woken by its sequencer, with a 100 kHz sine |
-| `make test` | the tests: the project's own tests, then `signoff run` on signoff/umbra_core.toml, signoff/umbra_drive.toml and signoff/umbra_crossings.toml |
+| `make test` | the tests: the project's own tests, then `signoff run` on signoff/umbra_core.toml, signoff/umbra_drive.toml, signoff/umbra_crossings.toml and signoff/umbra_datasheet.toml |
 
-`make corners` runs every bench at every corner, `make mc` the mismatch draws and `make wake` the wake bench. `make layout` draws the core in Magic, `make lvs` and `make pex` run signoff's checks of it, and `make layout-png` redraws its picture. `make crossings` runs the short benches at the crossings of the ranges and writes doc/crossings.rst, and `make cx-sweep` sweeps the neutralization capacitors on the extracted core and writes doc/cx_sweep.rst. `make model` and `make flow` are not built yet and fail with a message.
+`make corners` runs every bench at every corner, `make mc` the mismatch draws and `make wake` the wake bench. `make layout` draws the core in Magic, `make lvs` and `make pex` run signoff's checks of it, and `make layout-png` redraws its picture. `make crossings` runs the short benches at the crossings of the ranges and writes doc/crossings.rst, and `make cx-sweep` sweeps the neutralization capacitors on the extracted core and writes doc/cx_sweep.rst. `make model` fits the real-number model at the three corners and renews its committed typical parameters (doc/umbra_drive_model.rst). `make flow` takes the sequencer through the stock OpenROAD flow, and `make seq` writes the routed sequencer with its wiring capacitance for the benches (doc/umbra_seq.rst). `make datasheet DRIVE_RUN='...'` runs the datasheet's own benches (signoff/umbra_datasheet.toml) and writes its tables and plots, taking the characteristics and the wake curve from the whole sign-off run in build/signoff/umbra_drive that DRIVE_RUN names, and `make plots` redraws the plots alone, installing gnuplot-nox when it is missing.
 
 The project needs the sign-off command `signoff`, which judges the benches, the lock and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The other tools are ngspice, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD, Icarus Verilog and Tcl, with the sky130A PDK under `$PDK_ROOT` and the OpenROAD flow under `$FLOW_HOME`.
 
@@ -78,8 +84,10 @@ The project needs the sign-off command `signoff`, which judges the benches, the 
 | `xschem/` | the leaf cells umbra_core, umbra_rnet, umbra_pd and umbra_ldo |
 | `spice/umbra_drive.spice` | the hand-written top level above the leaves |
 | `rtl/` | the sequencer umbra_seq |
+| `model/` | the real-number model umbra_drive_model and its committed typical parameters |
+| `flow/` | the OpenROAD flow's configuration and constraints for the sequencer |
 | `benches/` | the ngspice decks, one a figure group |
-| `signoff/` | the sign-off configurations of the macro, the drawn core and the crossings, the locked limits and the pending list |
-| `scripts/` | the core's device table with its schematic and layout generators, the layout picture, the sequencer's synthesis, the kit table and the sweep and crossing tables |
-| `tests/` | the sequencer's benches, the known-answer tests of the measurements, the planted faults |
-| `doc/` | the reference manual of each block, the design review and the design notes |
+| `signoff/` | the sign-off configurations of the macro, the drawn core, the crossings and the datasheet's benches, the locked limits and the pending list |
+| `scripts/` | the core's device table with its schematic and layout generators, the layout picture, the sequencer's synthesis and routed netlist, the model's fit and bench, the logic bench, the flow's figures, the kit table, the sweep and crossing tables and the datasheet's tables and plots |
+| `tests/` | the sequencer's benches, the known-answer tests of the measurements and of the model's fit, the planted faults |
+| `doc/` | the datasheet, the reference manual of each block and of the model, the design review and the design notes |
