@@ -7,15 +7,17 @@ namespace eval model_fit {
     variable sweeps 40
 }
 
-# rows of numbers as ngspice's wrdata writes them, count columns each
-proc model_fit::read_columns {path count} {
-    variable number
+proc model_fit::read_file {path} {
     if {![file exists $path]} {
         error "$path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    return [read_text $path]
+}
+
+# rows of numbers as ngspice's wrdata writes them, count columns each
+proc model_fit::read_columns {path count} {
+    variable number
+    set text [model_fit::read_file $path]
     set rows {}
     set line_number 0
     foreach line [split $text \n] {
@@ -43,12 +45,7 @@ proc model_fit::read_columns {path count} {
 # the named "name = value" figures of an ngspice log, each printed once
 proc model_fit::read_figures {path names} {
     variable number
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [model_fit::read_file $path]
     set figures [dict create]
     foreach name $names {
         set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text]
