@@ -188,7 +188,7 @@ core_en and clamp drive the gates of the footer (1.5 pF) and of the clamps (0.6 
 Timing and routing
 ------------------
 
-The figures are those of the run of `make seq` on this revision (OpenROAD 26Q2, 21 s of flow steps and about 50 s in all on two threads), as `tclsh scripts/flow_figures.tcl` reads them from the flow's reports. The flow bench of signoff/umbra_drive.toml prints them and the rows setup_slack, hold_slack and route_violations judge them.
+The figures are those of the run of `make seq` in `.ci/run` on a clean clone of commit 7420178 (OpenROAD 26Q2, 21 s of flow steps and about 50 s in all on two threads), the same as in the first runs of the flow, as `tclsh scripts/flow_figures.tcl` reads them from the flow's reports. The flow bench of signoff/umbra_drive.toml prints them and the rows setup_slack, hold_slack and route_violations judge them.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ A plain ngspice deck that is not part of the project ran the sequencer netlist a
      - 4.38 uA
      -
 
-With the clock held low the routed netlist draws 0.75 nA at tt, so the sleep current is the charge of the clock pins and the internal clock nodes of the gate and the two synchroniser flops. The figures compare the netlists in one deck. The routed netlist draws slightly less than the synthesised one, and both lie about 5 % above the sleep current of the whole macro below (0.278 uA for the routed netlist over 13 to 15 us, the wake bench's window). Neither difference was traced. The wire of clk is charged by the clock's driver outside the macro, not from vdd. The figure with the flow's default clock tree comes from the first constraint file and from 10 fF on each output in the deck, and neither bears on the clock's charge.
+With the clock held low the routed netlist draws 0.75 nA at tt, so the sleep current is the charge of the clock pins and the internal clock nodes of the gate and the two synchroniser flops. The figures compare the netlists in one deck. The routed netlist draws slightly less than the synthesised one, and both lie about 5 % above the sleep current of the whole macro below (0.278 uA for the routed netlist over 13 to 15 us, the window of the wake deck of that time, which was 19.5 us long). Neither difference was traced. The wire of clk is charged by the clock's driver outside the macro, not from vdd. The figure with the flow's default clock tree comes from the first constraint file and from 10 fF on each output in the deck, and neither bears on the clock's charge.
 
 In the whole macro the wake bench at tt gave the following with the routed netlist (`signoff sim signoff/umbra_drive.toml wake --corner tt`, extracted core). The synthesised netlist's figures are those of the README's results, and its peak vmid current is that of the design notes.
 
@@ -274,4 +274,4 @@ In the whole macro the wake bench at tt gave the following with the routed netli
      - 0.59
      - 0.553
 
-The run took 20 minutes of one core while other jobs loaded the machine, against the 18 to 21 minutes that the macro's reference manual gives for the synthesised netlist. The slow and fast corners of the wake bench were not run with the routed netlist. A scratch copy of the wake deck cut to the first wake and sleep gave a peak vmid current of 0.76 mA at fast, against 0.79 mA in the wake bench with the synthesised netlist, with a corner header written after the PDK's ff section, low resistors and capacitors, 1.98 V and 85 C.
+The run took 20 minutes of one core while other jobs loaded the machine, on the wake deck of that time. In the run of `.ci/run` on a clean clone of commit 7420178, on the present wake deck, the routed netlist gave idd_sleep_ua = 0.264, 0.212 and 0.538, wake_us = 1.0965, 1.0965 and 1.0955 and vmid_peak_ma = 0.565, 0.465 and 0.785 at tt, slow and fast. Before that run, a scratch copy of the wake deck cut to the first wake and sleep gave a peak vmid current of 0.76 mA at fast, against 0.79 mA in the wake bench with the synthesised netlist, with a corner header written after the PDK's ff section, low resistors and capacitors, 1.98 V and 85 C.
