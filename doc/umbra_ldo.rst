@@ -1,7 +1,7 @@
 umbra_ldo
 =========
 
-umbra_ldo is a capless LDO that makes the 1.4 V rail vdda for the amplifier core from the shared 1.62 to 1.98 V supply. A five-transistor error amplifier compares vref with vdda divided by 1.4 / 0.9 and drives the gate of a PMOS pass device. A 5 pF MIM capacitor from the pass gate to vdd sets the dominant pole, and 10 pF of MIM on vdda carries the fast part of the core's current changes. The divider top is the port sense, which is joined to vdda at the level above and opened by the loop-gain probe in the testbench.
+umbra_ldo is a capless LDO that makes the 1.4 V rail vdda for the amplifier core from the shared 1.62 to 1.98 V supply. A five-transistor error amplifier compares vref with vdda divided by 1.4 / 0.9 and drives the gate of a PMOS pass device. A 5 pF MIM capacitor from the pass gate to vdd sets the dominant pole, a 3.35 kohm resistor in series with it adds a zero near the output pole, and 10 pF of MIM on vdda carries the fast part of the core's current changes. The divider top is the port sense, which is joined to vdda at the level above and opened by the loop-gain probe in the testbench.
 
 Ports
 -----
@@ -51,7 +51,12 @@ Devices
      - cap_mim_m3_1
      - 50 x 50
      - 1
-     - Pass gate to vdd, 5.0 pF
+     - gate_zero to vdd, 5.0 pF
+   * - Rzero
+     - res_high_po_0p69
+     - L 6
+     - 1
+     - Pass gate to gate_zero, 3.35 kohm
    * - Cout
      - cap_mim_m3_1
      - 35 x 35
@@ -113,14 +118,44 @@ Devices
      - 1 each
      - Inverter from ldo_en to ldo_en_b
 
-Every resistor is the same 19.4 kohm unit (21.1 kohm at the slow corner, 17.3 kohm at the fast corner), so the divider ratio does not move with the corner. The schematic carries estimated wire loads of 20 fF on the pass gate and 5 fF each on fb and the bias node.
+Every resistor of the bias and the divider is the same 19.4 kohm unit (21.1 kohm at the slow corner, 17.3 kohm at the fast corner), so the divider ratio does not move with the corner. Rzero is 3.35 kohm at tt and 27 C, and 2.84 to 3.86 kohm over the corners and temperatures of the range. The schematic carries estimated wire loads of 20 fF on the pass gate and 5 fF each on fb and the bias node.
 
 Regulation loop
 ---------------
 
-The loop has two poles. The pass gate carries Cgate, the gate capacitance of Mpass and the output resistance of the error amplifier, and sets the dominant pole near 50 kHz. The second pole is vdda, where the output conductance of Mpass and the core's supply conductance meet about 15 pF. This pole is lowest at the lightest load, so the transconductance of the input pair was chosen for 55 degrees of margin at the slow corner with a load of 0.3 mA and 0.5 mS, lighter than the core's own current there. With that load the crossover was 5 to 6 MHz at 0.3 mA and 10 to 11 MHz at 4.5 mA, with a DC loop gain of 36 to 48 dB.
+The pass gate carries Cgate, the gate capacitance of Mpass and the output resistance of the error amplifier, and sets the dominant pole. The second pole is vdda, where the output conductance of Mpass and the conductance of the load meet Cout and the capacitance of the load. The input pair was sized for 55 degrees of margin at the slow corner with a load of 0.3 mA and 0.5 mS, which left 16 to 21 dB of loop gain at 1 MHz with that load. With the amplifier as the load, a copy of ldo_stb gives 7.5 dB (ss, 85 C, 1.62 V) to 24.5 dB (sf, -40 C, 1.98 V) at 1 MHz over the range, least where the header regulates. The rejection of ripple on vdd comes mostly from that gain. Cgate keeps the gate-source ripple of Mpass 23 dB below the supply ripple up to 10 MHz, so above the crossover the ripple reaches vdda mainly through the output conductance of Mpass.
 
-At 1 MHz the loop gain is still 16 to 21 dB, and the rejection of ripple on vdd comes mostly from it. Cgate keeps the gate-source ripple of Mpass 23 dB below the supply ripple up to 10 MHz, so above the crossover the ripple reaches vdda mainly through the output conductance of Mpass.
+The amplifier reaches vdda through the header of umbra_trip, and the header changes the load with the corner. Where the header is fully on (sf at both temperatures, and ss, tt and ff at -40 C), the core's supply conductance and its capacitance sit on vdda. That conductance is least at sf, -40 C and 1.98 V, which puts the output pole lowest there. Where the header regulates (fs at both temperatures, and ss, tt and ff at 85 C), the core draws a constant current, only the output conductance of Mpass is left, and the output pole lies below the crossover.
+
+The operating point of ldo_stb at sf, -40 C and 1.98 V gives this two-pole estimate of the loop without Rzero:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Transconductance of Mpair_fb
+     - 105 uS at 14.4 uA
+   * - Output resistance of the error amplifier
+     - 339 kohm, so a gain of 35.6
+   * - Capacitance on the pass gate (Cgate and Mpass)
+     - 6.2 pF, so a dominant pole at 76 kHz
+   * - Transconductance and output conductance of Mpass
+     - 16.5 mS and 1.05 mS at 0.89 mA
+   * - Supply conductance and capacitance of the core behind the header
+     - 0.24 mS and 12.3 pF (at 1 MHz)
+   * - Capacitance on vdda (Cout, Mpass, the core)
+     - 23 pF, so an output pole at 8.9 MHz with 1.29 mS
+   * - Feedback factor
+     - 9 / 14
+   * - DC loop gain
+     - 49 dB
+   * - Unity-gain frequency of the dominant pole alone
+     - 22 MHz, 2.5 times the output pole
+
+With both poles the loop crosses at 12.7 MHz with 35 degrees of margin. The bench gives 11.2 MHz and 40.0 degrees at that point, because the core's conductance rises above 3 MHz (0.38 mS at 10 MHz).
+
+Rzero in series with Cgate adds a zero at 1 / (2 pi Rzero Cgate), 9.7 MHz at sf and -40 C, which lies on the output pole, and a pole where Rzero meets Cgate in series with the gate capacitance of Mpass (0.95 pF), near 50 MHz. The estimate then crosses at 19 MHz with 67 degrees, and the bench gives 14.8 MHz and 67.6 degrees. Below the zero the loop gain is unchanged (0.05 dB more at 1 MHz), so the rejection at 1 MHz stays as it was. Where the header regulates, the phase of the old loop stayed near -130 degrees from 1 to 3 MHz, until a zero of the load itself lifted it. Rzero adds its lead there as well, and fs at 85 C and 1.98 V becomes the worst point of the range, with 64.9 degrees at 3.3 MHz.
 
 The input pair and the mirror are lvt devices. At the slow corner the mirror needs the lower threshold to keep Mpair_fb in saturation at 1.62 V, and the pair needs it to leave 0.1 V across the tail. Mpass is an hvt device at minimum length. Its off-current at the fast corner and 85 C is 3 nA, 0.3 % of its share of the sleep current, and 1500 um of width keeps the dropout at 4.5 mA at or below 121 mV. A standard-threshold device of the same length leaks about 3000 times more per um. At L 0.18 an hvt pass device of 1800 um leaks only 0.6 nA, but its crossover spreads further over the corners, and the rejection at 1 MHz falls to 15 dB at the slow corner.
 
@@ -148,64 +183,112 @@ Both testbenches feed the supply from {vdd} through 1 nH and 0.5 ohm.
      - .op at the corner's supply, then .dc of the supply from 1.98 V down
      - vdda_v at the corner's supply, and dropout_mv, which is vdd - vdda where vdda has fallen 1 % below its value at 1.98 V
    * - ldo_stb
-     - the amplifier itself (umbra_core, umbra_rnet and umbra_pd with 1 pF on each output and quiet inputs), enabled by kit tie cells
+     - the amplifier itself (umbra_core behind umbra_trip, umbra_rnet and umbra_pd with 1 pF on each output and quiet inputs), enabled by kit tie cells
      - .op, then .ac with a Tian probe between vdda and sense, then .ac with 1 V of ripple on the bench supply
      - load_ma (the supply current), pm_deg and psrr_ldo_db at 1 MHz
 
-The ldo_stb load is the core at the corner's own current, so the lightest load of the plan (the core at the slow corner) is the one that the slow corner runs. Its supply conductance is the core's own, not an estimate.
+The ldo_stb load is the core at the corner's own current, with its own supply conductance, not an estimate. Until the regulator's schematic exists, umbra_trip is the development stand-in build/xschem/umbra_trip.spice, which holds the real header (pfet_01v8_lvt, L 0.35, W 1500) and a behavioural amplifier with a gain of 100 and one pole (1 Mohm and 2 pF on the header's gate). Every figure of ldo_stb on this page was made with it, and must be made again with the real regulator.
 
 Results
 -------
 
-The table comes from ``signoff sim signoff/umbra_drive.toml ldo ldo_stb --samples 0``, which runs both decks at tt, slow and fast with the LDO's schematic and, in ldo_stb, the extracted core as its load.
+The tables come from ``signoff sim signoff/umbra_crossings.toml ldo_stb --schematic --samples 0`` and ``signoff sim signoff/umbra_crossings.toml ldo --schematic --samples 0``, which run each process corner at 1.62 and 1.98 V and at -40 and 85 C, with the schematics of every cell. The limit of pm_deg is 45 degrees. A margin above 90 degrees means that Rzero holds the phase at the crossover above -90 degrees.
 
-.. list-table::
+.. list-table:: pm_deg (degrees)
    :header-rows: 1
 
-   * - Figure
-     - Load
-     - tt
-     - slow
-     - fast
-     - Limit
-   * - vdda_v
-     - 4.5 mA
-     - 1.390 V
-     - 1.386 V
-     - 1.388 V
-     -
-   * - dropout_mv
-     - 4.5 mA
-     - 76 mV
-     - 113 mV
-     - 121 mV
-     - 200 mV
-   * - load_ma
-     - the amplifier
-     - 1.34 mA
-     - 0.49 mA
-     - 2.52 mA
-     -
-   * - pm_deg
-     - the amplifier
-     - 87.3
-     - 52.2
-     - 88.8
-     - 45
-   * - Crossover
-     - the amplifier
-     - 3.1 MHz
-     - 5.7 MHz
-     - 3.0 MHz
-     -
-   * - psrr_ldo_db
-     - the amplifier
-     - 22.6 dB
-     - 22.0 dB
-     - 22.0 dB
-     -
+   * - Process
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 99.4
+     - 100.4
+     - 83.3
+     - 84.7
+   * - ss
+     - 79.9
+     - 75.9
+     - 92.3
+     - 93.5
+   * - ff
+     - 98.3
+     - 99.6
+     - 76.8
+     - 78.1
+   * - sf
+     - 76.8
+     - 67.6
+     - 99.0
+     - 100.3
+   * - fs
+     - 74.5
+     - 76.0
+     - 65.4
+     - 64.9
 
-The second table was measured on the same netlist in one-off decks that are not kept in the project, before the ldo_stb deck took the amplifier as its load, so it cannot be rerun from the project as it stands. Start-up is timed from the ldo_en edge, which rises in 1 ns through 1 kohm, to the last exit of vdda from 1 % of its final value, with 5 pF and a resistor that draws the load current at 1.4 V on vdda. The power-down current is I(vdd) with ldo_en low and vdda held by a source. The start-up of the whole macro, with the LDO loaded by the core, is measured by the wake bench.
+.. list-table:: psrr_ldo_db, rejection from vdd to vdda at 1 MHz (dB)
+   :header-rows: 1
+
+   * - Process
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 22.3
+     - 25.7
+     - 17.6
+     - 21.1
+   * - ss
+     - 22.1
+     - 25.5
+     - 18.8
+     - 22.1
+   * - ff
+     - 21.8
+     - 24.7
+     - 17.2
+     - 20.8
+   * - sf
+     - 21.8
+     - 25.6
+     - 19.0
+     - 22.6
+   * - fs
+     - 21.1
+     - 24.3
+     - 17.7
+     - 20.9
+
+The amplifier draws 0.50 mA (ss, -40 C, 1.62 V) to 1.71 mA (ff, 85 C, 1.98 V). The crossover lies between 2.3 MHz (ss, 85 C, 1.62 V) and 14.8 MHz (sf, -40 C, 1.98 V).
+
+The ldo bench sweeps the supply itself, so its dropout does not depend on the corner's supply. vdda_v at the corner's supply and 4.5 mA is 1.381 to 1.395 V.
+
+.. list-table:: dropout_mv at 4.5 mA (mV, limit 200)
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 85 C
+   * - tt
+     - 91.5
+     - 71.2
+   * - ss
+     - 113.4
+     - 75.0
+   * - ff
+     - 153.6
+     - 121.3
+   * - sf
+     - 163.8
+     - 99.3
+   * - fs
+     - 52.2
+     - 56.2
+
+The next table was measured in one-off decks that are not kept in the project, before the ldo_stb deck took the amplifier as its load and before Rzero was added, so it cannot be rerun from the project as it stands. Rzero carries no DC current, so only the start-up figures can have moved. Start-up is timed from the ldo_en edge, which rises in 1 ns through 1 kohm, to the last exit of vdda from 1 % of its final value, with 5 pF and a resistor that draws the load current at 1.4 V on vdda. The power-down current is I(vdd) with ldo_en low and vdda held by a source. The start-up of the whole macro, with the LDO loaded by the core, is measured by the wake bench.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +334,98 @@ The second table was measured on the same netlist in one-off decks that are not 
      -
      - 10.8 nA
 
-With that load (a current sink, 5 pF and 0.5 mS) at the slow corner, a load step of 0.1 mA from 0.3 mA with 10 ns edges moves vdda by 59 mV, rebounds by 14 % of that and settles within 0.3 us. A step of 0.3 mA from 4.5 mA moves vdda by 39 mV with no rebound. This damping agrees with the margins that the Tian probe gave with the same load, so the loop broken at the probe has no right-half-plane pole. These steps were run in the one-off decks of the second table.
+With that load (a current sink, 5 pF and 0.5 mS) at the slow corner and before Rzero, a load step of 0.1 mA from 0.3 mA with 10 ns edges moved vdda by 59 mV, rebounded by 14 % of that and settled within 0.3 us. A step of 0.3 mA from 4.5 mA moved vdda by 39 mV with no rebound. These steps were run in the one-off decks of that table. The 0.1 mA step was run again with Rzero in a copy of the ldo_stb deck, with the amplifier replaced by the same load, and moves vdda by 45 mV at slow and 42 mV at sf, -40 C and 1.98 V, with a rebound of 1.5 % at both (60 mV and 14 %, 56 mV and 21 % without Rzero). This damping agrees with the margins that the Tian probe gives with the same load, so the loop broken at the probe has no right-half-plane pole.
 
 Start-up is slew-limited. The tail current must pull the pass gate about 1 V down from vdd through the threshold of Mpass, and at the slow corner it slews at 2.5 V/us. More tail current would need more transconductance in the pair than the margin at 0.3 mA allows. A smaller Cgate does not help, because the allowed transconductance, and with it the tail current, falls in proportion.
+
+Compensation levers
+-------------------
+
+Before Rzero, ldo_pm fell to 40.0 degrees at sf, -40 C and 1.98 V (37.6 degrees with the first stand-in, whose amplifier had no pole), below the 45 degrees of its row. Each lever below was applied to the generated netlist build/xschem/umbra_ldo.spice alone and run with the stand-in of umbra_trip described under Testbenches. The margins come from ``signoff sim signoff/umbra_crossings.toml ldo_stb --corner sf --at temp=-40 --at vdd=1.98 --schematic --samples 0`` and the same command at fs, 85 C and 1.98 V. psrr_ldo_db comes from the same command at slow (ss, -40 C, 1.62 V), and the active current is idd_mid_ma (1.8 V) of ``signoff sim signoff/umbra_datasheet.toml idd --corner tt --schematic --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Change
+     - ldo_pm, sf, -40 C, 1.98 V (deg)
+     - ldo_pm, fs, 85 C, 1.98 V (deg)
+     - psrr_ldo_db, slow (dB)
+     - Current at tt (mA)
+   * - None
+     -
+     - 40.0
+     - 49.7
+     - 22.0
+     - 1.60
+   * - Larger gate capacitor
+     - Cgate 10 pF
+     - 48.3
+     - 45.1
+     - 18.0
+     - 1.60
+   * - Less bias in the error amplifier
+     - Mtail 2 units instead of 6
+     - 50.0
+     - 46.8
+     - 17.3
+     - 1.58
+   * - Resistive bleeder
+     - res_high_po_0p69 L 2.2 from vdda to an nfet_01v8 switch on ldo_en
+     - 54.8
+     - 59.3
+     - 22.3
+     - 2.47
+   * - Diode-connected bleeder
+     - nfet_01v8 W 4 L 1 from vdda to the same switch
+     - 55.2
+     - 54.5
+     - 22.3
+     - 1.87
+   * - Output pole moved up
+     - Cout 2 units, 4.95 pF
+     - 45.0
+     - 50.8
+     - 22.1
+     - 1.60
+   * - Zero in the divider
+     - 1 pF MIM across the upper leg
+     - 44.6
+     - 64.3
+     - 23.2
+     - 1.60
+   * - Zero at the gate (chosen)
+     - Rzero, 3.35 kohm in series with Cgate
+     - 67.6
+     - 64.9
+     - 22.1
+     - 1.60
+
+A larger gate capacitor and less bias both lower the crossover. They barely clear 45 degrees at sf and take 4 to 5 dB off the rejection at 1 MHz at slow, where the input-referred rejection of the macro was 47.3 dB against a budget of 45 dB. They also lower the margin where the header regulates, because a lower crossover falls into the phase dip below the load's own zero. Both bleeders add conductance on vdda and are off with ldo_en low, so the sleep current holds. The resistor draws 0.87 mA at tt and takes the active current over its 2.2 mA budget. The diode gives about 2.5 times the conductance per uA of the resistor and costs 0.27 mA at tt, but its 55 degrees leave little for the real regulator. Halving Cout raises the output pole by too little and leaves less charge for the core's current steps. A capacitor across the upper leg of the divider puts its zero and pole only 1.56 times apart (the divider ratio), which gives at most 12.6 degrees of lead and moves the crossover up.
+
+Rzero was chosen, because it costs no current and no rejection at 1 MHz and raises the margin at both kinds of point. Above the zero the pass gate follows vdd through Rzero rather than through Cgate. In a copy of ldo_stb with the ripple analysis run to 300 MHz, the rejection at 11 MHz rises from 1.4 to 7.7 dB at sf, -40 C and 1.98 V, where the old loop peaked, and above 30 MHz it is 3 to 4 dB lower (6.8 instead of 9.9 dB at 36 MHz).
+
+The stand-in will give way to the real regulator, so the chosen design was also run over the 20 points in copies of the ldo_stb deck, not kept in the project, with the stand-in changed. The least margin is given here against the same copy without Rzero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in of umbra_trip
+     - Least ldo_pm with Rzero (deg)
+     - Least ldo_pm without Rzero (deg)
+   * - Amplifier with a gain of 300 and no pole
+     - 61.8 (fs, -40 C, 1.98 V)
+     - 37.6 (sf, -40 C, 1.98 V)
+   * - Gain of 300, 1 Mohm and 2 pF
+     - 59.0 (fs, 85 C, 1.98 V)
+     - 38.0 (fs, 85 C, 1.98 V)
+   * - Gain of 300, 100 kohm and 2 pF
+     - 60.4 (fs, -40 C, 1.98 V)
+     - 32.4 (fs, -40 C, 1.98 V)
+   * - 10 pF added on vcore, amplifier as under Testbenches
+     - 61.5 (sf, -40 C, 1.98 V)
+     - 33.2 (sf, -40 C, 1.98 V)
+
+In the same copies with the amplifier replaced by a 4.5 mA sink, the margin is 66 to 93 degrees, and with 0.3 mA, 0.5 mS and 5 pF it is 72 to 78 degrees, at ss, -40 C, 1.62 V, at sf and ff, -40 C, 1.98 V, and at tt, ff and fs, 85 C, 1.98 V. The gain margin with the amplifier as the load is at least 18.6 dB (sf, -40 C, 1.98 V).
+
+The loop needs the amplifier as its load. With only the divider on vdda (ldo_en high and core_en low) the same copies give 15 to 30 degrees at those six points (7 to 24 degrees without Rzero). The sequencer raises ldo_en and core_en together.

@@ -352,7 +352,7 @@ C {lab_pin.sym} 3020 300 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {hvt at L 0.15 leaks 3 nA at fast and 85
 C, 1500 um for 113 mV dropout at slow} 3070 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 620 0 0 {name=Cgate model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2520 590 0 1 {name=l93 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2520 590 0 1 {name=l93 sig_type=std_logic lab=gate_zero}
 C {lab_pin.sym} 2520 650 0 1 {name=l94 sig_type=std_logic lab=vdd}
 T {5 pF, dominant pole, gate follows vdd
 above the crossover} 2590 610 0 0 0.2 0.2 {}
@@ -366,6 +366,16 @@ value=20f}
 C {lab_pin.sym} 2520 870 0 1 {name=l97 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2520 930 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {estimated wire load} 2550 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2520 1100 0 0 {name=Rzero
+L=6
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2520 1070 0 1 {name=l147 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2520 1130 0 1 {name=l148 sig_type=std_logic lab=gate_zero}
+C {lab_pin.sym} 2500 1100 0 0 {name=l149 sig_type=std_logic lab=vss}
+T {3.35 kohm, zero with Cgate at 9.4 MHz,
+near the output pole at sf and -40 C} 2590 1090 0 0 0.2 0.2 {}
 T {feedback divider} 3510 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3550 300 0 0 {name=Rtop1
 L=40
