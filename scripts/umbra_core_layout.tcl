@@ -71,8 +71,10 @@ proc place {cell name x y {orient 0}} {
     identify $name
 }
 
-proc finger_width {w units} {
-    return [expr {round($w / (2.0 * $units) * 100) / 100.0}]
+proc unit_size {name} {
+    global device
+    lassign $device($name) kind w l fingers
+    return [list [expr {round(double($w) / $fingers * 100) / 100.0}] $l]
 }
 
 # ABBA order
@@ -84,6 +86,10 @@ proc interleave {count a b} {
     return $order
 }
 
+proc with_replica {part replica count} {
+    return [linsert $part [expr {[llength $part] / 2}] {*}[lrepeat $count $replica]]
+}
+
 cellname rename (UNNAMED) umbra_core
 load umbra_core
 snap internal
@@ -91,45 +97,67 @@ snap internal
 set rows {{2 p} {2 n} {1 n} {1 p}}
 # Each stage's inputs sit between shields, off its outputs, in an order that reads the same
 # mirrored with p and n exchanged, so the input-to-output couplings match on both sides.
-set gate_nets {1 {o1n shield in1p in1n shield o1p} 2 {outn shield o1p o1n shield outp}}
-set drain_nets {1 {o1n o1p} 2 {outp outn}}
-set supply {n vssa p vdda}
-set tap_net {n vss p vdda}
-set side_of {o1p left in1p left outp left clamp left o1n right in1n right outn right vdda both vssa both vss both}
-set trunks(left) {o1p vdda outp vssa in1p vss clamp}
-set trunks(right) {o1n vdda outn vssa in1n vss}
+set gate_nets {1 {o1n shield in1p vm in1n shield o1p} 2 {outn shield o1p o1n shield outp}}
+set drain_nets {1 {o1p vm o1n} 2 {outn outp}}
+set supply {n vssa p vcore}
+set tap_net {n vss p vcore}
+set side_of {o1p left in1p left outp left clamp left o1n right in1n right outn right vm right vcore both vssa both vss both}
+set trunks(left) {o1p vcore outp vssa in1p vss clamp}
+set trunks(right) {o1n vcore outn vssa in1n vss vm}
 
-# units of each row
+# Units of each row. Replica units go in the middle of each mirrored part of the pair they
+# copy. An odd unit goes on the axis in the signal group, and at a diode-cross boundary in
+# the others (left for the diode replica, right for the cross one), so that the two mirror
+# each other and the row keeps its axis.
 foreach row $rows {
     lassign $row stage kind
     set prefix [string toupper "M$kind$stage"]
-    set groups {}
-    foreach role {"" D C} {
+    set outer_left {}
+    set outer_right {}
+    foreach role {"" D C} replica_role {S D C} {
         set a $prefix${role}A
         set b $prefix${role}B
-        set units [expr {[lindex $device($a) 3] / 2}]
-        if {$units % 2 || $units != [lindex $device($b) 3] / 2} {
+        set fingers [lindex $device($a) 3]
+        if {$fingers % 4 || $fingers < 4 || [lindex $device($b) 3] != $fingers} {
             error "$a and $b need one finger count, a multiple of 4"
         }
-        lappend groups [list $a $b $units]
-    }
-    lassign [lindex $groups 0] a b units
-    set centre [interleave [expr {2 * $units}] $a $b]
-    set outer {}
-    foreach group [lrange $groups 1 end] {
-        lassign $group a b units
-        set outer [concat [interleave $units $a $b] $outer]
-    }
-    set sequence [concat [list dummy] $outer $centre [lreverse $outer] [list dummy]]
-    set units_of($row) {}
-    foreach name $sequence {
-        set source [expr {$name eq "dummy" ? [lindex $sequence 1] : $name}]
-        lassign $device($source) k w l
-        set count [lindex [lsearch -inline -index 0 $groups $source] 2]
-        if {$count eq ""} {
-            set count [lindex [lsearch -inline -index 1 $groups $source] 2]
+        set units [expr {$fingers / 2}]
+        set replica ${prefix}R$replica_role
+        set pairs 0
+        set spare 0
+        if {[info exists device($replica)]} {
+            set replica_fingers [lindex $device($replica) 3]
+            if {$replica_fingers % 2 || $replica_fingers < 2} {
+                error "$replica needs an even finger count"
+            }
+            set pairs [expr {$replica_fingers / 4}]
+            set spare [expr {$replica_fingers / 2 % 2}]
         }
-        lappend units_of($row) [list $name [finger_width $w $count] $l]
+        if {$role eq ""} {
+            set order [interleave [expr {2 * $units}] $a $b]
+            set left [with_replica [lrange $order 0 [expr {$units - 1}]] $replica $pairs]
+            set right [with_replica [lrange $order $units end] $replica $pairs]
+            set centre [concat $left [lrepeat $spare $replica] $right]
+            continue
+        }
+        set left [with_replica [interleave $units $a $b] $replica $pairs]
+        set right [lreverse $left]
+        if {$spare && $role eq "D"} {
+            set left [linsert $left 0 $replica]
+        } elseif {$spare} {
+            set right [linsert $right 0 $replica]
+        }
+        set outer_left [concat $left $outer_left]
+        set outer_right [concat $outer_right $right]
+    }
+    set sequence [concat [list dummy] $outer_left $centre $outer_right [list dummy]]
+    set units_of($row) {}
+    foreach name $sequence index [lsearch -all $sequence *] {
+        set source $name
+        if {$name eq "dummy"} {
+            set source [lindex $sequence [expr {$index == 0 ? 1 : $index - 1}]]
+        }
+        lappend units_of($row) [list $name {*}[unit_size $source]]
     }
 }
 
@@ -186,8 +214,11 @@ proc draw_row {row edge direction sd_y gate_y} {
             rect metal1 [expr {$outer - 0.115}] [expr {$edge - $d * 0.1}] [expr {$outer + 0.115}] [expr {$edge + $d * $pad_high}]
             set drain $source_net
         } else {
-            set drain [lindex $device($name) 4]
-            lappend gate_points [list $position [lindex $device($name) 5]]
+            lassign $device($name) - - - - drain gate source
+            if {$source ne $source_net} {
+                error "$name has its source on $source, but its row shares $source_net"
+            }
+            lappend gate_points [list $position $gate]
         }
         rect metal1 $bar_left [expr {$edge + $d * $pad_low}] $bar_right [expr {$edge + $d * $pad_high}]
         dict set strips [expr {$position - $pitch}] $source_net
@@ -218,13 +249,13 @@ proc draw_row {row edge direction sd_y gate_y} {
 
     # strips and gates to their buses
     dict for {x net} $strips {
-        set y [dict get $sd_y $net]
+        set y [bus_y $sd_y $net $edge]
         rect metal1 [expr {$x - 0.115}] [expr {$y - $d * 0.16}] [expr {$x + 0.115}] $edge
         via $x $y 1 2
     }
     foreach point $gate_points {
         lassign $point x net
-        set y [dict get $gate_y $net]
+        set y [bus_y $gate_y $net $edge]
         rect metal1 [expr {$x - 0.13}] [expr {$edge + $d * $pad_low}] [expr {$x + 0.13}] $y
         via $x $y 1 2
     }
@@ -240,6 +271,20 @@ proc channel {nets y direction} {
         set y [expr {$y + $direction * $bus_pitch}]
     }
     return $buses
+}
+
+# the bus of a net nearest the row, where a channel holds two
+proc bus_y {buses net edge} {
+    set nearest {}
+    foreach {name y} $buses {
+        if {$name eq $net && ($nearest eq "" || abs($y - $edge) < abs($nearest - $edge))} {
+            set nearest $y
+        }
+    }
+    if {$nearest eq ""} {
+        error "no $net bus beside the row at $edge um"
+    }
+    return $nearest
 }
 
 proc last_bus {buses} {
@@ -277,13 +322,16 @@ foreach {lower upper} {{2 p} {2 n} {1 n} {1 p}} {
     lassign $lower stage kind
     lassign $upper - upper_kind
     set source [dict get $supply $kind]
-    lassign [dict get $drain_nets $stage] drain_a drain_b
-    set sd_lower [channel [list $drain_b $drain_a $source] $y 1]
-    set edge_lower [expr {$y + 2 * $bus_pitch + 0.93 + [tallest $lower]}]
+    set drains [dict get $drain_nets $stage]
+    set spread [expr {[llength $drains] * $bus_pitch}]
+    set sd_lower [channel [concat $drains $source] $y 1]
+    set edge_lower [expr {$y + $spread + 0.93 + [tallest $lower]}]
     set gates [dict get $gate_nets $stage]
     set lower_gates [lmap net $gates {expr {$net eq "shield" ? $source : $net}}]
-    if {$stage == 1} {
-        set lower_gates [linsert $lower_gates 3 clamp]
+    # clamp sits between two vm buses, which keep it off the inputs
+    set middle [lsearch $lower_gates vm]
+    if {$middle >= 0} {
+        set lower_gates [lreplace $lower_gates $middle $middle vm clamp vm]
     }
     set upper_source [dict get $supply $upper_kind]
     set upper_gates [lmap net $gates {expr {$net eq "shield" ? $upper_source : $net}}]
@@ -293,8 +341,8 @@ foreach {lower upper} {{2 p} {2 n} {1 n} {1 p}} {
     set top_gate [last_bus $gate_upper]
     set pad_high [lindex [dict get $generator $upper_kind] 2]
     set edge_upper [expr {$top_gate + 0.65 + $pad_high}]
-    set y [expr {$edge_upper + [tallest $upper] + 0.93 + 2 * $bus_pitch}]
-    set sd_upper [channel [list $drain_b $drain_a $upper_source] $y -1]
+    set y [expr {$edge_upper + [tallest $upper] + 0.93 + $spread}]
+    set sd_upper [channel [concat $drains $upper_source] $y -1]
 
     set reach_lower [draw_row $lower $edge_lower 1 $sd_lower $gate_lower]
     set reach_upper [draw_row $upper $edge_upper -1 $sd_upper $gate_upper]
@@ -425,7 +473,7 @@ foreach side {left right} {
 
 # ports, in the order of the schematic
 set index 0
-foreach net {in1p in1n outp outn vdda vssa vss clamp} {
+foreach net {in1p in1n outp outn vcore vssa vss clamp vm} {
     set side [expr {[dict get $side_of $net] eq "right" ? "right" : "left"}]
     set x $trunk_x($side,$net)
     box [um [expr {$x - $trunk_width / 2.0}]] [um [expr {$trunk_top - 1.0}]] [um [expr {$x + $trunk_width / 2.0}]] [um $trunk_top]
