@@ -104,6 +104,9 @@ set tap_net {n vss p vcore}
 set side_of {o1p left in1p left outp left clamp left o1n right in1n right outn right vm right vcore both vssa both vss both}
 set trunks(left) {o1p vcore outp vssa in1p vss clamp}
 set trunks(right) {o1n vcore outn vssa in1n vss vm}
+# Buses of these one-sided nets run as far beyond the other side's trunks, because they lie
+# beside the inputs and would otherwise couple more to one of them.
+set balanced {clamp vm}
 
 # Units of each row. Replica units go in the middle of each mirrored part of the pair they
 # copy. An odd unit goes on the axis in the signal group, and at a diode-cross boundary in
@@ -415,6 +418,9 @@ foreach entry $channels {
             if {[dict get $side_of $net] in [list $side both]} {
                 lappend ends $trunk_x($side,$net)
                 via $trunk_x($side,$net) $y 2 3
+                if {$net in $balanced} {
+                    lappend ends [expr {-$trunk_x($side,$net)}]
+                }
             }
         }
         rect metal2 [tcl::mathfunc::min {*}$ends] [expr {$y - $bus_width / 2.0}] [tcl::mathfunc::max {*}$ends] [expr {$y + $bus_width / 2.0}]
