@@ -164,7 +164,7 @@ Layout
 
 .. image:: umbra_core_layout.png
 
-The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 248.9 by 58.4 um (14533 um2), most of it the stage-2 pfet row, which holds 176 fingers of L = 1 um.
+The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length, finger count and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 249.9 by 61.0 um (15246 um2), most of it the stage-2 pfet row, which holds 176 fingers of L = 1 um. Before the core moved to vcore and took the replica it measured 248.9 by 58.4 um (14533 um2). The replica fits within the width of the stage-2 rows. The five vm buses raise the row stack by 4.5 um, so that the rows and no longer the capacitor column set the height, and the vm trunk widens the core by one trunk pitch.
 
 The four transistor rows run across the middle, from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets and stage 1 pfets. The two rows of a stage face each other across their gate channels, and their drain and source channels lie on the outer side of each row. The two nfet rows meet back to back at a substrate tap, and an n-well tap closes each pfet row. Wiring in the rows stays on metal 1 (strips and gate stubs) and metal 2 (buses). The halves of Cd1 cover the rows, Cx1 sits above them and Cx2 below. Every bus runs out to a vertical metal 3 trunk at the side of its net, and the capacitor plates reach the trunks on metal 4.
 
@@ -174,16 +174,16 @@ The four transistor rows run across the middle, from the bottom: stage 2 pfets, 
    * - Side
      - Trunks, inner to outer
    * - left
-     - o1p, vdda, outp, vssa, in1p, vss, clamp
+     - o1p, vcore, outp, vssa, in1p, vss, clamp
    * - right
-     - o1n, vdda, outn, vssa, in1n, vss
+     - o1n, vcore, outn, vssa, in1n, vss, vm
 
-The ports are labelled on metal 3 at the top of their trunks, in the order of the schematic. Quiet trunks separate the signal trunks. The gate channels hold each stage's inputs between two shield buses on the row's source net, away from that stage's outputs, and each gate channel reads the same when mirrored with p and n exchanged (o1n, shield, in1p, in1n, shield, o1p for stage 1, with clamp between the inputs in the nfet channel).
+The ports are labelled on metal 3 at the top of their trunks, in the order of the schematic (in1p, in1n, outp, outn, vcore, vssa, vss, clamp, vm). Quiet trunks separate the signal trunks. The gate channels hold each stage's inputs between two shield buses on the row's source net, away from that stage's outputs, and each gate channel reads the same when mirrored with p and n exchanged. In stage 1 the order is o1n, shield, in1p, vm, in1n, shield, o1p. The nfet channel holds clamp between two vm buses instead of the single vm bus, so that clamp is kept off the inputs. The stage 1 drain channels hold o1p, vm and o1n, outer to inner, with vm between the two outputs, so that it couples to both alike. The clamp and vm buses have a trunk on one side only, and each runs as far beyond the other side's trunks as well, because the inputs run beside them and would otherwise see more of them on one side.
 
 Matching
 ~~~~~~~~
 
-A unit is a two-finger kit transistor whose fingers share the drain. Each device is drawn with the finger count of the device table, which must be a multiple of four so that each device has an even number of units, and the finger width is its W over that count, rounded to 10 nm exactly as the schematic rounds it. The signal pair lies in the centre of its row in ABBA order. The diode pair and then the cross pair follow on each side, with the right side mirroring the left, so that every A and B device has its centroid on the axis. A dummy unit with gate, drain and source on the row's source net ends each row. Units of one size share their source strips, and where the size changes the diffusion is broken.
+A unit is a two-finger kit transistor whose fingers share the drain. Each device is drawn with the finger count of the device table, and the finger width is its W over that count, rounded to 10 nm exactly as the schematic rounds it. The finger count of each A and B device must be a multiple of four, so that it has an even number of units, and that of each replica device must be even. The script stops with an error on any other count. The signal pair lies in the centre of its row in ABBA order. The diode pair and then the cross pair follow on each side, with the right side mirroring the left, so that every A and B device has its centroid on the axis. A dummy unit with gate, drain and source on the row's source net ends each row. Units of one size share their source strips, and where the size changes the diffusion is broken.
 
 .. list-table::
    :header-rows: 1
@@ -211,17 +211,53 @@ A unit is a two-finger kit transistor whose fingers share the drain. Each device
 
 Entries are fingers times finger width (um) for each device of the pair. The stage 1 short MSH is drawn as two single fingers of 2.5 um, one beyond each end of the stage 1 nfet row.
 
+The replica devices are drawn in the stage 1 rows among the units of the device that each one copies, with the same finger width, so that they fall in the same model bin, follow the same gradients and share its source strips without a diffusion break. Their units are added in mirrored pairs in the middle of each half of the signal group and of each side of the diode and cross groups. This keeps the A and B order unchanged around them and every A and B centroid on the axis. An odd unit left over in the signal group is placed on the axis. One left over in the diode group is placed at the left boundary between the diode and cross groups, and one in the cross group at the right boundary, so that the two mirror each other and the row stays symmetric. A single odd unit in the diode or cross group would make its row one unit longer on that side and leave the replica off the axis. The A and B centroids would still coincide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - Copies
+     - Fingers x width (um)
+     - Placement
+   * - MN1RS
+     - MN1A
+     - 2 x 2.00
+     - one unit on the axis
+   * - MN1RD
+     - MN1DA
+     - 4 x 0.51
+     - one unit in the middle of each side of the diode group
+   * - MN1RC
+     - MN1CA
+     - 4 x 0.50
+     - one unit in the middle of each side of the cross group
+   * - MP1RS
+     - MP1A
+     - 8 x 2.76
+     - two units in the middle of each half of the signal group
+   * - MP1RD
+     - MP1DA
+     - 2 x 3.64
+     - one unit at the left diode-cross boundary, 32.9 um from the axis
+   * - MP1RC
+     - MP1CA
+     - 2 x 3.56
+     - one unit at the right diode-cross boundary, 33.6 um from the axis
+
+MP1RD lies 32.9 um left of the axis and MP1RC 33.6 um right of it, because the diffusion break lies outside MP1RD and inside MP1RC. Both have gate and drain on vm and source on vcore, so they act as one device of two units, mirrored to within 0.7 um.
+
 Capacitors and taps
 ~~~~~~~~~~~~~~~~~~~
 
 CD1A lies left of the axis and CD1B right of it, drawn mirrored, so that their bottom-plate contacts face each other at the axis. The plate swap is kept: CD1A has its top plate on o1p and its bottom plate on o1n, and CD1B the reverse. Each bottom plate drops by via 2 onto the stage 1 drain bus of its net, and each top plate runs on metal 4 to the o1p or o1n trunk of its own side. CX1A and CX2B sit on the left, CX1B and CX2A mirrored on the right. The MIM generator limits a side to 2 to 30 um, so the script sets its limits to the table's sizes, which the kit's rules allow.
 
-The substrate taps tie to vss only. vssa reaches the nfets only through their sources, and vdda feeds the pfet sources and the n-well taps.
+The substrate taps tie to vss only. vssa reaches the nfets only through their sources, and vcore feeds the pfet sources and the n-well taps.
 
 Checks
 ~~~~~~
 
-The figures are from `signoff run signoff/umbra_core.toml` (sign-off 1.6c), which ended SIGNOFF PASS, and the couplings were read from the extracted netlist that it wrote (build/extracted/umbra_core.spice, C only).
+The figures are from `signoff run signoff/umbra_core.toml -v` (sign-off 1.6c) on the device table with the replica, which ended SIGNOFF PASS. The couplings were read from the extracted netlist that it wrote (build/signoff/umbra_core/netlists/umbra_core.spice, C only).
 
 .. list-table::
    :header-rows: 1
@@ -231,19 +267,21 @@ The figures are from `signoff run signoff/umbra_core.toml` (sign-off 1.6c), whic
    * - DRC, KLayout deck and Magic's full rules
      - no errors
    * - LVS, Magic and netgen
-     - match
+     - match, 37 devices and 9 ports
    * - Area, umbra_core.area_um2
-     - 14533 um2
+     - 15246 um2
    * - Wiring capacitance, umbra_core.wiring_fF (C only)
-     - 2303 fF
+     - 2509 fF
    * - Open-loop gain, core_ol.ol_gain_db, 30 mismatch draws a corner
-     - 49.5 to 52.8 dB at tt, 49.5 to 56.0 dB at slow, 41.7 to 42.8 dB at fast
+     - 50.1 to 53.9 dB at tt, 49.0 to 60.7 dB at slow, 42.0 to 42.9 dB at fast
    * - Planted fault cd1_half_not_mirrored
      - caught by lvs
 
-The core_ol bench loads each output with 1 pF and biases the inputs through inductors from the 1:4 divider of the feedback network between vmid and the opposite output.
+The core_ol bench loads each output with 1 pF, holds the vcore port at the LDO's setting of vdda and biases the inputs through inductors from the 1:4 divider of the feedback network between vmid and the opposite output. It leaves vm open.
 
-The largest wiring capacitance lies between o1n and o1p (503 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 13.4 fF (in1p to o1n) and 14.7 fF (in1n to o1p), and to the opposite output with 9.6 fF (in1p to o1p) and 8.2 fF (in1n to o1n). In stage 2 it gives 33.7 and 37.2 fF from each input to its own output and 19.0 and 21.6 fF to the opposite one. These are larger than Cx1 (3.6 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1. The clamp trunk runs on the left only and couples 9.9 fF to in1p against 4.1 fF to in1n. Clamp is held low while the amplifier is active, so this adds to the input capacitance of one side only, and it is the largest asymmetry of the extraction.
+The largest wiring capacitance lies between o1n and o1p (494 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 13.2 fF (in1p to o1n) and 14.2 fF (in1n to o1p), and to the opposite output with 10.4 fF (in1p to o1p) and 9.2 fF (in1n to o1n). In stage 2 it gives 32.8 and 36.2 fF from each input to its own output and 18.7 and 17.7 fF to the opposite one. These are larger than Cx1 (3.6 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1.
+
+vm couples 22.5 fF to in1p and 21.9 fF to in1n, and 43.7 fF to o1p and 41.8 fF to o1n. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do, and a ripple left on vm reaches both inputs nearly alike. The clamp buses, shielded by vm and run as far on both sides, couple 0.2 fF to each input. The largest asymmetry at the stage 1 inputs is therefore that of their couplings to the stage 1 outputs, about 1 fF.
 
 Antenna and density rules were not run, and the extraction has no wire resistance.
 
