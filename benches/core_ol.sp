@@ -6,7 +6,10 @@ vvssa vssa 0 0
 vvss vss 0 0
 vclamp clamp 0 0
 
-xdut in1p in1n outp outn vdda vssa vss clamp umbra_core
+* vcore from an ideal trip-point regulator, which holds the replica at vmid below vdda
+bvcore vcore 0 v = min(v(vdda), max(0.9, v(vdda) - 1000 * (v(vm) - {vmid})))
+
+xdut in1p in1n outp outn vcore vssa vss clamp vm umbra_core
 cloadp outp 0 1p
 cloadn outn 0 1p
 
@@ -30,10 +33,11 @@ cinn srcn in1n 1
 
 .control
 set num_threads=1
-save in1p in1n outp outn
+save in1p in1n outp outn vcore vm
 op
 let in_dc_mv = 1000 * (v(in1p) + v(in1n)) / 2
-print in_dc_mv
+let vcore_v = v(vcore)
+print in_dc_mv vcore_v
 ac lin 1 1 1
 let ol_gain_db = db((v(outp) - v(outn)) / (v(in1p) - v(in1n)))
 print ol_gain_db

@@ -14,7 +14,8 @@ rsp vmid inp 1k
 rsn vmid inn 1k
 xldo vdd 0 vref vdda sense ldo_en umbra_ldo
 xrnet inp inn in1p in1n outp outn 0 umbra_rnet
-xcore in1p in1n outp outn vdda vssa 0 clamp umbra_core
+xtrip vdda vcore vm vmid core_en 0 umbra_trip
+xcore in1p in1n outp outn vcore vssa 0 clamp vm umbra_core
 xpd outp outn vmid vssa 0 core_en clamp umbra_pd
 xloadp outp adc_load
 xloadn outn adc_load

@@ -18,7 +18,8 @@ rsn srcn inn 1k
 * the macro's blocks, wired as in umbra_analog with a probe at each stage-1 input
 xldo vdd 0 vref vdda vdda ldo_en umbra_ldo
 xrnet inp inn fbp fbn outp outn 0 umbra_rnet
-xcore in1p in1n outp outn vdda vssa 0 clamp umbra_core
+xtrip vdda vcore vm vmid core_en 0 umbra_trip
+xcore in1p in1n outp outn vcore vssa 0 clamp vm umbra_core
 xpd outp outn vmid vssa 0 core_en clamp umbra_pd
 xloadp outp adc_load
 xloadn outn adc_load

@@ -8,7 +8,7 @@ set lvt_n {sky130_fd_pr/nfet_01v8_lvt.sym nfet_01v8_lvt}
 set lvt_p {sky130_fd_pr/pfet_01v8_lvt.sym pfet_01v8_lvt}
 
 set ports {
-    {in1p ipin} {in1n ipin} {outp opin} {outn opin} {vdda iopin} {vssa iopin} {vss iopin} {clamp ipin}
+    {in1p ipin} {in1n ipin} {outp opin} {outn opin} {vcore iopin} {vssa iopin} {vss iopin} {clamp ipin} {vm opin}
 }
 
 # one finger a device, multiplied, so that the models bin on the finger width as drawn

@@ -5,7 +5,8 @@
 .subckt umbra_analog vdd vss vref vmid inp inn outp outn ldo_en core_en clamp
 xldo vdd vss vref vdda vdda ldo_en umbra_ldo
 xrnet inp inn in1p in1n outp outn vss umbra_rnet
-xcore in1p in1n outp outn vdda vssa vss clamp umbra_core
+xtrip vdda vcore vm vmid core_en vss umbra_trip
+xcore in1p in1n outp outn vcore vssa vss clamp vm umbra_core
 xpd outp outn vmid vssa vss core_en clamp umbra_pd
 .ends umbra_analog
 
