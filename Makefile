@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := signoff/umbra_core.toml
 PYTHON_EXE ?= python3
-LEAVES := umbra_core umbra_rnet umbra_pd umbra_ldo
+LEAVES := umbra_core umbra_trip umbra_rnet umbra_pd umbra_ldo
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac_ol stb ac_cl latch psrr wake ldo ldo_stb typ noise
 MODEL_PARAMS := model/umbra_drive_model.tt.params
