@@ -175,3 +175,40 @@ Supply names in the routed netlist
 ----------------------------------
 
 The first netlist written from the routed database kept the supply names VDD and VSS in the header and on every cell, although the script had renamed the two nets to vdd and vss. write_cdl names a net that reaches a pin by the pin's name, and the power grid gives each supply a pin. The script now renames the pins as well, and its header check fails on any other name.
+
+Output common mode over the grid
+--------------------------------
+
+Over the five process corners at both ends of supply and temperature, the quiet output common mode is about twice the difference between the stage-2 and stage-1 trip points plus what is left of VM less vmid, (1 - A1cm A2cm)(VM - vmid). The trip-point regulator removes the second term where the header regulates. The first term wants each stage's diode and cross loads at the nfet-to-pfet ratio of its own signal inverter, so that both trip points move together over process. The shift under signal comes from the curvature of the stage-2 loads' current, which wants loads with equal nfet and pfet transconductance factors, near a ratio of 3.6. The two aims pull the stage-2 loads in opposite directions. Three sizings were run on the schematics over the 20 points with ``signoff sim signoff/umbra_crossings.toml cm --schematic --samples 0``; the first two with an ideal regulator of gain 100 in place of umbra_trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes
+     - No input (mV)
+     - 100 mV input, largest (mV)
+   * - 1
+     - Stage-1 loads at 5.5 times their nfet, stage-2 loads 101.09 and 91.41 / 24 um
+     - -18 to -37
+     - 50 (sf, -40 C)
+   * - 2
+     - As 1, every stage-2 pfet 15 % wider
+     - -26 to +0.2
+     - 35.5 (sf, -40 C)
+   * - 3
+     - Each stage's loads at its signal inverter's ratio, stage-2 nfets in stage 1's model bins, stage 2 1.15 times and every pfet 1.21 times wider (the present table), umbra_trip drawn
+     - -9.8 to +7.3
+     - 38.5 (sf, 85 C, 1.98 V)
+
+The third sizing meets out_cm_quiet and is kept. out_cm_signal, at most 15 mV, stays unmet and stands in signoff/pending with these three records. A sizing that gives both stages the same mixed loads (ratio near 3.6, signal inverter higher) has not been tried.
+
+Trip-point error amplifier with standard-threshold loads
+--------------------------------------------------------
+
+The first error amplifier of umbra_trip had pfet_01v8 diode loads of 2 / 1 um. At -40 C they needed 1.22 V of gate drive at 2 uA, which left the pair's drains at 0.17 V, the pair in triode, and the amplifier with about 20 dB of gain. vm then settled 7.7 mV below vmid at ff, -40 C and 1.98 V, where the gate must sit at 0.46 V. The loads are now pfet_01v8_lvt 4 / 2 um, and the error at that point is -1.8 mV (trip_stb, ``signoff sim signoff/umbra_crossings.toml trip_stb --schematic --samples 0 --corner ff --at temp=-40 --at vdd=1.98``).
+
+Header released after vdda was up
+---------------------------------
+
+The first umbra_trip held the header's gate at vdda in power-down, so that the header was off. The core then drew nothing until the LDO was up and the amplifier had pulled the gate down, and its start-up current reached the LDO as one step. At ss, 85 C and 1.62 V vdda fell from 1.4 to 1.04 V and vm came within 10 mV of its operating point for good 843 ns after ldo_en and core_en rose (trip_stb, trip_start_ns), against the clamped wait of 600 ns. Mgate_off now pulls the gate to vss, so the header is fully on in power-down and vcore rises with vdda as the LDO starts. The same point then gives 713 ns, of which the LDO's own start takes about 450 ns.

@@ -1,4 +1,4 @@
-umbra_drive trip-point regulator: vm against vmid at the operating point, for mismatch draws
+umbra_drive quiet operating point: output common mode and the replica's trip point, for mismatch draws
 .include ../spice/umbra_drive.spice
 .include fixture.spice
 
@@ -26,7 +26,7 @@ rbypass vdda vcore 1g
 
 .control
 set num_threads=1
-save vdda vcore vm vmid xtrip.gate
+save vdda vcore vm vmid outp outn xtrip.gate
 
 * vm with the header bypassed, the most that the regulator can give
 alter rbypass = 1m
@@ -44,6 +44,7 @@ if vm_full_v lt vm_target
 end
 let vm_error_mv = 1000 * (v(vm) - vm_target)
 let gate_v = v(xtrip.gate)
-print vm_full_v gate_v vm_error_mv
+let out_cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vmid))
+print vm_full_v gate_v vm_error_mv out_cm_mv
 .endc
 .end

@@ -1,0 +1,134 @@
+umbra_trip
+==========
+
+umbra_trip holds the core at its trip point. The core's inverters run from a local rail, vcore, which a PMOS header takes from vdda. A replica of one stage-1 half, drawn among the core's devices with every input tied to its output, gives vm, the trip point of the core's inverters at the present vcore. The error amplifier compares vm with vmid and drives the header's gate, so that vm equals vmid wherever the header can lower vcore. Where vm lies below vmid even at full vdda (the cold corners and sf), the amplifier runs to its low rail and the header is fully on. The regulator can only lower vcore, never raise it above vdda.
+
+The replica belongs to umbra_core (doc/umbra_core.rst), so that its fingers sit among the core's and share their model bins. This leaf holds the header, the error amplifier, its bias and the gate's compensation.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdda
+     - inout
+     - 1.4 V rail from umbra_ldo
+   * - vcore
+     - inout
+     - Supply of the core's inverters and its replica, 1.1 to 1.4 V
+   * - vm
+     - input
+     - Trip point of the replica in umbra_core
+   * - vmid
+     - input
+     - Target for vm, 0.7 V
+   * - en
+     - input
+     - core_en, 1.8 V logic. High runs the regulator
+   * - vss
+     - inout
+     - Ground and substrate
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Fingers x multiplier
+     - Function
+   * - Mheader
+     - pfet_01v8
+     - 2000 / 0.15
+     - 200
+     - Header from vdda to vcore
+   * - Ccomp
+     - cap_mim_m3_1
+     - 25 x 25
+     - 1
+     - 1.25 pF from the header's gate to vdda
+   * - Mpair_vm, Mpair_ref
+     - nfet_01v8_lvt
+     - 4 / 1
+     - 1 x 2
+     - Input pair, vm and vmid
+   * - Mload_vm, Mload_ref
+     - pfet_01v8_lvt
+     - 4 / 2
+     - 1
+     - Diode loads of the pair
+   * - Mout_p, Mfold_p
+     - pfet_01v8_lvt
+     - 4 / 2
+     - 1 x 3
+     - Mirrors of the loads, three times their current
+   * - Mfold_n, Mout_n
+     - nfet_01v8
+     - 2 / 2
+     - 1 x 3
+     - Mirror of the vmid side into the gate
+   * - Mtail
+     - nfet_01v8
+     - 2 / 2
+     - 1 x 2
+     - Tail, twice the bias current
+   * - Mbias
+     - nfet_01v8
+     - 2 / 2
+     - 1
+     - Diode of the tail mirror
+   * - Rbias
+     - res_xhigh_po_0p35
+     - 0.35 / 28
+     - 1
+     - Bias resistor from vdda, about 230 kohm
+   * - Mbias_sw
+     - pfet_01v8
+     - 1 / 0.5
+     - 1
+     - Opens the bias branch when en is low
+   * - Mbias_off
+     - nfet_01v8
+     - 0.42 / 0.5
+     - 1
+     - Holds the tail off when en is low
+   * - Mgate_off
+     - nfet_01v8
+     - 1 / 0.15
+     - 1
+     - Holds the header's gate at vss when en is low
+   * - Minv_p, Minv_n
+     - pfet_01v8, nfet_01v8
+     - 0.84 / 0.5, 0.42 / 0.5
+     - 1
+     - Inverter of en
+
+The schematic carries an estimated wire load of 20 fF on the header's gate.
+
+Error amplifier
+---------------
+
+The amplifier is a symmetrical OTA. An nfet pair takes vm and vmid, because a pfet pair on a 1.4 V rail with its inputs at 0.7 V leaves its tail no headroom at ss and -40 C. Each pair device works into a pfet diode, which is mirrored three times: the vm side sources into the gate, and the vmid side is folded through an nfet mirror that sinks from it. The output therefore swings from near vss to near vdda, which the header needs to be fully on at the cold corners, and its single high-impedance node is the header's gate. A rising vm raises the gate, turns the header down and lowers vcore, which lowers vm.
+
+The pfet loads are lvt at L = 2 um. At standard threshold they needed 1.2 V of gate drive at -40 C, which left the pair in triode. The length halves the error that the amplifier's finite gain leaves at vm when the gate sits away from its balance point (3.2 to 1.7 mV at ff and -40 C, where the gate is at 0.44 V).
+
+The bias is a resistor from vdda into an nfet diode, about 3 uA at typical, and the tail takes twice that. The whole leaf draws 20 to 31 uA over the grid, within its budget of 50 uA.
+
+Header and compensation
+-----------------------
+
+The header must carry the whole core current with little drop where it is fully on. At ss and -40 C the core runs its four stage devices only 12 to 23 mV above threshold, and every millivolt of supply costs bandwidth, so the header and the footer together may drop at most 5 mV there. A 1000 um header dropped 6.4 ohm at ss and -40 C with its gate at vss, which sets the width at 2000 um. L is 0.15 um for the least gate capacitance per siemens. The amplifier holds the gate within 10 to 120 mV of vss where vm at full vdda lies below vmid.
+
+The dominant pole of the loop is at the header's gate, 1.7 pF of header plus Ccomp's 1.25 pF. Ccomp goes to vdda, not vss, so that a step on vdda moves the gate with it and leaves the header's drive unchanged. vcore has no capacitor of its own, because where the header is fully on anything on vcore sits on vdda and lowers the LDO's phase margin at sf and -40 C.
+
+Power-down and start-up
+-----------------------
+
+With en low, Mbias_sw opens the bias branch, Mbias_off holds the tail off and Mgate_off pulls the gate to vss. The header is therefore fully on in power-down, while the LDO is off and vdda floats. The sequencer raises ldo_en and core_en together, and vcore rises with vdda as the LDO starts, so the core's start-up current is drawn from the LDO as it ramps. The amplifier then raises the gate from vss to its operating point. Holding the header off in power-down and releasing it after vdda was up was tried first; the core's start-up current then reached the LDO as one step and pulled vdda from 1.4 to 1.04 V at ss and 85 C (doc/design_notes.rst).
