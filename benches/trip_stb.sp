@@ -141,7 +141,7 @@ if step_settle_ns lt 0
 end
 print step_peak_mv step_settle_ns
 
-* start-up from power-down, both enables at 100 ns, the clamps released 600 ns later by the
+* start-up from power-down, both enables at 100 ns, the clamps released 800 ns later by the
 * sequencer; vm is judged against its operating point with the clamps open
 alterparam wake = 1
 reset
@@ -150,8 +150,8 @@ let en_time = 100n
 let vm_op = {$point}.vm_target + {$point}.vm_error_mv / 1000
 let away = abs(v(vm) - vm_op) gt 10m
 let trip_start_ns = 1e9 * (vecmax(time * away) - en_time)
-meas tran vm_release find v(vm) at=700n
-meas tran vdda_release find v(vdda) at=700n
+meas tran vm_release find v(vm) at=900n
+meas tran vdda_release find v(vdda) at=900n
 let vm_release_mv = 1000 * (vm_release - vm_op)
 print trip_start_ns vm_release_mv vdda_release
 .endc

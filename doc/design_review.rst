@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed. Each finding below is a c
 Second review
 -------------
 
-A second reading of the plan, again with nothing simulated, found three more cases. The first and the third were then run on the design with the shortest bench that shows them. The second needs the routed sequencer, which is not built yet. The two that held for the plan are listed below.
+A second reading of the plan, again with nothing simulated, found three more cases. The first and the third were then run on the design with the shortest bench that shows them, and the second once the sequencer was routed. The two that held for the plan are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ A second reading of the plan, again with nothing simulated, found three more cas
      - The sleep current is simulated on the synthesised sequencer, which has no clock tree. The buffers and wiring that clock-tree synthesis adds toggle at 10 MHz through the sleep, and 0.1 pF at 1.98 V draws 2 uA, so a routed macro can draw more than the 5 uA that idd_sleep allows while the row passes near 3 uA.
      - masks idd_sleep
      - The wake and typ benches take the sequencer as routed, written by write_cdl from the final database with its clock tree and wiring, and the clock buffers ahead of the gate are kept small or left out.
-     - Not built yet. The sequencer has not been through the OpenROAD flow, and the row stands in signoff/pending.
+     - wake and typ at every corner, on build/seq/umbra_seq.spice, which scripts/seq_cdl.tcl writes with write_cdl from the routed database with its clock tree and wire loads. The flow and the sequencer's power-down current are in doc/umbra_seq.rst.
 
 The third case held that the crossover spreads with gm over the corners while the pole at the stage-1 inputs (about 4 kohm and 0.5 pF) stays fixed near 80 MHz, so that a crossover of 40 MHz at fast would leave about 31 degrees of phase margin. For the design as built it did not hold. The crossover is 13.7 MHz at tt, 6.5 MHz at slow and 16.5 MHz at fast on the extracted core, and the phase margin, with the input pole in the loop, is 50.9, 64.7 and 54.9 degrees (stb), and 47.2 degrees at the worst crossing of the ranges (ff, 1.98 V, -40 C, doc/crossings.rst). The sweep of Cx1 in doc/cx_sweep.rst adds up to about 70 fF to each stage-1 input and costs 1.5 degrees at fast. The conflict that the case names is nevertheless where the margins are thinnest, with the bandwidth at slow (10.8 MHz against 10) and the phase margin at tt and at ff and -40 C. A capacitor across each Rf, as the case suggests, lowered the bandwidth at slow in ac_cl (doc/design_notes.rst), so none was added.
 

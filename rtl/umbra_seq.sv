@@ -1,5 +1,5 @@
 module umbra_seq #(
-  parameter int CLAMP_CYCLES = 6,
+  parameter int CLAMP_CYCLES = 8,
   parameter int READY_CYCLES = 3
 ) (
   input  logic clk,

@@ -13,7 +13,7 @@ module umbra_seq_model_tb #(
   localparam real INPUT_V = 0.1;
   localparam real BAND = 0.005;
   localparam real FINAL_WINDOW = 500.0;
-  localparam int CLAMP_CYCLES = 6;
+  localparam int CLAMP_CYCLES = 8;
   localparam int READY_CYCLES = 3;
 
   // en is sampled on two falling edges, so the machine moves on the second rising edge

@@ -5,7 +5,7 @@ module umbra_seq_tb;
   localparam real PERIOD = 100.0;
   localparam real SAMPLE = 20.0;
   localparam real EN_DELAY = 7.0;
-  localparam int CLAMP_CYCLES = 6;
+  localparam int CLAMP_CYCLES = 8;
   localparam int READY_CYCLES = 3;
 
   // en is sampled on two falling edges, so the machine moves on the second rising edge

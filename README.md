@@ -1,22 +1,21 @@
 # umbra_drive
 
-umbra_drive is a SKY130 hard macro that buffers a differential sensor signal into the sampling capacitors of an on-chip SAR ADC. It is a fully differential, inverter-based amplifier with a closed-loop gain of four: two Nauta transconductor stages with cross-coupled neutralization capacitors, res_high_po feedback and a MIM capacitor that sets the dominant pole. A capless LDO makes its 1.4 V rail from the shared 1.8 V supply, power-down switches clamp both outputs to a mid-rail pin, and a SystemVerilog sequencer wakes it. Its headline figure is input-referred rejection of a 1 MHz ripple on the 1.8 V rail while logic switches on that rail.
+umbra_drive is a SKY130 hard macro that buffers a differential sensor signal into the sampling capacitors of an on-chip SAR ADC. It is a fully differential, inverter-based amplifier with a closed-loop gain of four: two Nauta transconductor stages with cross-coupled neutralization capacitors, res_high_po feedback and a MIM capacitor that sets the dominant pole. A capless LDO makes its 1.4 V rail from the shared 1.8 V supply, a PMOS header under a replica of the inverters lowers the core's own rail until their trip point equals the mid-rail level at every corner, power-down switches clamp both outputs to a mid-rail pin, and a SystemVerilog sequencer wakes it. Its headline figure is input-referred rejection of a 1 MHz ripple on the 1.8 V rail while logic switches on that rail.
 
 ```
- vdd 1.8 V ───────┬─────────────────────────────────── umbra_seq, logic on the rail
+ vdd 1.8 V ───────┬─────────────────────────────────────────────── umbra_seq, logic on the rail
                   │
-             ┌────┴──────┐  vdda 1.4 V   ┌────────────────────┐
- vref ───────┤ umbra_ldo ├───────┬───────┤ umbra_core         ├── outp ──── 1 pF
-             └────┬──────┘ sense─┘       │ stage 1 ── stage 2 │
-                  │ ldo_en               │ Cx1 Cd1    Cx2     ├── outn ──── 1 pF
-                  │                      └───┬────────────┬───┘
- src ─ 1 kΩ ─ inp ┐   ┌────────────┐  in1p   │            │ vssa
- src ─ 1 kΩ ─ inn ┴───┤ umbra_rnet ├─────────┘       ┌────┴──────┐
-                      │ Rin, Rf    ├── outp, outn    │ umbra_pd  ├── vmid
-                      └────────────┘                 │ footer,   │
-                                                     │ clamps    │
- clk, en, rst_n ──> umbra_seq ──> ldo_en, core_en,   └────┬──────┘
-                                  clamp, ready ───────────┘
+             ┌────┴──────┐ vdda 1.4 V ┌────────────┐ vcore ┌────────────────────┐
+ vref ───────┤ umbra_ldo ├──────┬─────┤ umbra_trip ├───────┤ umbra_core         ├── outp ──── 1 pF
+             └────┬──────┘ sense┘     │ header,    │  vm   │ stage 1 ── stage 2 │
+                  │ ldo_en    vmid ───┤ error amp  │<──────┤ replica   Cx1 Cd1  ├── outn ──── 1 pF
+                  │                   └────────────┘       └───┬────────────┬───┘
+ src ─ 1 kΩ ─ inp ┐   ┌────────────┐  in1p, in1n               │            │ vssa
+ src ─ 1 kΩ ─ inn ┴───┤ umbra_rnet ├───────────────────────────┘       ┌────┴──────┐
+                      │ Rin, Rf    ├── outp, outn                      │ umbra_pd  ├── vmid
+                      └────────────┘                                   │ footer,   │
+                                                                       │ clamps    │
+ clk, en, rst_n ──> umbra_seq ──> ldo_en, core_en, clamp, ready ───────┴───────────┘
 ```
 
 ## Results
