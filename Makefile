@@ -115,8 +115,13 @@ test: all
 	tclsh tests/run_measure_tests.tcl
 	tclsh tests/run_fit_tests.tcl
 	$(SIGNOFF) run $(CORE)
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/umbra_crossings.toml
+	@# the grid runs on half the cores beside the long wake runs of the main configuration
+	@mkdir -p build
+	$(SIGNOFF) run -j 4 signoff/umbra_crossings.toml >build/crossings.log 2>&1 & grid=$$!; \
+	$(SIGNOFF) run $(CONFIG); main=$$?; \
+	wait $$grid; crossings=$$?; \
+	cat build/crossings.log; \
+	test $$main -eq 0 -a $$crossings -eq 0
 	$(SIGNOFF) run $(DATASHEET)
 
 clean:

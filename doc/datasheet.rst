@@ -234,7 +234,7 @@ The sequencer samples en on the falling edge of clk through two flops, so en may
      - 1
      - 1
      - 0
-     - SETTLING after CLAMP_CYCLES = 6 periods, DRAINING if en falls
+     - SETTLING after CLAMP_CYCLES = 8 periods, DRAINING if en falls
    * - SETTLING
      - 1
      - 1
@@ -270,15 +270,15 @@ A wake takes the following steps at 10 MHz.
    * - to the next rising edge, where ldo_en and core_en rise with the clamps on
      - half a period
      - 0.05 us
-   * - clamped wait, in which the LDO starts and the core finds its operating point
-     - 6
-     - 0.6 us
+   * - clamped wait, in which the LDO starts and the trip-point regulator sets vcore
+     - 8
+     - 0.8 us
    * - clamps released, the outputs settle
      - 3
      - 0.3 us
    * - en to ready
-     - 10.5 to 11.5
-     - 1.05 to 1.15 us
+     - 12.5 to 13.5
+     - 1.25 to 1.35 us
 
 The counts are fixed in the RTL for a clock of 10 MHz. A slower clock lengthens every step, while a faster one shortens the LDO's start below what the wake bench has covered.
 

@@ -95,3 +95,43 @@ A second reading of the plan, again with nothing simulated, found three more cas
 
 The third case held that the crossover spreads with gm over the corners while the pole at the stage-1 inputs (about 4 kohm and 0.5 pF) stays fixed near 80 MHz, so that a crossover of 40 MHz at fast would leave about 31 degrees of phase margin. For the design as built it did not hold. The crossover is 13.7 MHz at tt, 6.5 MHz at slow and 16.5 MHz at fast on the extracted core, and the phase margin, with the input pole in the loop, is 50.9, 64.7 and 54.9 degrees (stb), and 47.2 degrees at the worst crossing of the ranges (ff, 1.98 V, -40 C, doc/crossings.rst). The sweep of Cx1 in doc/cx_sweep.rst adds up to about 70 fF to each stage-1 input and costs 1.5 degrees at fast. The conflict that the case names is nevertheless where the margins are thinnest, with the bandwidth at slow (10.8 MHz against 10) and the phase margin at tt and at ff and -40 C. A capacitor across each Rf, as the case suggests, lowered the bandwidth at slow in ac_cl (doc/design_notes.rst), so none was added.
 
+
+Review of the revision for the whole range
+------------------------------------------
+
+Run over the kit's five process corners at both ends of supply and temperature, the first design failed ol_gain, the closed-loop gain and ldo_pm at fs and sf, and its output common mode left 25 mV at -40 C. The revised plan added the trip-point regulator (doc/umbra_trip.rst), fixed the LDO at light load and judged every short row over the grid (doc/crossings.rst). A third reading, of that revision and again with nothing simulated, found five cases, each accepted and the plan changed. The runs named below are ``signoff run signoff/umbra_crossings.toml``, with the core extracted and the other blocks from their schematics, unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - At ss and -40 C the header is fully on. 15 mV of drop there takes about 40 % of the current of four devices that run 12 to 23 mV above threshold, and the bandwidth falls from 10.8 to about 9.7 MHz.
+     - blocks bw
+     - Header and footer drop together at most 5 mV at ss and -40 C, with a 2000 um header whose gate the amplifier pulls to within 31 mV of vss there, and the slow bandwidth raised first by the wider stage 2.
+     - Row trip_drop: 1.9 mV at ss, -40 C. ac_cl over the grid: 11.9 MHz at ss, -40 C, 1.62 V, against the limit of 10 MHz (12.6 MHz on the schematics, so the 12 MHz that the plan asked of the core before the header is not reached after extraction).
+   * - DR15
+     - At sf and ss, -40 C, 1.98 V the header is fully on, so a capacitor on vcore adds to the LDO's output capacitance and takes its margin from 37.5 to about 30 degrees.
+     - blocks ldo_pm
+     - No capacitor on vcore. The regulator is compensated at the header's gate, and the LDO takes a zero resistor in series with its gate capacitor (doc/umbra_ldo.rst).
+     - ldo_stb over the grid with umbra_trip: 67.5 degrees or more. psrr at slow and idd_active at tt in ``signoff run signoff/umbra_drive.toml``.
+   * - DR16
+     - The regulator can only lower VM, so where VM lies below vmid at full vdda (8 of the 20 points) the output common mode keeps its error, +30 to +43 mV at sf and -40 C.
+     - blocks the output common mode within 15 mV
+     - Each stage's loads at the ratio of its signal inverter, so that both trip points move together, and the stage-2 nfets in stage 1's model bins (doc/design_notes.rst, "Output common mode over the grid").
+     - Row out_cm_quiet: -13.1 to +11.8 mV over 30 draws at every point. Row out_cm_signal: 38.2 mV at sf, 85 C, 1.98 V against 15 mV, unmet after three recorded sizings (doc/attempts) and listed in signoff/pending.
+   * - DR17
+     - Where the amplifier sits at its rail the loop gain stays below 0 dB, there is no crossover, and a phase margin that cannot be measured prints as a failure.
+     - masks or fails the regulator's stability
+     - trip_stb takes the Tian-probe margin where vm at full vdda lies above vmid. Where it lies below, it prints the state, the gate voltage, the peak loop gain and the drop, and the margin as 180. A loop with no crossover while the header regulates prints 0. A 100 uA step on vcore runs at every point.
+     - Row trip_pm: 53.7 degrees or more where the header regulates, 180 at the 8 points where it is fully on. The step settles within 2 mV in 99 ns at tt, -40 C and 72 ns at ff, -40 C, the boundary points.
+   * - DR18
+     - At ff, 85 C, 1.98 V vcore ends near 1.2 V, gm1 falls about a quarter and the noise rises from 19.9 to about 21.3 nV/rtHz against 20.
+     - stretch row
+     - The current that the header saves at hot corners goes back into the stage-1 signal inverter, or the stretch row is recorded as missed.
+     - The stretch row is missed: noise 21.3 nV/rtHz at fast (``signoff sim signoff/umbra_drive.toml noise --corner tt,slow,fast --samples 0``, 19.8 at tt and 19.5 at slow). The wider stage-1 inverter has not been tried, and the miss stands in signoff/pending.

@@ -207,7 +207,7 @@ Typical set and the logic bench
 
 Each run of the model bench also writes ``build/model/CORNER/umbra_drive_model.params``. ``make model`` runs the model bench at the three corners and copies the tt set to ``model/umbra_drive_model.tt.params``, the committed typical set. The fit is deterministic, so the copy changes only when the circuit does, and it must then be committed with it.
 
-The logic bench (``scripts/logic_bench.tcl``, bench logic, no corners) runs the RTL sequencer ``rtl/umbra_seq.sv`` with the kit's clock gate against the model at the committed typical set in ``tests/umbra_seq_model_tb.sv``. It reads the committed set, not one that the model bench writes in the same run, because signoff gives no order between benches. The testbench applies reset, a wake with 4 us awake and a sleep, en falling while clamped, on the last clamped edge and while settling, en raised ten times for 250 ns, shorter than the 600 ns clamped wait, and a second whole wake. It checks on every clock that the outputs form one of the five phases, that the outputs sit at vmid while clamped, that the clamps open only on a rail within 1 % of its level, and that on the way to sleep ldo_en falls with clamp rising and ready falling while core_en falls one period later on a rail drained to within 5 % of its swing. For each whole wake ready must rise between 10 and 12 clock periods after en, while the output lies inside 0.5 % of its mean over the last 0.5 us before en falls, and must stay there until en falls. Aborted wakes must leave ready low. The bench also runs the Icarus reset test (``tests/umbra_seq_reset_tb.sv``) on the RTL and on the synthesised netlist and prints ``failures`` (every failed check but the unknown outputs) and ``reset_unknowns`` (the outputs found unknown after reset), which the rows logic_bench and reset_test judge.
+The logic bench (``scripts/logic_bench.tcl``, bench logic, no corners) runs the RTL sequencer ``rtl/umbra_seq.sv`` with the kit's clock gate against the model at the committed typical set in ``tests/umbra_seq_model_tb.sv``. It reads the committed set, not one that the model bench writes in the same run, because signoff gives no order between benches. The testbench applies reset, a wake with 4 us awake and a sleep, en falling while clamped, on the last clamped edge and while settling, en raised ten times for 250 ns, shorter than the 800 ns clamped wait, and a second whole wake. It checks on every clock that the outputs form one of the five phases, that the outputs sit at vmid while clamped, that the clamps open only on a rail within 1 % of its level, and that on the way to sleep ldo_en falls with clamp rising and ready falling while core_en falls one period later on a rail drained to within 5 % of its swing. For each whole wake ready must rise between 12 and 14 clock periods after en, while the output lies inside 0.5 % of its mean over the last 0.5 us before en falls, and must stay there until en falls. Aborted wakes must leave ready low. The bench also runs the Icarus reset test (``tests/umbra_seq_reset_tb.sv``) on the RTL and on the synthesised netlist and prints ``failures`` (every failed check but the unknown outputs) and ``reset_unknowns`` (the outputs found unknown after reset), which the rows logic_bench and reset_test judge.
 
 The planted fault supply_off_with_clamp, which lowers core_en together with ldo_en, fails 51 checks of the logic bench on a patched copy (``tclsh scripts/logic_bench.tcl`` there). At each of the 15 drains core_en falls with ldo_en and the footer opens on a rail still at 1.393 V, and the rail is left charged through every sleep.
 

@@ -178,7 +178,7 @@ The die is 40.48 x 40.80 um (1652 um2) and the core 34.96 x 35.36 um (1236 um2).
 Clock tree
 ----------
 
-The clk pin drives the clock gate and the two synchroniser flops directly, over 4.8 fF of wire, with no buffer. Only the gated clock gets a tree: a clkbuf_2 at the gate's output drives two clkbuf_2, which drive four and six flops. The tree switches only while the gate is open, so in power-down and in ACTIVE it is still. With the flow's default clock-tree settings, nine clkbuf_8 switched ahead of the gate and the sequencer alone drew 4.4 uA in power-down (doc/design_notes.rst).
+The clk pin drives the clock gate and the two synchroniser flops directly, over 4.8 fF of wire, with no buffer. Only the gated clock gets a tree: a clkbuf_2 at the gate's output drives two clkbuf_2, which drive five and six flops. The tree switches only while the gate is open, so in power-down and in ACTIVE it is still. With the flow's default clock-tree settings, nine clkbuf_8 switched ahead of the gate and the sequencer alone drew 4.4 uA in power-down (doc/design_notes.rst).
 
 Output drivers
 --------------
