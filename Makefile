@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ac_ol stb ac_cl latch psrr wake ldo ldo_stb typ noise
 MODEL_PARAMS := model/umbra_drive_model.tt.params
 
-.PHONY: all netlist seq typ corners mc wake crossings cx-sweep model flow layout layout-png lvs pex datasheet datasheet-benches plots test clean
+.PHONY: all netlist seq typ corners mc wake crossings long-crossings cx-sweep model flow layout layout-png lvs pex datasheet datasheet-benches plots test clean
 
 all: netlist seq layout
 
@@ -57,11 +57,28 @@ mc: all
 wake: all
 	$(SIGNOFF) sim $(CONFIG) wake
 
-# short benches at the crossings of the ranges
+# short benches over the grid of process, supply and temperature, written to
+# doc/crossings.rst after a failed run too, so that the page shows the rows missed
+CROSSINGS_RUN = ``signoff run signoff/umbra_crossings.toml`` by ``make crossings`` at commit $(shell git describe --always --dirty)
+
 crossings: all
-	$(SIGNOFF) run signoff/umbra_crossings.toml
+	$(SIGNOFF) run signoff/umbra_crossings.toml; status=$$?; tclsh scripts/crossings_table.tcl -run '$(CROSSINGS_RUN)' && exit $$status
 	$(SIGNOFF) run $(DATASHEET)
-	tclsh scripts/crossings_table.tcl
+
+# the long benches at the skewed corners, added to doc/crossings.rst. Each run of wake or typ
+# takes about 8 to 10 minutes on one core, so the LONG_ variables can narrow the grid
+LONG_BENCHES ?= wake typ psrr noise
+LONG_CORNERS ?= fs,sf
+LONG_TEMPS ?= -40,85
+LONG_VDDS ?= 1.62,1.98
+LONG_JOBS ?= 8
+LONG_OUT := build/signoff/umbra_long
+LONG_SIM = $(SIGNOFF) sim signoff/umbra_crossings.toml $(LONG_BENCHES) --corner $(LONG_CORNERS) --at temp=$(LONG_TEMPS) --at vdd=$(LONG_VDDS) --samples 0 -j $(LONG_JOBS) --out $(LONG_OUT)
+LONG_RUN = ``$(LONG_SIM)`` by ``make long-crossings`` at commit $(shell git describe --always --dirty)
+
+long-crossings: all
+	$(LONG_SIM)
+	tclsh scripts/crossings_table.tcl -long -out $(LONG_OUT) -benches '$(LONG_BENCHES)' -run '$(LONG_RUN)'
 
 # neutralization capacitors on the extracted core, recorded in doc/cx_sweep.rst
 cx-sweep:

@@ -1,106 +1,778 @@
 Crossings
 =========
 
-The short benches run at the crossings of the specification's ranges of process, supply, temperature and passives, beyond the three corners of the sign-off. The table was written by scripts/crossings_table.tcl from the figures of ``signoff run signoff/umbra_crossings.toml`` (``make crossings``), with umbra_core simulated from its extracted layout and the other blocks from their schematics. Each row's limit is that of the row of the same name in signoff/umbra_drive.toml, and must hold at every crossing.
+The rows that short benches judge are run over the whole range of process, supply and temperature, beyond the three corners of the sign-off. The corners and most rows are those of the locked signoff/umbra_crossings.limits.toml, and signoff/umbra_crossings.toml adds the project's own rows. Every row runs at each corner below at supplies of 1.62 and 1.98 V and at -40 and 85 C, 20 points in all, unless the table of rows names fewer. Each row sets the supply and temperature itself, so the corners' own are not used.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Process
-     - vdd (V)
+     - Resistors
+     - Capacitors
+     - vref (V)
+     - vmid (V)
+   * - tt
+     - typical
+     - typical
+     - 0.9
+     - 0.7
+   * - ss
+     - high
+     - high
+     - 0.9
+     - 0.7
+   * - ff
+     - low
+     - low
+     - 0.9
+     - 0.7
+   * - sf
+     - typical
+     - typical
+     - 0.9
+     - 0.7
+   * - fs
+     - typical
+     - typical
+     - 0.9
+     - 0.7
+
+The benches simulated umbra_core from its layout, extracted by Magic with capacitances only, and umbra_trip, umbra_rnet, umbra_pd and umbra_ldo from their schematics. A row with mismatch runs its draws with fixed seeds at every point, and the worst draw stands for the point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Corners
      - Temperature (C)
-     - Resistors and capacitors
-   * - fast_low_hot
-     - ff
-     - 1.62
-     - 85
-     - low
-   * - slow_low_hot
+     - Supply (V)
+     - Draws
+   * - ol_gain
+     - ac_ol.ol_gain_db
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - 10
+   * - gain
+     - ac_cl.gain_db
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - pm
+     - stb.pm_deg
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - cm_loop
+     - stb.cm_loop_gain
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - bw
+     - ac_cl.bw_mhz
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - latch_margin
+     - latch.gdm_us
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - ldo_dropout
+     - ldo.dropout_mv
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - ldo_pm
+     - ldo_stb.pm_deg
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - out_cm_quiet
+     - quiet.out_cm_mv
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - 30
+   * - out_cm_signal
+     - cm.out_cm_max_mv
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - trip_pm
+     - trip_stb.pm_deg
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - trip_error
+     - quiet.vm_error_mv
+     - tt
+     - -40, 85
+     - 1.62, 1.98
+     - 30
+   * - trip_drop
+     - trip_stb.drop_mv
      - ss
-     - 1.62
-     - 85
-     - high
-   * - fast_high_cold
-     - ff
-     - 1.98
      - -40
-     - low
-   * - slow_passives_low
-     - ss
-     - 1.62
-     - -40
-     - low
-   * - fast_passives_high
-     - ff
-     - 1.98
-     - 85
-     - high
+     - 1.62, 1.98
+     - none
+   * - trip_current
+     - trip_stb.trip_ua
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - trip_start
+     - trip_stb.trip_start_ns
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+
+Results
+-------
+
+scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signoff run -j 8 signoff/umbra_crossings.toml`` at commit da6fa7a. That run ended SIGNOFF FAIL. A row's worst figure is the one nearest its limit, or furthest beyond it, over every point and draw, and the row holds where that figure is within the limit.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
+     - Worst
      - Unit
-     - fast_low_hot
-     - slow_low_hot
-     - fast_high_cold
-     - slow_passives_low
-     - fast_passives_high
+     - Corner
+     - Temperature (C)
+     - Supply (V)
+     - Holds
    * - ol_gain
      - at least 40
+     - 41.68
      - dB
-     - 41.88
-     - 49.37
-     - 50.98
-     - 49.93
-     - 41.95
+     - fs (draw 8)
+     - 85
+     - 1.62
+     - yes
+   * - gain
+     - at least 11.364, at most 12.669
+     - 12.34
+     - dB
+     - ss
+     - 85
+     - 1.62
+     - yes
    * - pm
      - at least 45
+     - 51.45
      - deg
-     - 54.79
-     - 55.02
-     - 47.17
-     - 63.99
-     - 56.74
+     - sf
+     - 85
+     - 1.62
+     - yes
    * - cm_loop
      - at most 1
+     - 0.2265
      - V/V
-     - 0.2064
-     - 0.2386
-     - 0.2381
-     - 0.331
-     - 0.1971
+     - sf
+     - -40
+     - 1.98
+     - yes
    * - bw
      - at least 10
+     - 11.93
      - MHz
-     - 29.52
-     - 18.32
-     - 31.53
-     - 13.21
-     - 24.26
+     - ss
+     - -40
+     - 1.62
+     - yes
    * - latch_margin
      - at least 0
+     - 17.59
      - uS
-     - 90.51
-     - 30.7
-     - 36.64
-     - 15.68
-     - 92.34
+     - ss
+     - -40
+     - 1.62
+     - yes
    * - ldo_dropout
      - at most 200
+     - 163.8
      - mV
-     - 121.3
-     - 75
-     - 153.6
-     - 113.2
-     - 118
+     - sf
+     - -40
+     - 1.62
+     - yes
    * - ldo_pm
      - at least 45
+     - 67.55
      - deg
-     - 89.65
-     - 88.44
-     - 86.31
-     - 52.3
-     - 88.39
+     - ff
+     - 85
+     - 1.98
+     - yes
+   * - out_cm_quiet
+     - at least -15, at most 15
+     - -13.07
+     - mV
+     - fs (draw 25)
+     - -40
+     - 1.62
+     - yes
+   * - out_cm_signal
+     - at most 15
+     - 38.2
+     - mV
+     - sf
+     - 85
+     - 1.98
+     - no, recorded as out of reach
+   * - trip_pm
+     - at least 45
+     - 53.72
+     - deg
+     - ff
+     - 85
+     - 1.98
+     - yes
+   * - trip_error
+     - at least -10, at most 10
+     - 7.505
+     - mV
+     - tt (draw 3)
+     - 85
+     - 1.98
+     - yes
+   * - trip_drop
+     - at most 5
+     - 1.92
+     - mV
+     - ss
+     - -40
+     - 1.62
+     - yes
+   * - trip_current
+     - at most 50
+     - 31.39
+     - uA
+     - ff
+     - 85
+     - 1.98
+     - yes
+   * - trip_start
+     - at most 600
+     - 708.5
+     - ns
+     - ss
+     - 85
+     - 1.62
+     - no
+
+Figures at every point
+----------------------
+
+Each table gives one row at every point that it runs, with its description from the configuration.
+
+Open-loop differential DC gain, loaded, every process corner at both ends of supply and temperature, with mismatch.
+
+.. list-table:: ol_gain (dB), worst of 10 draws
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 47.94
+     - 47.93
+     - 46.52
+     - 46.52
+   * - ss
+     - 47.77
+     - 47.78
+     - 47.78
+     - 47.78
+   * - ff
+     - 47.64
+     - 47.64
+     - 44.25
+     - 44.25
+   * - sf
+     - 48.63
+     - 48.63
+     - 48.31
+     - 48.28
+   * - fs
+     - 46.49
+     - 46.49
+     - 41.68
+     - 41.68
+
+Closed-loop gain at 10 kHz, the every-corner gain row's 3.7 to 4.3 V/V in dB.
+
+.. list-table:: gain (dB)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 12.08
+     - 12.08
+     - 12.12
+     - 12.12
+   * - ss
+     - 12.29
+     - 12.29
+     - 12.34
+     - 12.34
+   * - ff
+     - 11.8
+     - 11.8
+     - 11.8
+     - 11.8
+   * - sf
+     - 12.09
+     - 12.09
+     - 12.15
+     - 12.15
+   * - fs
+     - 12.06
+     - 12.06
+     - 11.97
+     - 11.97
+
+Differential loop-gain phase margin at a closed-loop gain of four.
+
+.. list-table:: pm (deg)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 54.8
+     - 54.73
+     - 55.54
+     - 55.53
+   * - ss
+     - 59.56
+     - 59.37
+     - 55.8
+     - 55.79
+   * - ff
+     - 51.81
+     - 51.8
+     - 56.61
+     - 56.61
+   * - sf
+     - 58.56
+     - 58.35
+     - 51.45
+     - 51.45
+   * - fs
+     - 58.3
+     - 58.29
+     - 63.86
+     - 63.86
+
+Largest magnitude over frequency of the positive common-mode loop gain through the feedback resistors.
+
+.. list-table:: cm_loop (V/V)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 0.2032
+     - 0.2028
+     - 0.1858
+     - 0.1858
+   * - ss
+     - 0.2234
+     - 0.2228
+     - 0.1877
+     - 0.1877
+   * - ff
+     - 0.1987
+     - 0.1987
+     - 0.1841
+     - 0.1841
+   * - sf
+     - 0.2249
+     - 0.2265
+     - 0.1889
+     - 0.1887
+   * - fs
+     - 0.2043
+     - 0.2043
+     - 0.182
+     - 0.182
+
+Closed-loop -3 dB bandwidth, 1 kohm source, 1 pF MIM load per output.
+
+.. list-table:: bw (MHz)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 20.39
+     - 20.6
+     - 18.98
+     - 18.99
+   * - ss
+     - 11.93
+     - 12.1
+     - 15.72
+     - 15.74
+   * - ff
+     - 28.21
+     - 28.24
+     - 22.33
+     - 22.34
+   * - sf
+     - 16.54
+     - 16.7
+     - 22.12
+     - 22.27
+   * - fs
+     - 15.8
+     - 15.81
+     - 13.92
+     - 13.93
+
+Smallest differential output conductance of either Nauta stage with its inputs held.
+
+.. list-table:: latch_margin (uS)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 28.12
+     - 28.46
+     - 35.61
+     - 35.65
+   * - ss
+     - 17.59
+     - 17.8
+     - 27.66
+     - 27.69
+   * - ff
+     - 38.5
+     - 38.54
+     - 49.19
+     - 49.24
+   * - sf
+     - 22.13
+     - 22.27
+     - 34.07
+     - 34.39
+   * - fs
+     - 25.03
+     - 25.05
+     - 45.21
+     - 45.26
+
+LDO dropout at the largest load current over the range.
+
+.. list-table:: ldo_dropout (mV)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 91.51
+     - 91.51
+     - 71.19
+     - 71.19
+   * - ss
+     - 113.4
+     - 113.4
+     - 75
+     - 75
+   * - ff
+     - 153.6
+     - 153.6
+     - 121.3
+     - 121.3
+   * - sf
+     - 163.8
+     - 163.8
+     - 99.28
+     - 99.28
+   * - fs
+     - 52.17
+     - 52.17
+     - 56.25
+     - 56.25
+
+LDO loop phase margin with the amplifier as its load.
+
+.. list-table:: ldo_pm (deg)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 100.2
+     - 101.7
+     - 74.37
+     - 70.82
+   * - ss
+     - 95.56
+     - 95.53
+     - 72.44
+     - 72.16
+   * - ff
+     - 83.53
+     - 84.58
+     - 72.65
+     - 67.55
+   * - sf
+     - 84.19
+     - 79.34
+     - 99.16
+     - 100.6
+   * - fs
+     - 73.53
+     - 71.96
+     - 74.15
+     - 70.01
+
+Output common mode less vmid with no input, every process corner at both ends of supply and temperature, with mismatch.
+
+.. list-table:: out_cm_quiet (mV), worst of 30 draws
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - -5.141
+     - -5.04
+     - 5.543
+     - 5.563
+   * - ss
+     - -4.277
+     - -4.39
+     - 5.248
+     - 5.268
+   * - ff
+     - 3.873
+     - 3.891
+     - 6.37
+     - 6.392
+   * - sf
+     - 10.39
+     - 10.34
+     - 11.52
+     - 11.79
+   * - fs
+     - -13.07
+     - -13.06
+     - -6.581
+     - -6.564
+
+Largest output common mode less vmid over a full-scale DC differential input of 100 mV.
+
+.. list-table:: out_cm_signal (mV)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 14.29
+     - 15.17
+     - 23.94
+     - 23.99
+   * - ss
+     - 5.64
+     - 4.786
+     - 30.92
+     - 30.97
+   * - ff
+     - 16.37
+     - 16.45
+     - 15.42
+     - 15.47
+   * - sf
+     - 24.69
+     - 22.89
+     - 37.67
+     - 38.2
+   * - fs
+     - 9.809
+     - 9.802
+     - 5.38
+     - 5.324
+
+Phase margin of the trip-point regulator's loop by Tian probe where the header regulates; 180 where the amplifier sits at its low rail and the loop has no crossover.
+
+.. list-table:: trip_pm (deg)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 180
+     - 180
+     - 59.19
+     - 56.64
+   * - ss
+     - 180
+     - 180
+     - 61.56
+     - 60.15
+   * - ff
+     - 75.54
+     - 73.89
+     - 56.95
+     - 53.72
+   * - sf
+     - 180
+     - 180
+     - 180
+     - 180
+   * - fs
+     - 59.31
+     - 57.89
+     - 58.2
+     - 55.98
+
+Replica trip point vm less vmid where the header regulates, less its value at full vdda where the header is fully on, with mismatch.
+
+.. list-table:: trip_error (mV), worst of 30 draws
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - -1.938
+     - -2.579
+     - 7.479
+     - 7.505
+
+Header and footer drop together with the header fully on, at the slow corner and -40 C, where the closed-loop bandwidth is least.
+
+.. list-table:: trip_drop (mV)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+   * - ss
+     - 1.92
+     - 1.885
+
+Current of the trip-point regulator's bias and error amplifier.
+
+.. list-table:: trip_current (uA)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 23.56
+     - 23.7
+     - 26.59
+     - 26.72
+   * - ss
+     - 19.69
+     - 19.8
+     - 22.88
+     - 22.97
+   * - ff
+     - 28
+     - 28.18
+     - 31.2
+     - 31.39
+   * - sf
+     - 24.03
+     - 24.19
+     - 27.8
+     - 27.96
+   * - fs
+     - 22.22
+     - 22.32
+     - 25.36
+     - 25.49
+
+From ldo_en and core_en rising together to vm within 10 mV of its operating point for good, against the sequencer's clamped wait of 6 periods at 10 MHz.
+
+.. list-table:: trip_start (ns)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 463.8
+     - 400.3
+     - 494.6
+     - 435.4
+   * - ss
+     - 547.8
+     - 470.2
+     - 708.5
+     - 622.7
+   * - ff
+     - 374.9
+     - 316.1
+     - 405
+     - 358.8
+   * - sf
+     - 413.9
+     - 345
+     - 460.2
+     - 405.6
+   * - fs
+     - 492.4
+     - 436.1
+     - 433.3
+     - 437.7
