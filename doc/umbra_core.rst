@@ -1,11 +1,13 @@
 umbra_core
 ==========
 
-umbra_core is the amplifier: two pseudo-differential Nauta transconductor stages in cascade, each built from lvt inverters on the 1.4 V rail vdda. Stage 1 turns the inputs in1p and in1n into o1n and o1p, and stage 2 turns o1n and o1p into outp and outn, so outp is in phase with in1p. The feedback resistors of umbra_rnet close the loop at a gain of four.
+umbra_core is the amplifier: two pseudo-differential Nauta transconductor stages in cascade, each built from lvt inverters on the local rail vcore. Stage 1 turns the inputs in1p and in1n into o1n and o1p, and stage 2 turns o1n and o1p into outp and outn, so outp is in phase with in1p. The feedback resistors of umbra_rnet close the loop at a gain of four.
 
-Each stage has, per side, a signal inverter, a diode-connected inverter on its output and one inverter of a cross-coupled pair. The diode inverters load each output with about 1/gm for common mode and difference alike, so the common-mode gain of a stage stays near one. The cross pair adds a negative conductance for the difference only. It is sized weaker than the diode pair (2 % in stage 1, 10 % in stage 2), so the net differential conductance at the output is small but positive, and it sets the gain together with the output conductance of the devices. A cross pair stronger than the diode pair latches the stage.
+Each stage has, per side, a signal inverter, a diode-connected inverter on its output and one inverter of a cross-coupled pair. The diode inverters load each output with about 1/gm for common mode and difference alike, so the common-mode gain of a stage stays near -1. The cross pair adds a negative conductance for the difference only. It is sized weaker than the diode pair (2 % in stage 1, 9 % in stage 2), so the net differential conductance at the output is small but positive, and it sets the gain together with the output conductance of the devices. A cross pair stronger than the diode pair latches the stage.
 
 Neutralization capacitors run from each stage output to the opposite stage input (Cx1 from o1p to in1p, Cx2 from outn to o1n) and cancel the gate-drain capacitance of the signal inverter. They start at that capacitance. The dominant pole is set by Cd1, a MIM capacitor across the stage-1 outputs, which loads the difference only and is no Miller capacitor. A large Cx1 is avoided because above the stage-1 pole it shows the inputs a negative conductance. While clamp is high, an lvt switch shorts o1p to o1n, so that the output clamps of umbra_pd carry only common-mode current.
+
+The core also holds a replica of one stage-1 half at half its size, a signal, a diode and a cross inverter with every gate and drain on vm. vm therefore sits at the trip point of the stage-1 inverters at the present vcore. umbra_trip (doc/umbra_trip.rst) compares vm with vmid and drives a PMOS header from vdda to vcore, so that the trip point equals vmid wherever the header can lower vcore. The stage-1 inverters then run at their trip point with their inputs at vmid, and the stage-1 outputs sit at vmid as well. Where vm lies below vmid even with vcore at vdda, as at the slow corner, the header is fully on and vcore equals vdda. The replica draws half the current of a stage-1 half and carries no signal.
 
 The schematic xschem/umbra_core.sch is written by scripts/umbra_core_sch.tcl from the device table in scripts/umbra_core_table.tcl, which the layout script reads too and which also holds the reason for each size. The leaf holds kit devices only and carries no wire loads, because every sign-off configuration simulates the core from its extraction, which carries its own wiring. A simulation of the schematic (``signoff sim ... --schematic``) leaves the wiring out.
 
@@ -24,9 +26,9 @@ Ports
    * - outp, outn
      - output
      - Amplifier outputs, 1 pF each
-   * - vdda
+   * - vcore
      - inout
-     - 1.4 V rail from umbra_ldo
+     - Supply of the inverters and the replica, from the header of umbra_trip, 1.1 to 1.4 V
    * - vssa
      - inout
      - Core ground, through the footer of umbra_pd
@@ -36,8 +38,11 @@ Ports
    * - clamp
      - input
      - High shorts the stage-1 outputs
+   * - vm
+     - output
+     - Trip point of the replica, to umbra_trip
 
-The body of the nfets is the substrate, so the core needs the vss port beside its own ground vssa. The footer drop between them is a few millivolts.
+The body of the nfets is the substrate, so the core needs the vss port beside its own ground vssa. The footer drop between them is a few millivolts. The pfets have their bodies on vcore.
 
 Devices
 -------
@@ -52,31 +57,45 @@ Devices
    * - Stage 1 signal
      - 8 / 1, 4
      - 44.2 / 1, 16
-     - L = 1 um for gm/gds near 70, gm1 about 1.1 mS at tt
+     - L = 1 um for gm/gds near 70, pfet 5.5 times the nfet, gm1 0.84 mS at tt (see Operating point)
    * - Stage 1 diode
-     - 4.04 / 1, 8
-     - 14.54 / 1, 4
-     - 0.505 of the signal nfet, pfet 3.6 times its nfet
+     - 4.12 / 1, 4
+     - 22.32 / 1, 8
+     - nfet 0.515 of the signal nfet, and the two load pfets together equal the signal pfet
    * - Stage 1 cross
-     - 3.96 / 1, 8
-     - 14.25 / 1, 4
+     - 4.04 / 1, 4
+     - 21.88 / 1, 8
      - 2 % weaker than the diode pair
    * - Stage 2 signal
-     - 35 / 1, 8
-     - 192.5 / 1, 40
-     - L = 1 um as in stage 1, so that the trip points of both stages track
+     - 40.32 / 1, 16
+     - 268 / 1, 40
+     - nfet fingers in the model bin of stage 1's, pfet 6.6 times the nfet to lift the trip point to stage 1's
    * - Stage 2 diode
-     - 18.38 / 1, 4
-     - 96.04 / 1, 24
-     - 0.525 of the signal nfet and 0.5 of the signal pfet
+     - 21.12 / 1, 16
+     - 140.88 / 1, 24
+     - the two loads together equal the signal inverter, nfet fingers in the bin of stage 1's loads
    * - Stage 2 cross
-     - 16.62 / 1, 4
-     - 86.84 / 1, 24
-     - 10 % weaker than the diode pair, which keeps the output pole above the crossover
+     - 19.2 / 1, 16
+     - 126.96 / 1, 24
+     - 9 % weaker than the diode pair, which keeps the output pole above the crossover
+   * - Replica signal
+     - 4 / 1, 2
+     - 22.1 / 1, 8
+     - half of the stage 1 signal inverter
+   * - Replica diode
+     - 2.06 / 1, 2
+     - 11.16 / 1, 4
+     - half of the stage 1 diode inverter
+   * - Replica cross
+     - 2.02 / 1, 2
+     - 10.94 / 1, 4
+     - half of the stage 1 cross inverter
    * - Stage 1 short
      - 5 / 0.15, 2
      -
      - on only while clamped
+
+Every replica device has its gate and drain on vm and its source on the rail of the device that it copies.
 
 .. list-table::
    :header-rows: 1
@@ -94,18 +113,44 @@ Devices
      - two of 48 x 48, plates swapped
      - 9.3 pF
 
-Every inverter is drawn at L = 1 um. The trip point of an inverter moves over the corners by an amount that depends on its length (Kit table of the lvt inverter), and each stage has a common-mode gain near -1, so two stages at different lengths move the output common mode by about twice the difference of their trip points. The stage-2 signal pfet is 5.5 times as wide as its nfet. The stage-1 signal pfet is 5.5 times its nfet and the stage-1 loads 3.6 times, and this split centres the output common mode over the corners with and without signal (see Common mode). The gate-drain capacitances of the capacitor table were measured from an AC current at the trip point at tt on the first sizing.
+Every inverter is drawn at L = 1 um. The trip point of an inverter moves over the corners by an amount that depends on its length (Kit table of the lvt inverter) and on the model bins of its fingers, and each stage has a common-mode gain near -1, so two stages that trip at different levels move the output common mode by about twice the difference. Both stages are therefore sized to trip at one level. In each stage the diode and cross loads together equal the signal inverter, nfet and pfet alike, so the loads keep the ratio of their signal inverter, 5.5 in stage 1 and 6.6 in stage 2. The stage-2 nfets are split into fingers that fall in the model bins of the stage-1 nfets (2.52 um beside 2.00 um for the signal devices, 1.32 and 1.20 um beside 1.03 and 1.01 um for the loads). The stage-2 pfet fingers (5.29 to 6.70 um) lie in the kit's 5 to 7 um bin, which would leave stage 2 tripping below stage 1 at the stage-1 ratio, so its pfets are 6.6 times its nfets instead. The gate-drain capacitances of the capacitor table were measured from an AC current at the trip point at tt on an earlier sizing, with a narrower stage 2.
 
-The kit's models are binned by finger width, and each bin has its own threshold. The finger count of every device is therefore part of its size. The layout draws exactly that count, and the schematic is netlisted as one finger multiplied by it, so that both simulate the same bins. The diode and cross fingers of a pair stay inside one bin, because their strengths differ by only 2 % or 10 %.
+The kit's models are binned by finger width, and each bin has its own threshold. The finger count of every device is therefore part of its size. The layout draws exactly that count, and the schematic is netlisted as one finger multiplied by it, so that both simulate the same bins. The diode and cross fingers of a pair stay inside one bin, because their strengths differ by only 2 % or 9 %. Each replica device has half the fingers of the device that it copies at the same finger width, so that it falls in the same bin.
 
 Operating point
 ---------------
 
-The ac_ol bench prints the common mode of the stage-1 outputs (stage1_cm_v), which sits at 0.74 V at tt, 0.58 V at slow and 0.86 V at fast (`signoff sim signoff/umbra_drive.toml ac_ol --samples 0`). The input common mode is held at vmid by the source, while the trip points fall at slow and rise at fast, and each stage has a common-mode gain near -1, so the stage-1 outputs move by about twice the shift of the stage-1 trip point. The inverters therefore run unbalanced away from tt.
+The ac_ol bench prints the common mode of the stage-1 outputs (stage1_cm_v), which sits at 0.699 V at tt, 0.612 V at slow and 0.701 V at fast (`signoff sim signoff/umbra_drive.toml ac_ol --samples 0`). At tt and fast the header regulates, so the stage-1 inverters run at their trip point and their outputs sit within 2 mV of vmid. At slow vm reaches only 0.657 V with the header fully on (table below), so the trip points lie 43 mV below the input common mode. Each stage has a common-mode gain near -1, and the stage-1 outputs fall by about twice that amount. The inverters therefore run unbalanced at slow only. The mismatch draws of the same bench (`signoff sim signoff/umbra_drive.toml ac_ol`, 30 draws a corner) spread stage1_cm_v by a sigma of 8.0 mV at tt, 11.8 mV at slow and 7.7 mV at fast.
 
-The operating point of every device was read at the three corners from the schematic netlist, which bins as the layout does, with a copy of the ac_ol deck that prints vgs, vth, vds and vdsat of each device (`signoff sim ... ac_ol --schematic`). The copy is not kept, because the extracted netlist renames the devices. Every device is in saturation at every corner. At tt every overdrive lies between 206 and 259 mV and every vds exceeds vdsat by at least 417 mV. At slow four devices run near threshold, with an overdrive of 12 to 23 mV: the stage-1 signal pfet (8 uA against 31 uA in its nfet), the stage-1 load nfets, the stage-2 signal nfet and the stage-2 load pfets. The other device of each of those inverters carries the current. At fast the stage-1 pfets keep only 0.52 V of source-drain voltage, and the signal pfet's vds exceeds its vdsat by 124 mV, the least margin of any device at any corner. This is what limits the open-loop gain there.
+The operating point of every device was read at the three corners from the schematic netlist, which bins as the layout does, with a copy of the ac_ol deck that prints vdda, vcore and vm and the vgs, vth, vds, vdsat, gm and gds of each device (`signoff sim` of the copy with `--schematic --samples 0`). The copy is not kept, because the extracted netlist renames the devices.
 
-The cost at slow was measured by moving vmid, and with it the input and output common mode, to 0.64 V, near the trip point of the stage-1 signal inverter at slow.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - vdda (V)
+     - 1.394
+     - 1.392
+     - 1.393
+   * - vcore (V)
+     - 1.333
+     - 1.391
+     - 1.209
+   * - vm (V)
+     - 0.699
+     - 0.657
+     - 0.701
+   * - gm1, signal nfet and pfet (mS)
+     - 0.84
+     - 0.51
+     - 0.89
+
+Every device is in saturation at every corner, the replica included. At tt every overdrive lies between 164 and 209 mV and every vds exceeds vdsat by at least 443 mV. At slow four devices run near threshold, with an overdrive of 12 to 43 mV: the stage-1 signal pfet (8.0 uA against 30.5 uA in its nfet), the stage-1 load nfets, the stage-2 signal nfet and the stage-2 load pfets. The other device of each of those inverters carries the current. At fast the header lowers vcore to 1.209 V, and every pfet keeps only 0.51 V of source-drain voltage. The stage-1 pfets' vds exceeds their vdsat by 246 mV, the least margin of any device at any corner, and their gm/gds falls to 32 against 64 at tt. This limits the open-loop gain at fast to 45.1 dB, against 49.2 dB at tt and 50.6 dB at slow (ac_ol, the run above).
+
+The cost of the unbalanced inverters at slow was measured by moving vmid, and with it the input and output common mode, to 0.64 V, below the trip point at slow. The header then regulates at slow as well. It lowers vcore to 1.352 V and holds vm and the stage-1 outputs at 0.638 V (the copy above with `--corner slow --at vmid=0.64`), so every inverter runs balanced, but every overdrive falls to between 26 and 69 mV.
 
 .. list-table::
    :header-rows: 1
@@ -115,15 +160,15 @@ The cost at slow was measured by moving vmid, and with it the input and output c
      - vmid 0.64 V
      - Run
    * - THD, 0.8 Vpp at 100 kHz
-     - -50.9 dBc
-     - -48.9 dBc
-     - `signoff sim signoff/umbra_drive.toml typ --corner slow --samples 0`, and the same with `--at vmid=0.64`
+     - -48.3 dBc
+     - -43.2 dBc
+     - `signoff sim signoff/umbra_drive.toml wake typ --samples 0`, and `signoff sim signoff/umbra_drive.toml typ --corner slow --samples 0 --at vmid=0.64`
    * - Supply rejection at 1 MHz, worst of 20 draws
-     - 47.3 dB
-     - 49.5 dB
-     - `signoff sim signoff/umbra_drive.toml psrr --corner slow`, and the same with `--at vmid=0.64`
+     - 52.9 dB
+     - 60.1 dB
+     - `signoff sim signoff/umbra_drive.toml psrr --corner slow --at vmid=0.7,0.64`
 
-The pfet without overdrive therefore costs no distortion at slow, where the THD at the balanced point is 2.0 dB worse, and it costs 2.2 dB of supply rejection in the worst draw. The THD of -59.6 dBc at tt against -50.9 dBc at slow (typ) is not recovered by balancing the inverters. The figures at vmid 0.7 V are those of the sign-off run of the README.
+Balancing the inverters at slow therefore gains 7.2 dB of supply rejection in the worst draw and costs 5.0 dB of THD, because the lower vcore takes overdrive from every device. The THD at vmid 0.7 V is -57.6 dBc at tt, -48.3 dBc at slow and -48.0 dBc at fast (typ, the first run of the table), so slow and fast both miss the stretch goal of -50 dBc.
 
 Common mode
 -----------
@@ -138,33 +183,37 @@ Common mode
      - fast
    * - No input
      - ac_ol, out_cm_mv
-     - -7.0 mV
-     - 8.9 mV
-     - 5.5 mV
+     - -1.2 mV
+     - -1.4 mV
+     - 2.8 mV
    * - 100 mV DC at the input, 0.4 V at the output
-     - wake, out_cm_mv
-     - 6.4 mV
-     - -17.9 mV
-     - 16.4 mV
+     - cm, out_cm_pos_mv
+     - 22.7 mV
+     - -3.5 mV
+     - 15.5 mV
    * - 0.8 Vpp sine at the output
      - typ, out_cm_mv
-     - -0.1 mV
-     - -7.8 mV
-     - 11.3 mV
+     - 11.6 mV
+     - -4.1 mV
+     - 10.1 mV
 
-The figures are the output common mode less vmid on the extracted core. The ac_ol figures come from `signoff sim signoff/umbra_drive.toml ac_ol --samples 0`, and the wake and typ figures from the sign-off run of the README. Every one lies within 25 mV of vmid. The signal moves the common mode because the stage-2 diode and cross inverters see the whole output swing away from their own trip point, where the transconductances of their nfet and pfet differ. At slow the shift is -27 mV at full scale and at fast 11 mV. The ratio split in stage 1 sets the no-input figures against these shifts. The mismatch draws of ac_ol in the same sign-off run spread the no-input figure by a sigma of 2.6 mV at tt, 3.9 mV at slow and 1.6 mV at fast (30 draws a corner).
+The figures are the output common mode less vmid on the extracted core. The ac_ol figures come from `signoff sim signoff/umbra_drive.toml ac_ol --samples 0` and the typ figures from `signoff sim signoff/umbra_drive.toml wake typ --samples 0`. The cm figures come from `signoff sim signoff/umbra_crossings.toml cm --corner tt --samples 0 --at vdd=1.8 --at temp=27` at tt, and at slow and fast from the points ss at 1.62 V and -40 C and ff at 1.98 V and 85 C of `signoff sim signoff/umbra_crossings.toml cm --corner tt,ss,ff --samples 0`, whose ss and ff corners take the resistors and capacitors of slow and fast.
+
+With no input the output common mode stays within 3 mV of vmid at every corner. Where the header regulates, both stages run at their trip point, which is vmid. At slow both stages trip 43 mV low, and stage 2 moves its output back by as much as stage 1 moved its own, because the two trip at one level. The mismatch draws of ac_ol (`signoff sim signoff/umbra_drive.toml ac_ol`) spread the no-input figure by a sigma of 1.6 mV at tt, 1.9 mV at slow and 1.6 mV at fast (30 draws a corner).
+
+The signal moves the common mode because the stage-2 diode and cross inverters see the whole output swing away from their own trip point, where the transconductances of their nfet and pfet differ. With the 100 mV input the shift is 23.9 mV at tt, -2.1 mV at slow and 12.6 mV at fast. The shift would be least with stage-2 loads of equal nfet and pfet transconductance factors, near a ratio of 3.6, but the loads keep the ratio of 6.6 of their signal inverter so that both stages trip together. The tt and fast figures exceed the 15 mV of the out_cm_signal row of signoff/umbra_crossings.toml, and doc/design_notes.rst records the sizings tried.
 
 Neutralization on the extraction
 --------------------------------
 
-Cx1 and Cx2 were swept on the extracted core at the three corners (doc/cx_sweep.rst, written by ``make cx-sweep``). The wiring already couples each stage input to both of its outputs by more than the drawn capacitors, and Cd1 sets the dominant pole, so neither capacitor does much. Cx1 from 1.0 to 6.0 um a side lowers the phase margin from 50.9 to 49.4 degrees at tt and from 54.9 to 53.4 degrees at fast, because it adds to the capacitance of the stage-1 inputs more than it cancels. Cx2 from 1.2 to 4.0 um a side raises the bandwidth at slow from 10.7 to 10.9 MHz and the peaking at fast from 1.0 to 1.1 dB. Cx1 stays at 1.2 um a side and Cx2 at 2.6 um.
+Cx1 and Cx2 were swept on the extracted core at the three corners (doc/cx_sweep.rst, written by ``make cx-sweep``), on an earlier sizing that ran the inverters from vdda and had no replica. The sweep has not been repeated on the present sizing. The wiring already couples each stage input to both of its outputs by more than the drawn capacitors, and Cd1 sets the dominant pole, so neither capacitor does much. Cx1 from 1.0 to 6.0 um a side lowers the phase margin from 50.9 to 49.4 degrees at tt and from 54.9 to 53.4 degrees at fast, because it adds to the capacitance of the stage-1 inputs more than it cancels. Cx2 from 1.2 to 4.0 um a side raises the bandwidth at slow from 10.7 to 10.9 MHz and the peaking at fast from 1.0 to 1.1 dB. Cx1 stays at 1.2 um a side and Cx2 at 2.6 um.
 
 Layout
 ------
 
 .. image:: umbra_core_layout.png
 
-The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length, finger count and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 249.9 by 61.0 um (15246 um2), most of it the stage-2 pfet row, which holds 176 fingers of L = 1 um. Before the core moved to vcore and took the replica it measured 248.9 by 58.4 um (14533 um2). The replica fits within the width of the stage-2 rows. The five vm buses raise the row stack by 4.5 um, so that the rows and no longer the capacitor column set the height, and the vm trunk widens the core by one trunk pitch.
+The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length, finger count and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 249.9 by 60.0 um (14989 um2), most of it the stage-2 pfet row, which holds 176 fingers of L = 1 um. Before the core moved to vcore and took the replica it measured 248.9 by 58.4 um (14533 um2). The replica fits within the width of the stage-2 rows. The five vm buses raise the row stack by 4.5 um, so that the rows and no longer the capacitor column set the height, and the vm trunk widens the core by one trunk pitch.
 
 The four transistor rows run across the middle, from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets and stage 1 pfets. The two rows of a stage face each other across their gate channels, and their drain and source channels lie on the outer side of each row. The two nfet rows meet back to back at a substrate tap, and an n-well tap closes each pfet row. Wiring in the rows stays on metal 1 (strips and gate stubs) and metal 2 (buses). The halves of Cd1 cover the rows, Cx1 sits above them and Cx2 below. Every bus runs out to a vertical metal 3 trunk at the side of its net, and the capacitor plates reach the trunks on metal 4.
 
@@ -193,21 +242,21 @@ A unit is a two-finger kit transistor whose fingers share the drain. Each device
      - Diode
      - Cross
    * - Stage 2 pfets
-     - 40 x 4.81
-     - 24 x 4.00
-     - 24 x 3.62
+     - 40 x 6.70
+     - 24 x 5.87
+     - 24 x 5.29
    * - Stage 2 nfets
-     - 8 x 4.38
-     - 4 x 4.60
-     - 4 x 4.16
+     - 16 x 2.52
+     - 16 x 1.32
+     - 16 x 1.20
    * - Stage 1 nfets
      - 4 x 2.00
-     - 8 x 0.51
-     - 8 x 0.50
+     - 4 x 1.03
+     - 4 x 1.01
    * - Stage 1 pfets
      - 16 x 2.76
-     - 4 x 3.64
-     - 4 x 3.56
+     - 8 x 2.79
+     - 8 x 2.74
 
 Entries are fingers times finger width (um) for each device of the pair. The stage 1 short MSH is drawn as two single fingers of 2.5 um, one beyond each end of the stage 1 nfet row.
 
@@ -226,26 +275,26 @@ The replica devices are drawn in the stage 1 rows among the units of the device 
      - one unit on the axis
    * - MN1RD
      - MN1DA
-     - 4 x 0.51
-     - one unit in the middle of each side of the diode group
+     - 2 x 1.03
+     - one unit at the left diode-cross boundary, 13.6 um from the axis
    * - MN1RC
      - MN1CA
-     - 4 x 0.50
-     - one unit in the middle of each side of the cross group
+     - 2 x 1.01
+     - one unit at the right diode-cross boundary, 14.3 um from the axis
    * - MP1RS
      - MP1A
      - 8 x 2.76
      - two units in the middle of each half of the signal group
    * - MP1RD
      - MP1DA
-     - 2 x 3.64
-     - one unit at the left diode-cross boundary, 32.9 um from the axis
+     - 4 x 2.79
+     - one unit in the middle of each side of the diode group
    * - MP1RC
      - MP1CA
-     - 2 x 3.56
-     - one unit at the right diode-cross boundary, 33.6 um from the axis
+     - 4 x 2.74
+     - one unit in the middle of each side of the cross group
 
-MP1RD lies 32.9 um left of the axis and MP1RC 33.6 um right of it, because the diffusion break lies outside MP1RD and inside MP1RC. Both have gate and drain on vm and source on vcore, so they act as one device of two units, mirrored to within 0.7 um.
+MN1RD lies 13.6 um left of the axis and MN1RC 14.3 um right of it, because the diffusion break lies outside MN1RD and inside MN1RC. Both have gate and drain on vm and source on vssa, so they act as one device of two units, mirrored to within 0.7 um.
 
 Capacitors and taps
 ~~~~~~~~~~~~~~~~~~~
@@ -257,7 +306,7 @@ The substrate taps tie to vss only. vssa reaches the nfets only through their so
 Checks
 ~~~~~~
 
-The figures are from `signoff run signoff/umbra_core.toml -v` (sign-off 1.6c) on the device table with the replica, which ended SIGNOFF PASS. The couplings were read from the extracted netlist that it wrote (build/signoff/umbra_core/netlists/umbra_core.spice, C only).
+The figures are from `signoff run signoff/umbra_core.toml -v` (sign-off 1.6c) on the present device table, which ended SIGNOFF PASS. The couplings were read from the extracted netlist that it wrote (netlists/umbra_core.spice in its run folder, C only).
 
 .. list-table::
    :header-rows: 1
@@ -269,19 +318,19 @@ The figures are from `signoff run signoff/umbra_core.toml -v` (sign-off 1.6c) on
    * - LVS, Magic and netgen
      - match, 37 devices and 9 ports
    * - Area, umbra_core.area_um2
-     - 15246 um2
+     - 14989 um2
    * - Wiring capacitance, umbra_core.wiring_fF (C only)
-     - 2509 fF
+     - 2671 fF
    * - Open-loop gain, core_ol.ol_gain_db, 30 mismatch draws a corner
-     - 50.1 to 53.9 dB at tt, 49.0 to 60.7 dB at slow, 42.0 to 42.9 dB at fast
+     - 47.6 to 51.9 dB at tt, 47.0 to 56.7 dB at slow, 44.7 to 46.8 dB at fast
    * - Planted fault cd1_half_not_mirrored
      - caught by lvs
 
-The core_ol bench loads each output with 1 pF, holds the vcore port at the LDO's setting of vdda and biases the inputs through inductors from the 1:4 divider of the feedback network between vmid and the opposite output. It leaves vm open.
+The core_ol bench loads each output with 1 pF and feeds vcore from an ideal behavioural trip-point regulator in place of umbra_trip. It holds vdda at the LDO's setting and lowers vcore below it by 1 V for every millivolt that vm lies above vmid, never below 0.9 V, so vm settles at vmid wherever vdda allows. It biases the inputs through inductors from the 1:4 divider of the feedback network between vmid and the opposite output.
 
-The largest wiring capacitance lies between o1n and o1p (494 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 13.2 fF (in1p to o1n) and 14.2 fF (in1n to o1p), and to the opposite output with 10.4 fF (in1p to o1p) and 9.2 fF (in1n to o1n). In stage 2 it gives 32.8 and 36.2 fF from each input to its own output and 18.7 and 17.7 fF to the opposite one. These are larger than Cx1 (3.6 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1.
+The largest wiring capacitance between two signal nets lies between o1n and o1p (503 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 13.5 fF (in1p to o1n) and 14.0 fF (in1n to o1p), and to the opposite output with 9.8 fF (in1p to o1p) and 9.3 fF (in1n to o1n). In stage 2 it gives 39.5 and 45.3 fF from each input to its own output and 27.0 and 24.4 fF to the opposite one. These are larger than Cx1 (3.6 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1.
 
-vm couples 22.5 fF to in1p and 21.9 fF to in1n, and 43.7 fF to o1p and 41.8 fF to o1n. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do, and a ripple left on vm reaches both inputs nearly alike. The clamp buses, shielded by vm and run as far on both sides, couple 0.2 fF to each input. The largest asymmetry at the stage 1 inputs is therefore that of their couplings to the stage 1 outputs, about 1 fF.
+vm couples 22.4 fF to in1p and 22.2 fF to in1n, and 43.5 fF to o1p and 42.1 fF to o1n. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do, and a ripple left on vm reaches both inputs nearly alike. The clamp buses, shielded by vm and run as far on both sides, couple 0.2 fF to each input. The largest asymmetries at the stage 1 inputs are therefore those of their couplings to the stage 1 outputs and to vss, about 0.5 fF each.
 
 Antenna and density rules were not run, and the extraction has no wire resistance.
 
