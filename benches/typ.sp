@@ -26,6 +26,10 @@ xdut vdd 0 vref vmid inp inn outp outn clk en rst_n ready umbra_drive
 xloadp outp adc_load
 xloadn outn adc_load
 
+* The rails float in power-down, and the kit's models hold no n-well diode that would keep
+* them above vss, so the operating point can land on vdda near -1 V. It starts from 0.7 V.
+.nodeset v(xdut.xanalog.vdda)=0.7 v(xdut.xanalog.vcore)=0.7
+
 * the kit cells' flops flip falsely on a clock edge at the default truncation-error
 * tolerance, so it is tightened here
 .option trtol=1

@@ -141,7 +141,7 @@ Every figure is simulated at three corners, which span the ranges above.
      - 85
      - low
 
-The short benches also run at five crossings of these ranges, listed in doc/crossings.rst.
+The short benches also run over a grid of these ranges (the five process corners tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at -40 and 85 C), and the long ones at the skewed corners, listed in doc/crossings.rst.
 
 Electrical characteristics
 --------------------------

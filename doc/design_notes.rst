@@ -212,3 +212,8 @@ Header released after vdda was up
 ---------------------------------
 
 The first umbra_trip held the header's gate at vdda in power-down, so that the header was off. The core then drew nothing until the LDO was up and the amplifier had pulled the gate down, and its start-up current reached the LDO as one step. At ss, 85 C and 1.62 V vdda fell from 1.4 to 1.04 V and vm came within 10 mV of its operating point for good 843 ns after ldo_en and core_en rose (trip_stb, trip_start_ns), against the clamped wait of 600 ns. Mgate_off now pulls the gate to vss, so the header is fully on in power-down and vcore rises with vdda as the LDO starts. The same point then gives 713 ns, of which the LDO's own start takes about 450 ns.
+
+Power-down operating point with vdda below vss
+----------------------------------------------
+
+With the header on in power-down, one build of the macro started its wake run at tt from an operating point with vdda at -1.05 V and vcore at -0.22 V, and vmid then sourced 1.6 mA through the whole sleep (idd_sleep 1612 uA, ``signoff sim signoff/umbra_drive.toml wake --samples 0``). The rails float while the LDO is off, and the kit's transistor models hold no n-well diode that would clamp them above vss, so the solver found a state that silicon cannot reach. The same netlist with a start of 0.7 V on vdda and vcore finds the physical point, vdda at 0.70 V and 61 pA from vmid. The wake and typ decks and the model's wake deck now give that start with .nodeset.

@@ -93,7 +93,7 @@ A second reading of the plan, again with nothing simulated, found three more cas
      - The wake and typ benches take the sequencer as routed, written by write_cdl from the final database with its clock tree and wiring, and the clock buffers ahead of the gate are kept small or left out.
      - wake and typ at every corner, on build/seq/umbra_seq.spice, which scripts/seq_cdl.tcl writes with write_cdl from the routed database with its clock tree and wire loads. The flow and the sequencer's power-down current are in doc/umbra_seq.rst.
 
-The third case held that the crossover spreads with gm over the corners while the pole at the stage-1 inputs (about 4 kohm and 0.5 pF) stays fixed near 80 MHz, so that a crossover of 40 MHz at fast would leave about 31 degrees of phase margin. For the design as built it did not hold. The crossover is 13.7 MHz at tt, 6.5 MHz at slow and 16.5 MHz at fast on the extracted core, and the phase margin, with the input pole in the loop, is 50.9, 64.7 and 54.9 degrees (stb), and 47.2 degrees at the worst crossing of the ranges (ff, 1.98 V, -40 C, doc/crossings.rst). The sweep of Cx1 in doc/cx_sweep.rst adds up to about 70 fF to each stage-1 input and costs 1.5 degrees at fast. The conflict that the case names is nevertheless where the margins are thinnest, with the bandwidth at slow (10.8 MHz against 10) and the phase margin at tt and at ff and -40 C. A capacitor across each Rf, as the case suggests, lowered the bandwidth at slow in ac_cl (doc/design_notes.rst), so none was added.
+The third case held that the crossover spreads with gm over the corners while the pole at the stage-1 inputs (about 4 kohm and 0.5 pF) stays fixed near 80 MHz, so that a crossover of 40 MHz at fast would leave about 31 degrees of phase margin. For the design as built it did not hold. The crossover is 13.7 MHz at tt, 6.5 MHz at slow and 16.5 MHz at fast on the extracted core, and the phase margin, with the input pole in the loop, is 50.9, 64.7 and 54.9 degrees (stb), and 51.4 degrees at the worst point of the grid of process, supply and temperature (sf, 85 C, 1.62 V, doc/crossings.rst). The sweep of Cx1 in doc/cx_sweep.rst adds up to about 70 fF to each stage-1 input and costs 1.5 degrees at fast. The conflict that the case names is nevertheless where the margins are thinnest, with the bandwidth at slow (10.8 MHz against 10) and the phase margin at tt and at ff and -40 C. A capacitor across each Rf, as the case suggests, lowered the bandwidth at slow in ac_cl (doc/design_notes.rst), so none was added.
 
 
 Review of the revision for the whole range

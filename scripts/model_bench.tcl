@@ -184,6 +184,10 @@ rsp srcp inp 1k
 rsn srcn inn 1k
 
 $amplifier
+
+* The rails float in power-down, and the kit's models hold no n-well diode that would keep
+* them above vss, so the operating point can land on vdda near -1 V. It starts from 0.7 V.
+.nodeset v(xdut.vdda)=0.7 v(xdut.vcore)=0.7
 .control
 set num_threads=1
 save outp outn xdut.vdda

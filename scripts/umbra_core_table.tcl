@@ -7,9 +7,9 @@
 # with stage 1's, so both stages trip at one level and have a common-mode gain near -1
 # at every corner, which holds the output common mode where the header is fully on.
 set devices {
-    {MN1A  n 8       1    4   o1n  in1p vssa  vss   "stage 1 signal, L 1 for gm/gds near 70, W sets gm1 near 1.1 mS with its pfet"}
+    {MN1A  n 8       1    4   o1n  in1p vssa  vss   "stage 1 signal, L 1 for gm/gds near 70, W sets gm1 with its pfet, 0.84 mS at tt"}
     {MP1A  p 44.2    1    16  o1n  in1p vcore vcore "5.5 x nfet, the ratio of the pfet to the nfet width that every group of both stages keeps"}
-    {MN1B  n 8       1    4   o1p  in1n vssa  vss   "stage 1 signal, L 1 for gm/gds near 70, W sets gm1 near 1.1 mS with its pfet"}
+    {MN1B  n 8       1    4   o1p  in1n vssa  vss   "stage 1 signal, L 1 for gm/gds near 70, W sets gm1 with its pfet, 0.84 mS at tt"}
     {MP1B  p 44.2    1    16  o1p  in1n vcore vcore "5.5 x nfet, the ratio of the pfet to the nfet width that every group of both stages keeps"}
     {MN1DA n 4.12    1    4   o1n  o1n  vssa  vss   "diode load, 0.515 of the signal nfet"}
     {MP1DA p 22.32   1    8   o1n  o1n  vcore vcore "diode load, so that the loads' pfets together equal the signal pfet and the common-mode gain is near -1"}

@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l14 lab=o1n}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=vssa}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=in1p}
 C {lab_pin.sym} 20 200 0 0 {name=l17 lab=vss}
-T {stage 1 signal, L 1 for gm/gds near 70, W sets gm1 near 1.1 mS with its pfet} -40 250 0 0 0.12 0.12 {}
+T {stage 1 signal, L 1 for gm/gds near 70, W sets gm1 with its pfet, 0.84 mS at tt} -40 250 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP1B L=1 W=2.76 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l18 lab=vcore}
 C {lab_pin.sym} 280 30 0 0 {name=l19 lab=o1p}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 280 170 0 0 {name=l22 lab=o1p}
 C {lab_pin.sym} 280 230 0 0 {name=l23 lab=vssa}
 C {lab_pin.sym} 240 200 0 0 {name=l24 lab=in1n}
 C {lab_pin.sym} 280 200 0 0 {name=l25 lab=vss}
-T {stage 1 signal, L 1 for gm/gds near 70, W sets gm1 near 1.1 mS with its pfet} 220 250 0 0 0.12 0.12 {}
+T {stage 1 signal, L 1 for gm/gds near 70, W sets gm1 with its pfet, 0.84 mS at tt} 220 250 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP1DA L=1 W=2.79 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l26 lab=vcore}
 C {lab_pin.sym} 540 30 0 0 {name=l27 lab=o1n}
