@@ -131,15 +131,16 @@ test: all
 	tclsh tests/run_seq_tests.tcl
 	tclsh tests/run_measure_tests.tcl
 	tclsh tests/run_fit_tests.tcl
-	$(SIGNOFF) run $(CORE)
-	@# the grid runs on half the cores beside the long wake runs of the main configuration
+	@# The main configuration's wake runs are the longest chain, and start only after its
+	@# draws, so it runs at full priority and the other three fill the cores that it leaves idle
 	@mkdir -p build
-	$(SIGNOFF) run -j 4 signoff/umbra_crossings.toml >build/crossings.log 2>&1 & grid=$$!; \
+	nice -n 19 $(SIGNOFF) run $(CORE) >build/core.log 2>&1 & core=$$!; \
+	nice -n 19 $(SIGNOFF) run signoff/umbra_crossings.toml >build/crossings.log 2>&1 & grid=$$!; \
+	nice -n 19 $(SIGNOFF) run -j 2 $(DATASHEET) >build/datasheet.log 2>&1 & sheet=$$!; \
 	$(SIGNOFF) run $(CONFIG); main=$$?; \
-	wait $$grid; crossings=$$?; \
-	cat build/crossings.log; \
-	test $$main -eq 0 -a $$crossings -eq 0
-	$(SIGNOFF) run $(DATASHEET)
+	wait $$core; core=$$?; wait $$grid; grid=$$?; wait $$sheet; sheet=$$?; \
+	cat build/core.log build/crossings.log build/datasheet.log; \
+	test $$main -eq 0 -a $$core -eq 0 -a $$grid -eq 0 -a $$sheet -eq 0
 
 clean:
 	rm -rf build

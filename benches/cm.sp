@@ -22,7 +22,8 @@ xloadn outn adc_load
 .control
 set num_threads=1
 save outp outn srcp srcn vmid
-dc vsp -0.06 0.06 2.5m
+* 5 mV steps hold -50, 0 and 50 mV, where the figures are read
+dc vsp -0.06 0.06 5m
 
 * full scale is 0.1 V differential at the source, 0.4 V at the output
 let in = v(srcp) - v(srcn)

@@ -91,7 +91,8 @@ print cm_loop_gain
 alterparam iacp=0
 alterparam iacn=0
 reset
-tran 0.2n 1u
+* steps of at most 1 ns: the overshoot moved by 0.02 points against 0.2 ns at fs, 85 C, in half the time
+tran 0.2n 1u 0 1n
 let step = abs(v(outp) - v(outn))
 meas tran step_final avg step from=0.8u to=1u
 meas tran step_peak max step from=50n to=1u

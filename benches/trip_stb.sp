@@ -92,12 +92,15 @@ let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let loop_dc_db = loop_db[0]
-print loop_dc_db
+let loop_dc_deg = loop_deg[0]
+print loop_dc_db loop_dc_deg
 
 * Where vm at full vdda lies below vmid, the amplifier sits at its low rail, the header is
 * fully on and the loop gain stays below 0 dB: with no crossover the loop cannot ring, the
 * margin is printed as 180 and the drop is judged instead. A loop with no crossover while
-* the header regulates is a fault, printed as a margin of 0.
+* the header regulates, or with the gate away from its low rail, is a fault, printed as a
+* margin of 0. Fully on, the gate sits at most 90 mV above vss (sf, 85 C); 0.3 V still
+* leaves the header 1.1 V of drive.
 let crosses = vecmax(loop_db) gt 0
 if crosses
   meas ac crossover_hz when loop_db=0 fall=1
@@ -108,6 +111,11 @@ if crosses
     let pm_deg = 180 + last_crossover_deg
   end
   let crossover_mhz = crossover_hz / 1e6
+  * a loop whose phase at low frequency is away from 0 feeds back positively: no margin
+  if abs(loop_dc_deg) gt 90
+    let pm_deg = 0
+    echo loop phase $&loop_dc_deg deg at 1 kHz: positive feedback
+  end
   print pm_deg crossover_mhz
 else
   let peak_db = vecmax(loop_db)
@@ -118,16 +126,23 @@ else
     let pm_deg = 0
     echo no crossover while the header regulates: loop gain peaks at $&peak_db dB
   else
-    let pm_deg = 180
-    echo header fully on, gate at $&full_gate_v V, loop gain peaks at $&peak_db dB: no crossover
-    echo header and footer drop $&full_drop_mv mV against 5 mV
+    if full_gate_v gt 0.3
+      let pm_deg = 0
+      echo no crossover with the gate at $&full_gate_v V, away from its low rail: the header is not fully on
+    else
+      let pm_deg = 180
+      echo header fully on, gate at $&full_gate_v V, loop gain peaks at $&peak_db dB: no crossover
+      echo header and footer drop $&full_drop_mv mV against 5 mV
+    end
   end
   print pm_deg
 end
 
 * load step of 100 uA on vcore
 alter iprobe ac = 0
-tran 0.5n 2.1u
+* steps of at most 2 ns here and in the start-up: the figures moved by 1 ns and 0.03 mV
+* against 0.5 ns at fs, 85 C, in half the time
+tran 0.5n 2.1u 0 2n
 let settle_start = 100n
 let before = mean(v(vcore) * (time lt settle_start)) / mean(time lt settle_start)
 let last = time gt 1.9u
@@ -145,7 +160,7 @@ print step_peak_mv step_settle_ns
 * sequencer; vm is judged against its operating point with the clamps open
 alterparam wake = 1
 reset
-tran 0.5n 1.5u
+tran 0.5n 1.5u 0 2n
 let en_time = 100n
 let vm_op = {$point}.vm_target + {$point}.vm_error_mv / 1000
 let away = abs(v(vm) - vm_op) gt 10m

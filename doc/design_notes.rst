@@ -217,3 +217,8 @@ Power-down operating point with vdda below vss
 ----------------------------------------------
 
 With the header on in power-down, one build of the macro started its wake run at tt from an operating point with vdda at -1.05 V and vcore at -0.22 V, and vmid then sourced 1.6 mA through the whole sleep (idd_sleep 1612 uA, ``signoff sim signoff/umbra_drive.toml wake --samples 0``). The rails float while the LDO is off, and the kit's transistor models hold no n-well diode that would clamp them above vss, so the solver found a state that silicon cannot reach. The same netlist with a start of 0.7 V on vdda and vcore finds the physical point, vdda at 0.70 V and 61 pA from vmid. The wake and typ decks and the model's wake deck now give that start with .nodeset.
+
+Trip-point margin printed for a loop that fed back positively
+-------------------------------------------------------------
+
+The planted fault trip_inputs_swapped, the error amplifier's inputs swapped, left trip_pm met. At ss, 85 C and 1.62 V the operating point balanced on the unstable point of the positive loop, with vm 0.04 mV from vmid, and the Tian probe crossed 0 dB with a phase of +61 degrees, which the deck read as a margin of 241 degrees. At ss and sf at -40 C the gate ran to vdda and held the header off, and the deck, seeing no crossover with vm at full vdda below vmid, printed 180 as for a header that is fully on (trip_stb, ``signoff sim signoff/umbra_crossings.toml trip_stb --corner ss,sf --at temp=-40,85 --at vdd=1.62 --samples 0`` on a patched copy). The deck now prints a margin of 0 where the loop's phase at 1 kHz lies more than 90 degrees from 0, and where there is no crossover with the gate more than 0.3 V above vss. The known-answer cases trip_stb_positive_feedback and trip_stb_header_held_off hold both, trip_stb_two_pole and trip_stb_fully_on the margins that must stand, and the planted fault is now aimed at trip_pm.

@@ -132,3 +132,53 @@ Power-down and start-up
 -----------------------
 
 With en low, Mbias_sw opens the bias branch, Mbias_off holds the tail off and Mgate_off pulls the gate to vss. The header is therefore fully on in power-down, while the LDO is off and vdda floats. The sequencer raises ldo_en and core_en together, and vcore rises with vdda as the LDO starts, so the core's start-up current is drawn from the LDO as it ramps. The amplifier then raises the gate from vss to its operating point. Holding the header off in power-down and releasing it after vdda was up was tried first; the core's start-up current then reached the LDO as one step and pulled vdda from 1.4 to 1.04 V at ss and 85 C (doc/design_notes.rst).
+
+The sequencer waits 8 clock periods, 0.8 us at 10 MHz, with the clamps closed. Over the grid the LDO and the regulator bring vm within 10 mV of its operating point for good 316 to 709 ns after the enables rise, the latest at ss, 85 C and 1.62 V, where the LDO's own start takes most of it. With the 6 periods of the first sequencer, that point and ss, 85 C and 1.98 V missed the wait.
+
+Testbenches
+-----------
+
+trip_stb runs the LDO, the regulator, the core, the resistor network and the power-down switches as they sit in the macro, with quiet inputs and 1 pF on each output. Meters in vdda and vcore give the leaf's own current. It prints, in this order:
+
+* vm with the header shorted by a 1 mohm switch, the most that the regulator can give (vm_full_v), and from it whether the header regulates (vm_full_v above vmid).
+* The operating point: header and footer drop, current, gate voltage, vcore, and vm less its target (vmid, or vm_full_v where the header is fully on).
+* The loop gain by Tian probe, a voltage and a current injection at the amplifier's vm input. Where the loop crosses 0 dB it prints the margin at the worse of the first and last crossing. Where it does not and the header is fully on, it prints the state, the gate voltage, the peak loop gain and the drop against 5 mV, and the margin as 180. A loop with no crossover while the header regulates or with the gate more than 0.3 V above vss, and a loop whose phase at 1 kHz lies more than 90 degrees from 0, which feeds back positively, print a margin of 0. The known-answer cases trip_stb_two_pole, trip_stb_fully_on, trip_stb_header_held_off and trip_stb_positive_feedback hold these readings, and the planted fault trip_inputs_swapped, the amplifier's inputs swapped, must fail trip_pm.
+* A 100 uA step on vcore with 10 ns edges: the peak deviation and the settling to 2 mV. The two transients take steps of at most 2 ns.
+* A start-up from power-down, ldo_en and core_en rising together at 100 ns with the clamps closed: the last time vm lies more than 10 mV from its operating point (trip_start_ns), and vm at the clamps' release.
+
+quiet runs the same circuit at its operating point alone, and prints vm less its target and the output common mode. It is the deck that the mismatch draws use.
+
+Results
+-------
+
+The figures come from ``signoff run signoff/umbra_crossings.toml``, with the core extracted and the other blocks from their schematics, over the five process corners at 1.62 and 1.98 V and at -40 and 85 C. The rows are judged at every point, trip_error over 30 draws at each, and trip_drop at ss and -40 C only, where the bandwidth is least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - trip_pm
+     - at least 45 deg
+     - 53.7 deg
+     - ff, 85 C, 1.98 V. 180 at the 8 points where the header is fully on (tt and ss at -40 C, sf at both temperatures)
+   * - trip_error
+     - within 10 mV
+     - +7.5 mV
+     - tt, 85 C, 1.98 V, one of 30 draws. -6.7 mV the other way
+   * - trip_drop
+     - at most 5 mV
+     - 1.9 mV
+     - ss, -40 C, both supplies
+   * - trip_current
+     - at most 50 uA
+     - 31.4 uA
+     - ff, 85 C, 1.98 V. 19.7 uA at ss, -40 C
+   * - trip_start
+     - at most 800 ns
+     - 709 ns
+     - ss, 85 C, 1.62 V
+
+From the same trip_stb runs with no draw (``signoff sim signoff/umbra_crossings.toml trip_stb --corner tt,ss,ff,sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --samples 0``), vcore runs from 1.10 V (fs, 85 C) to 1.39 V where the header is fully on. The crossover of the loop lies between 1.3 MHz (ff, -40 C, where the header is near triode) and 6.2 MHz (ff, 85 C). Fully on, the header and footer drop 1.9 mV at ss and -40 C, 3.0 to 3.5 mV at tt and sf at -40 C, and 6.5 mV at sf and 85 C, where the footer carries more current and the gate stays 90 mV above vss. The vcore step peaks at 9.2 to 23.6 mV and settles within 197 ns.

@@ -48,7 +48,31 @@ Figures from the netlists at the three corners of the specification: tt (1.8 V, 
 | Violations left by the detailed router | | 0 | | | 0 | flow |
 | umbra_core area | | 14533 | | um2 | | layout |
 
-Typ is tt with no mismatch draw, and the typical open-loop gain and latch margin are those of `signoff sim signoff/umbra_drive.toml ac_ol latch --samples 0`. The supply rejection has no typical figure, because with no draw the two halves cancel the ripple. The active current is bounded at tt only, and the slow and fast figures are those that the wake bench printed in the same run. The short benches also run at five crossings of the ranges (doc/crossings.rst), where the least phase margin is 47.2 degrees at ff, 1.98 V and -40 C. The model's figures are those of the real-number model fitted in the same run to the extracted core, and the slack is the worst over the slow and fast libraries with a 5 % derate. `signoff/pending` lists no open item. The peak vmid current is held to the 1 mA that the pin is rated for by a row of the project's own (vmid_clamp_current), added after that run, and its figures are those that the wake bench printed in it. The datasheet (doc/datasheet.rst) gives the same figures with their conditions, and the settling, output common mode, supply current and rejection curves that a user of the driver needs.
+Typ is tt with no mismatch draw, and the typical open-loop gain and latch margin are those of `signoff sim signoff/umbra_drive.toml ac_ol latch --samples 0`. The supply rejection has no typical figure, because with no draw the two halves cancel the ripple. The active current is bounded at tt only, and the slow and fast figures are those that the wake bench printed in the same run. The model's figures are those of the real-number model fitted in the same run to the extracted core, and the slack is the worst over the slow and fast libraries with a 5 % derate. The peak vmid current is held to the 1 mA that the pin is rated for by a row of the project's own (vmid_clamp_current). `signoff/pending` holds two items: the output common mode with the 100 mV input over the whole range (below), out of reach after three recorded attempts, and the noise stretch figure at fast. The datasheet (doc/datasheet.rst) gives the same figures with their conditions, and the settling, output common mode, supply current and rejection curves that a user of the driver needs.
+
+### Over the whole range
+
+The rows below run over the five process corners (tt, ss, ff, sf and fs, with their resistor and capacitor corners), each at 1.62 and 1.98 V and at -40 and 85 C, with umbra_core extracted (`signoff run signoff/umbra_crossings.toml`, in the same run). doc/crossings.rst gives every point.
+
+| Row | Worst | Where | Limit | Unit |
+|---|---|---|---|---|
+| Open-loop differential gain, 10 draws a point | 41.7 | fs, 85 C, 1.62 V | at least 40 | dB |
+| Closed-loop gain at 10 kHz | 3.89 to 4.14 | ff at 85 C to ss at 85 C | 3.7 to 4.3 | V/V |
+| Loop-gain phase margin | 51.4 | sf, 85 C, 1.62 V | at least 45 | deg |
+| Common-mode loop gain, peak | 0.23 | sf, -40 C, 1.98 V | at most 1 | V/V |
+| Closed-loop bandwidth | 11.9 | ss, -40 C, 1.62 V | at least 10 | MHz |
+| Latch margin | 17.6 | ss, -40 C, 1.62 V | above 0 | uS |
+| LDO dropout at 4.5 mA | 164 | sf, -40 C, 1.62 V | at most 200 | mV |
+| LDO phase margin | 67.5 | ff, 85 C, 1.98 V | at least 45 | deg |
+| Output common mode less vmid, no input, 30 draws a point | -13.1 to 11.8 | fs, -40 C, 1.62 V | within 15 | mV |
+| Output common mode less vmid, 100 mV DC input | 38.2, unmet | sf, 85 C, 1.98 V | at most 15 | mV |
+| Trip-point regulator phase margin | 53.7 | ff, 85 C, 1.98 V | at least 45 | deg |
+| Replica trip point less vmid, 30 draws a point | 7.5 | tt, 85 C, 1.98 V | within 10 | mV |
+| Header and footer drop, ss and -40 C | 1.9 | ss, -40 C, 1.62 V | at most 5 | mV |
+| Trip-point regulator current | 31.4 | ff, 85 C, 1.98 V | at most 50 | uA |
+| Enable to vm settled | 709 | ss, 85 C, 1.62 V | at most 800, the clamped wait | ns |
+
+The long benches ran at fs and sf alone, at both ends of supply and temperature, with no mismatch draw (`make long-crossings`, at commit 3b046dc): wake at most 1.296 us, power-down current at most 0.42 uA, closed-loop gain from 3.88 (fs, 85 C) and, for the stretch rows, THD up to -39.4 dBc and noise up to 23.2 nV/rtHz, both at fs and 85 C, where vcore sits at 1.10 V.
 
 ![umbra_core layout](doc/umbra_core_layout.png)
 
