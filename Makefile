@@ -132,10 +132,11 @@ test: all
 	tclsh tests/run_measure_tests.tcl
 	tclsh tests/run_fit_tests.tcl
 	@# The main configuration's wake runs are the longest chain, and start only after its
-	@# draws, so it runs at full priority and the other three fill the cores that it leaves idle
+	@# draws, so it runs at full priority. The other three fill the cores that it leaves idle,
+	@# on few jobs, because every run beside a wake run slows it
 	@mkdir -p build
-	nice -n 19 $(SIGNOFF) run $(CORE) >build/core.log 2>&1 & core=$$!; \
-	nice -n 19 $(SIGNOFF) run signoff/umbra_crossings.toml >build/crossings.log 2>&1 & grid=$$!; \
+	nice -n 19 $(SIGNOFF) run -j 2 $(CORE) >build/core.log 2>&1 & core=$$!; \
+	nice -n 19 $(SIGNOFF) run -j 3 signoff/umbra_crossings.toml >build/crossings.log 2>&1 & grid=$$!; \
 	nice -n 19 $(SIGNOFF) run -j 2 $(DATASHEET) >build/datasheet.log 2>&1 & sheet=$$!; \
 	$(SIGNOFF) run $(CONFIG); main=$$?; \
 	wait $$core; core=$$?; wait $$grid; grid=$$?; wait $$sheet; sheet=$$?; \

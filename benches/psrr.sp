@@ -41,9 +41,10 @@ ac lin 1 1meg 1meg
 let gain = mag(v(outp) - v(outn))
 set gain = $&gain
 
-* four whole ripple periods after 2 us of settling, with steps of at most 2 ns, 500 a ripple
-* period: against 0.5 ns the figure moved by less than 0.01 dB in two draws at slow, in half the time
-tran 0.5n 6u 2u 2n
+* three whole ripple periods after 1 us of settling, with steps of at most 2 ns, 500 a ripple
+* period: against four periods after 2 us at steps of 0.5 ns, two draws at slow moved by less
+* than 0.001 dB, in a third of the time
+tran 0.5n 4u 1u 2n
 linearize v(outp) v(outn) v(vdd)
 let omega = 2 * pi * 1e6
 let whole = time lt vecmax(time)

@@ -194,12 +194,24 @@ Cases
    * - psrr_ac_no_ripple
      - 1 % of the bench ripple at the pin
      - Fails, psrr_1mhz_db = 0
+   * - trip_stb_two_pole
+     - Header of 1 mS into 1 kohm with a pole at 1 MHz, vm 0.6 of vcore, error amplifier of 100 with a pole at 10 kHz: a loop of 60
+     - regulating = 1, crossover_hz = 530 k, pm_deg = 63.16
+   * - trip_stb_positive_feedback
+     - As trip_stb_two_pole with the amplifier inverted, balanced on its unstable operating point
+     - Fails, pm_deg = 0
+   * - trip_stb_fully_on
+     - vm 0.45 of vcore, below vmid at full vdda, the gate a logistic of the amplifier's output that sits at vss
+     - regulating = 0, gate_v = 0, pm_deg = 180
+   * - trip_stb_header_held_off
+     - As trip_stb_fully_on with the amplifier inverted, the gate at 1.4 V
+     - Fails, gate_v = 1.4, pm_deg = 0
 
 The wake time is the later of ready's rise and the last exit from the band, and is failed when the output is outside the band at or after ready's rise. Each wake case puts an excursion out of the band after the output has first settled, so the last exit and not the first entry is taken, and the three ready cases tell a ready that rises on a settled output from one that rises early. The latch cases hold a 20 mV input offset, so both closed-loop stage outputs sit away from zero (one of them negative) and the unforced outputs are checked against a non-zero reference. The two unforced cases use ``.nodeset`` to start the held operating point in a latched state.
 
 Note that gdm_us is the conductance of each output to the common mode in the half circuit. A resistor R from each output to ground reads 1/R (in uS), which is twice the conductance seen between the two outputs.
 
-The loop-gain cases load the probe's input side with a resistor (20 kohm per side in stb, 100 kohm in ldo_stb). With an ideal input the probe current in ldo_stb is exactly zero and the current-injection ratio divides by zero, while a real gate always draws some current.
+The loop-gain cases load the probe's input side with a resistor (20 kohm per side in stb, 100 kohm in ldo_stb, 1 Gohm in trip_stb). With an ideal input the probe current in ldo_stb is exactly zero and the current-injection ratio divides by zero, while a real gate always draws some current.
 
 Listed misses
 -------------

@@ -125,7 +125,7 @@ Every figure comes from a plain ngspice deck in ``benches/`` that includes ``spi
      - differential output conductance of each stage with its outputs forced together, and the unforced output
    * - psrr
      - .ac, then .tran with 10 mV at 1 MHz on the bench supply and kit inverters switching 2 pF at 10 MHz on the same pin
-     - 1 MHz component of the output over four whole periods, referred to the input by the gain at 1 MHz
+     - 1 MHz component of the output over three whole periods after 1 us, referred to the input by the gain at 1 MHz
    * - wake
      - .tran of 16.5 us, reset for three periods, two wakes of 2.5 us with 10 us of sleep between
      - wake time as the later of ready's rise and the last exit from the 0.5 % band (failed if the output leaves the band while ready is high), output common mode, active and sleep current from integrated pin charge, peak vmid current
