@@ -136,7 +136,7 @@ test: all
 	@# on few jobs, because every run beside a wake run slows it
 	@mkdir -p build
 	nice -n 19 $(SIGNOFF) run -j 2 $(CORE) >build/core.log 2>&1 & core=$$!; \
-	nice -n 19 $(SIGNOFF) run -j 3 signoff/umbra_crossings.toml >build/crossings.log 2>&1 & grid=$$!; \
+	nice -n 19 $(SIGNOFF) run -j 4 signoff/umbra_crossings.toml >build/crossings.log 2>&1 & grid=$$!; \
 	nice -n 19 $(SIGNOFF) run -j 2 $(DATASHEET) >build/datasheet.log 2>&1 & sheet=$$!; \
 	$(SIGNOFF) run $(CONFIG); main=$$?; \
 	wait $$core; core=$$?; wait $$grid; grid=$$?; wait $$sheet; sheet=$$?; \

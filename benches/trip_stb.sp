@@ -99,7 +99,7 @@ print loop_dc_db loop_dc_deg
 * fully on and the loop gain stays below 0 dB: with no crossover the loop cannot ring, the
 * margin is printed as 180 and the drop is judged instead. A loop with no crossover while
 * the header regulates, or with the gate away from its low rail, is a fault, printed as a
-* margin of 0. Fully on, the gate sits at most 90 mV above vss (sf, 85 C); 0.3 V still
+* margin of 0. Fully on, the gate sits at most 0.12 V above vss (sf, 85 C); 0.3 V still
 * leaves the header 1.1 V of drive.
 let crosses = vecmax(loop_db) gt 0
 if crosses

@@ -40,7 +40,8 @@ xloadn outn adc_load
 .control
 set num_threads=1
 save outp outn srcp srcn vmid ready
-tran 2n 23u 3u
+* steps of at most 4 ns: against 2 ns the figures were the same to five digits at the three corners
+tran 2n 23u 3u 4n
 linearize outp outn srcp srcn vmid ready
 
 * two whole periods once awake

@@ -40,7 +40,10 @@ xloadn outn adc_load
 .control
 set num_threads=1
 save outp outn ready vmid xdut.ldo_en xdut.core_en xdut.clamp vsup#branch vvmid#branch vvref#branch
-tran 1n 16.5u
+* steps of at most 2 ns between the clock edges, where trtol sets them: against 1 ns the sequence
+* and wake time were the same at the three corners and the currents within 0.4 %, in about three
+* quarters of the time
+tran 1n 16.5u 0 2n
 
 * pin charges over whole clock periods, integrated on the simulator's own time points
 meas tran charge_active integ i(vsup) from=2.5u to=3.5u
