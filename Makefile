@@ -141,6 +141,7 @@ test: all
 	$(SIGNOFF) run $(CONFIG); main=$$?; \
 	wait $$core; core=$$?; wait $$grid; grid=$$?; wait $$sheet; sheet=$$?; \
 	cat build/core.log build/crossings.log build/datasheet.log; \
+	echo "open items, signoff/pending:"; grep -v '^#' signoff/pending; \
 	test $$main -eq 0 -a $$core -eq 0 -a $$grid -eq 0 -a $$sheet -eq 0
 
 clean:

@@ -142,7 +142,7 @@ The benches simulated umbra_core from its layout, extracted by Magic with capaci
 Results
 -------
 
-scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signoff run -j 8 signoff/umbra_crossings.toml`` at commit da6fa7a. That run ended SIGNOFF FAIL. A row's worst figure is the one nearest its limit, or furthest beyond it, over every point and draw, and the row holds where that figure is within the limit.
+scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signoff run signoff/umbra_crossings.toml`` in .ci/run on a clean clone of commit 91abca4. That run ended SIGNOFF OPEN. A row's worst figure is the one nearest its limit, or furthest beyond it, over every point and draw, and the row holds where that figure is within the limit.
 
 .. list-table::
    :header-rows: 1
@@ -268,13 +268,13 @@ scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signof
      - 1.98
      - yes
    * - trip_start
-     - at most 600
-     - 708.5
+     - at most 800
+     - 708.6
      - ns
      - ss
      - 85
      - 1.62
-     - no
+     - yes
 
 Figures at every point
 ----------------------
@@ -622,7 +622,7 @@ Largest output common mode less vmid over a full-scale DC differential input of 
      - 23.99
    * - ss
      - 5.64
-     - 4.786
+     - 4.746
      - 30.92
      - 30.97
    * - ff
@@ -741,7 +741,7 @@ Current of the trip-point regulator's bias and error amplifier.
      - 25.36
      - 25.49
 
-From ldo_en and core_en rising together to vm within 10 mV of its operating point for good, against the sequencer's clamped wait of 6 periods at 10 MHz.
+From ldo_en and core_en rising together to vm within 10 mV of its operating point for good, against the sequencer's clamped wait of 8 periods at 10 MHz.
 
 .. list-table:: trip_start (ns)
    :header-rows: 1
@@ -752,30 +752,30 @@ From ldo_en and core_en rising together to vm within 10 mV of its operating poin
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 463.8
+     - 462.5
      - 400.3
-     - 494.6
-     - 435.4
+     - 494.3
+     - 435.1
    * - ss
-     - 547.8
-     - 470.2
-     - 708.5
-     - 622.7
+     - 547.1
+     - 470.3
+     - 708.6
+     - 622.6
    * - ff
-     - 374.9
-     - 316.1
-     - 405
-     - 358.8
+     - 373.7
+     - 316.3
+     - 405.1
+     - 358.6
    * - sf
-     - 413.9
-     - 345
-     - 460.2
-     - 405.6
+     - 412.9
+     - 343.2
+     - 459.1
+     - 404.7
    * - fs
-     - 492.4
+     - 491.7
      - 436.1
-     - 433.3
-     - 437.7
+     - 431.7
+     - 436.7
 
 Long benches at the skewed corners
 ----------------------------------

@@ -222,3 +222,10 @@ Trip-point margin printed for a loop that fed back positively
 -------------------------------------------------------------
 
 The planted fault trip_inputs_swapped, the error amplifier's inputs swapped, left trip_pm met. At ss, 85 C and 1.62 V the operating point balanced on the unstable point of the positive loop, with vm 0.04 mV from vmid, and the Tian probe crossed 0 dB with a phase of +61 degrees, which the deck read as a margin of 241 degrees. At ss and sf at -40 C the gate ran to vdda and held the header off, and the deck, seeing no crossover with vm at full vdda below vmid, printed 180 as for a header that is fully on (trip_stb, ``signoff sim signoff/umbra_crossings.toml trip_stb --corner ss,sf --at temp=-40,85 --at vdd=1.62 --samples 0`` on a patched copy). The deck now prints a margin of 0 where the loop's phase at 1 kHz lies more than 90 degrees from 0, and where there is no crossover with the gate more than 0.3 V above vss. The known-answer cases trip_stb_positive_feedback and trip_stb_header_held_off hold both, trip_stb_two_pole and trip_stb_fully_on the margins that must stand, and the planted fault is now aimed at trip_pm.
+
+CI over its half hour with the grid
+-----------------------------------
+
+With the grid and the regulator added, the first run of `.ci/run` on a clean clone (commit 9d97310) took 31 minutes 27 s on 8 cores, against the 30 that CI aims at. The wake runs of signoff/umbra_drive.toml are the longest chain. signoff starts them only after the open-loop, latch and supply-rejection draws, 6.5 minutes in, and with the grid, the drawn core and the datasheet's benches running beside them at low priority, each took 22 minutes. The psrr deck now measures three ripple periods after 1 us with steps of at most 2 ns, and the stb, trip_stb and cm decks take coarser steps. With the other three configurations on 2, 3 and 2 jobs, the run of commit e36a93c took 29 minutes 39 s, and its wake runs still took 21 minutes. The wake deck's steps were bounded by its 1 ns print step between the clock edges, where the truncation-error tolerance does not need them, and it now takes steps of at most 2 ns there, and the typ deck of at most 4 ns. Each change was checked against the old deck (see the decks' comments). The run of commit 91abca4, with the grid on 4 jobs, took 22 minutes 56 s, with wake runs of 14 to 15.5 minutes.
+
+Gear's rule with the default truncation-error tolerance ran a wake run in about two thirds of the time of the trapezoidal rule at trtol = 1, and gave the same typ figures to five digits at the three corners. At fast it moved the first wake's ready 50 ns, half a clock period, earlier (wake_us 1.2455 against 1.2955 us), so the sequencer's flops switched differently, and the wake and typ decks keep the trapezoidal rule at trtol = 1. The trapezoidal rule at the default tolerance read 1.6955 us for the second wake at tt, the false wake sequence of the note above.

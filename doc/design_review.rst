@@ -99,7 +99,7 @@ The third case held that the crossover spreads with gm over the corners while th
 Review of the revision for the whole range
 ------------------------------------------
 
-Run over the kit's five process corners at both ends of supply and temperature, the first design failed ol_gain, the closed-loop gain and ldo_pm at fs and sf, and its output common mode left 25 mV at -40 C. The revised plan added the trip-point regulator (doc/umbra_trip.rst), fixed the LDO at light load and judged every short row over the grid (doc/crossings.rst). A third reading, of that revision and again with nothing simulated, found five cases, each accepted and the plan changed. The runs named below are ``signoff run signoff/umbra_crossings.toml``, with the core extracted and the other blocks from their schematics, unless another is named.
+Run over the kit's five process corners at both ends of supply and temperature, the first design failed ol_gain, the closed-loop gain and ldo_pm at fs and sf, and its output common mode left 25 mV at -40 C. The revised plan added the trip-point regulator (doc/umbra_trip.rst), fixed the LDO at light load and judged every short row over the grid (doc/crossings.rst). A third reading, of that revision and again with nothing simulated, found five cases, each accepted and the plan changed. The runs named below are ``signoff run signoff/umbra_crossings.toml`` in the run of .ci/run on a clean clone of commit 91abca4, with the core extracted and the other blocks from their schematics, unless another is named.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +128,8 @@ Run over the kit's five process corners at both ends of supply and temperature, 
    * - DR17
      - Where the amplifier sits at its rail the loop gain stays below 0 dB, there is no crossover, and a phase margin that cannot be measured prints as a failure.
      - masks or fails the regulator's stability
-     - trip_stb takes the Tian-probe margin where vm at full vdda lies above vmid. Where it lies below, it prints the state, the gate voltage, the peak loop gain and the drop, and the margin as 180. A loop with no crossover while the header regulates prints 0. A 100 uA step on vcore runs at every point.
-     - Row trip_pm: 53.7 degrees or more where the header regulates, 180 at the 8 points where it is fully on. The step settles within 2 mV in 99 ns at tt, -40 C and 72 ns at ff, -40 C, the boundary points.
+     - trip_stb takes the Tian-probe margin where vm at full vdda lies above vmid. Where it lies below, it prints the state, the gate voltage, the peak loop gain and the drop, and the margin as 180. A loop with no crossover while the header regulates or with the gate more than 0.3 V above vss, and a loop whose phase at 1 kHz lies more than 90 degrees from 0, print 0. A 100 uA step on vcore runs at every point.
+     - Row trip_pm in the run of .ci/run on a clean clone of commit 91abca4: 53.7 degrees or more where the header regulates, 180 at the 8 points where it is fully on. The step settles within 2 mV in 87 to 97 ns at tt, -40 C and 61 to 71 ns at ff, -40 C, the boundary points. The known-answer cases trip_stb_fully_on, trip_stb_header_held_off, trip_stb_positive_feedback and trip_stb_two_pole, and the planted fault trip_inputs_swapped, which trip_pm catches (doc/design_notes.rst, "Trip-point margin printed for a loop that fed back positively").
    * - DR18
      - At ff, 85 C, 1.98 V vcore ends near 1.2 V, gm1 falls about a quarter and the noise rises from 19.9 to about 21.3 nV/rtHz against 20.
      - stretch row

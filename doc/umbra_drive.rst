@@ -59,9 +59,9 @@ The differential gain is positive: outp - outn follows inp - inn.
 Operation
 ---------
 
-In operation ldo_en and core_en are high, the core is supplied from vdda and grounded through the footer, and the clamps are open. The gain is set by the resistor ratio of umbra_rnet, Rf / (Rs + Rin) with Rs the 1 kohm source, centred for the amplifier's finite loop gain.
+In operation ldo_en and core_en are high, the core is supplied from vcore and grounded through the footer, and the clamps are open. umbra_trip makes vcore from vdda through a PMOS header. Its error amplifier compares vm, the output of a replica inverter among the core's with its input tied to its output, with vmid, and lowers vcore until the inverters' trip point equals vmid. Where the trip point lies below vmid even with vcore at vdda (tt and ss at -40 C, sf), the amplifier sits at its low rail and the header is fully on (doc/umbra_trip.rst). The gain is set by the resistor ratio of umbra_rnet, Rf / (Rs + Rin) with Rs the 1 kohm source, centred for the amplifier's finite loop gain.
 
-The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 8 clock periods for the LDO and the trip-point regulator to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 12.5 to 13.5 clock periods, by the phase of en against clk. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core with the routed sequencer, in the run of `.ci/run` on a clean clone of commit 7420178, wake_us is 1.0965 us at tt and slow and 1.0955 us at fast, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
+The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 8 clock periods for the LDO and the trip-point regulator to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 12.5 to 13.5 clock periods, by the phase of en against clk. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core with the routed sequencer, in the run of `.ci/run` on a clean clone of commit 91abca4, wake_us is 1.2965 us at tt and slow and 1.2955 us at fast, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
 
 The sequencer that the wake and typ benches simulate is the routed one. `make seq` takes the synthesised netlist through the stock OpenROAD flow and writes the final database as SPICE against the PDK's cells, with the wiring capacitance of each net from the flow's extraction lumped to ground (doc/umbra_seq.rst). The clock tree is built for the gated clock only, so clk reaches the clock gate and the two synchroniser flops with no buffer, and nothing ahead of the gate switches through the sleep but the wire. core_en and clamp are driven by buf_1 cells that the flow may not resize, because a stronger driver's edges coupled current into vmid through the clamps (see the design notes).
 
@@ -78,7 +78,10 @@ Blocks
      - Content
    * - umbra_core
      - xschem, written by scripts/umbra_core_sch.tcl
-     - two Nauta stages, Cx1, Cx2, Cd1 and the stage-1 short (doc/umbra_core.rst)
+     - two Nauta stages, Cx1, Cx2, Cd1, the stage-1 short and the trip-point replica (doc/umbra_core.rst)
+   * - umbra_trip
+     - xschem
+     - PMOS header from vdda to vcore, error amplifier and its compensation, driven by the core's replica (doc/umbra_trip.rst)
    * - umbra_rnet
      - xschem
      - Rin and Rf in res_high_po units (doc/umbra_rnet.rst)
@@ -151,6 +154,8 @@ Every figure comes from a plain ngspice deck in ``benches/`` that includes ``spi
      - command, no corner: the reports of the OpenROAD flow that make seq ran
      - worst setup and hold slack over the slow and fast libraries with a 5 % derate, violations left by the detailed router
 
+The short benches also run over the whole range of process, supply and temperature in signoff/umbra_crossings.toml, with four of its own (doc/crossings.rst): cm, the output common mode against a DC differential input of up to 100 mV; quiet, the operating point alone, whose 30 draws a point give the output common mode and the replica's trip point less vmid; and trip_stb, the regulator's operating point, loop margin by Tian probe, a 100 uA step on vcore and its start-up from power-down (doc/umbra_trip.rst). The long benches run at the skewed corners through ``make long-crossings``.
+
 The datasheet's own benches (settle, cm, idd and psrr_ac, with ac_cl and stb again for their curves) are judged in signoff/umbra_datasheet.toml, which CI runs after the others. They give the settling to 0.05 % after the loads are reconnected from the opposite full scale, the output common mode against a DC differential input, the active current against the supply, and the small-signal rejection against frequency (doc/datasheet.rst). ac_cl, stb and wake write their curves with wrdata for the datasheet's plots.
 
 The measurements of every deck are tested against circuits of ideal elements with known answers (doc/measure_tests.rst).
@@ -160,4 +165,4 @@ The wake and typ decks set ngspice's truncation-error tolerance to 1. At the def
 Run times
 ---------
 
-In the run of `.ci/run` on a clean clone of commit 7420178, with the core extracted and the other runs of the sign-off sharing the 8 cores, one psrr run took 60 to 75 s, one wake run 14 to 15 minutes and one typ run 6 to 8 minutes. The .ac benches take seconds each, a run of the model bench about 12 s and the logic and flow benches a second. signoff starts the wake runs after the supply-rejection draws, whatever the order of the benches in the configuration, and in that run they began 7.8 minutes in. The wake and typ runs have a time-out of 30 minutes. The spec checks of `signoff run signoff/umbra_drive.toml` took 1381 s, the OpenROAD flow under a minute, and the whole of `.ci/run` 25 minutes 37 s, within the 30 minutes that CI aims at. The wake deck was 19.5 us long before, with 4 us awake in each wake, and ran with the default solver, and a wake run then took 25 minutes in the same setting.
+In the run of `.ci/run` on a clean clone of commit 91abca4, with the core extracted, one psrr run took 16 to 30 s, one wake run 14 to 15.5 minutes and one typ run 6 to 8 minutes, while signoff/umbra_core.toml, signoff/umbra_crossings.toml and signoff/umbra_datasheet.toml ran beside them at low priority on 2, 4 and 2 jobs. The .ac benches take seconds each, a run of the model bench about 12 s and the logic and flow benches a second. signoff runs a configuration's benches in the order of its rows, which the locked limits file sets, so the wake runs start after the open-loop, latch and supply-rejection draws, 5.2 minutes in. The wake and typ runs have a time-out of 30 minutes. The spec checks of `signoff run signoff/umbra_drive.toml` took 1155 s and its planted faults 131 s, and the whole of `.ci/run` 22 minutes 56 s, within the 30 minutes that CI aims at. The grid ended 20 minutes in. Every run beside a wake run slows it, and with the other configurations on more jobs a wake run took up to 22 minutes (doc/design_notes.rst, CI over its half hour with the grid). The wake deck was 19.5 us long before, with 4 us awake in each wake, and ran with the default solver, and a wake run then took 25 minutes.

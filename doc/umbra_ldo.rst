@@ -187,7 +187,7 @@ Both testbenches feed the supply from {vdd} through 1 nH and 0.5 ohm.
      - .op, then .ac with a Tian probe between vdda and sense, then .ac with 1 V of ripple on the bench supply
      - load_ma (the supply current), pm_deg and psrr_ldo_db at 1 MHz
 
-The ldo_stb load is the core at the corner's own current, with its own supply conductance, not an estimate. Until the regulator's schematic exists, umbra_trip is the development stand-in build/xschem/umbra_trip.spice, which holds the real header (pfet_01v8_lvt, L 0.35, W 1500) and a behavioural amplifier with a gain of 100 and one pole (1 Mohm and 2 pF on the header's gate). Every figure of ldo_stb on this page was made with it, and must be made again with the real regulator.
+The ldo_stb load is the core at the corner's own current, with its own supply conductance, not an estimate. The Results and the levers below were made while umbra_trip was a development stand-in, with a header of pfet_01v8_lvt, L 0.35, W 1500 and a behavioural amplifier with a gain of 100 and one pole (1 Mohm and 2 pF on the header's gate). The last section gives the figures with the regulator as built.
 
 Results
 -------
@@ -429,3 +429,76 @@ The stand-in will give way to the real regulator, so the chosen design was also 
 In the same copies with the amplifier replaced by a 4.5 mA sink, the margin is 66 to 93 degrees, and with 0.3 mA, 0.5 mS and 5 pF it is 72 to 78 degrees, at ss, -40 C, 1.62 V, at sf and ff, -40 C, 1.98 V, and at tt, ff and fs, 85 C, 1.98 V. The gain margin with the amplifier as the load is at least 18.6 dB (sf, -40 C, 1.98 V).
 
 The loop needs the amplifier as its load. With only the divider on vdda (ldo_en high and core_en low) the same copies give 15 to 30 degrees at those six points (7 to 24 degrees without Rzero). The sequencer raises ldo_en and core_en together.
+
+With the regulator as built
+---------------------------
+
+The tables come from the ldo_stb runs of ``signoff run signoff/umbra_crossings.toml`` in the run of .ci/run on a clean clone of commit 91abca4, with umbra_trip as built (a 2000 um pfet_01v8 header at L 0.15, compensated at its gate), umbra_core extracted and the other blocks from their schematics. The least margin is 67.5 degrees at ff, 85 C and 1.98 V, where the header regulates and the core draws 1.73 mA. Where the header is fully on (tt and ss at -40 C, sf) the margin is 79.3 degrees or more. In the same run the psrr row at slow reads 52.9 dB in its worst of 20 draws, and idd_active at tt 1.69 mA (signoff/umbra_drive.toml).
+
+.. list-table:: pm_deg with umbra_trip (degrees)
+   :header-rows: 1
+
+   * - Process
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 100.2
+     - 101.7
+     - 74.4
+     - 70.8
+   * - ss
+     - 95.6
+     - 95.5
+     - 72.4
+     - 72.2
+   * - ff
+     - 83.5
+     - 84.6
+     - 72.6
+     - 67.5
+   * - sf
+     - 84.2
+     - 79.3
+     - 99.2
+     - 100.6
+   * - fs
+     - 73.5
+     - 72.0
+     - 74.1
+     - 70.0
+
+.. list-table:: psrr_ldo_db with umbra_trip, rejection from vdd to vdda at 1 MHz (dB)
+   :header-rows: 1
+
+   * - Process
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 22.5
+     - 25.8
+     - 18.3
+     - 21.8
+   * - ss
+     - 22.4
+     - 25.8
+     - 18.3
+     - 21.9
+   * - ff
+     - 20.7
+     - 23.8
+     - 17.9
+     - 21.5
+   * - sf
+     - 21.9
+     - 25.6
+     - 19.1
+     - 22.8
+   * - fs
+     - 21.8
+     - 24.9
+     - 18.4
+     - 21.5

@@ -188,7 +188,7 @@ core_en and clamp drive the gates of the footer (1.5 pF) and of the clamps (0.6 
 Timing and routing
 ------------------
 
-The figures are those of the run of `make seq` in `.ci/run` on a clean clone of commit 7420178 (OpenROAD 26Q2, 21 s of flow steps and about 50 s in all on two threads), the same as in the first runs of the flow, as `tclsh scripts/flow_figures.tcl` reads them from the flow's reports. The flow bench of signoff/umbra_drive.toml prints them and the rows setup_slack, hold_slack and route_violations judge them.
+The figures are those of the run of `make seq` in `.ci/run` on a clean clone of commit 91abca4 (OpenROAD 26Q2, 38 s of flow steps by the flow's own log), the same as in the first runs of the flow, as `tclsh scripts/flow_figures.tcl` reads them from the flow's reports. The flow bench of signoff/umbra_drive.toml prints them and the rows setup_slack, hold_slack and route_violations judge them.
 
 .. list-table::
    :header-rows: 1
@@ -274,4 +274,4 @@ In the whole macro the wake bench at tt gave the following with the routed netli
      - 0.59
      - 0.553
 
-The run took 20 minutes of one core while other jobs loaded the machine, on the wake deck of that time. In the run of `.ci/run` on a clean clone of commit 7420178, on the present wake deck, the routed netlist gave idd_sleep_ua = 0.264, 0.212 and 0.538, wake_us = 1.0965, 1.0965 and 1.0955 and vmid_peak_ma = 0.565, 0.465 and 0.785 at tt, slow and fast. Before that run, a scratch copy of the wake deck cut to the first wake and sleep gave a peak vmid current of 0.76 mA at fast, against 0.79 mA in the wake bench with the synthesised netlist, with a corner header written after the PDK's ff section, low resistors and capacitors, 1.98 V and 85 C.
+The run took 20 minutes of one core while other jobs loaded the machine, on the wake deck of that time. In the run of `.ci/run` on a clean clone of commit 91abca4, on the present wake deck, with the clamped wait of 8 periods and umbra_trip in the macro, the routed netlist gave idd_sleep_ua = 0.266, 0.213 and 0.549, wake_us = 1.2965, 1.2965 and 1.2955 and vmid_peak_ma = 0.561, 0.531 and 0.813 at tt, slow and fast. Before that run, a scratch copy of the wake deck cut to the first wake and sleep gave a peak vmid current of 0.76 mA at fast, against 0.79 mA in the wake bench with the synthesised netlist, with a corner header written after the PDK's ff section, low resistors and capacitors, 1.98 V and 85 C.

@@ -151,7 +151,7 @@ quiet runs the same circuit at its operating point alone, and prints vm less its
 Results
 -------
 
-The figures come from ``signoff run signoff/umbra_crossings.toml``, with the core extracted and the other blocks from their schematics, over the five process corners at 1.62 and 1.98 V and at -40 and 85 C. The rows are judged at every point, trip_error over 30 draws at each, and trip_drop at ss and -40 C only, where the bandwidth is least.
+The figures come from ``signoff run signoff/umbra_crossings.toml`` in the run of .ci/run on a clean clone of commit 91abca4, with the core extracted and the other blocks from their schematics, over the five process corners at 1.62 and 1.98 V and at -40 and 85 C. The rows are judged at every point, trip_error over 30 draws at each, and trip_drop at ss and -40 C only, where the bandwidth is least.
 
 .. list-table::
    :header-rows: 1
@@ -181,4 +181,4 @@ The figures come from ``signoff run signoff/umbra_crossings.toml``, with the cor
      - 709 ns
      - ss, 85 C, 1.62 V
 
-From the same trip_stb runs with no draw (``signoff sim signoff/umbra_crossings.toml trip_stb --corner tt,ss,ff,sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --samples 0``), vcore runs from 1.10 V (fs, 85 C) to 1.39 V where the header is fully on. The crossover of the loop lies between 1.3 MHz (ff, -40 C, where the header is near triode) and 6.2 MHz (ff, 85 C). Fully on, the header and footer drop 1.9 mV at ss and -40 C, 3.0 to 3.5 mV at tt and sf at -40 C, and 6.5 mV at sf and 85 C, where the footer carries more current and the gate stays 90 mV above vss. The vcore step peaks at 9.2 to 23.6 mV and settles within 197 ns.
+trip_stb itself runs with no draw, so the same run gives its other figures at every point. vcore runs from 1.10 V (fs, 85 C) to 1.395 V where the header is fully on. The crossover of the loop lies between 1.34 MHz (ff, -40 C, 1.62 V, where the header is near triode) and 6.2 MHz (ff, 85 C, 1.98 V), and its phase at 1 kHz lies within 1.5 degrees of 0 at every point. Fully on, the header and footer drop 1.9 mV at ss and -40 C, 3.0 to 3.5 mV at tt and sf at -40 C, and 6.5 to 6.6 mV at sf and 85 C, where the footer carries more current and the gate stays 0.11 to 0.12 V above vss. The loop gain peaks at -36 to -48 dB where the header is fully on. The vcore step peaks at 9.1 to 23.6 mV and settles within 2 mV in at most 197 ns (ss, 85 C, 1.62 V).
