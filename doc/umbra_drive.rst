@@ -156,7 +156,7 @@ Every figure comes from a plain ngspice deck in ``benches/`` that includes ``spi
 
 The short benches also run over the whole range of process, supply and temperature in signoff/umbra_crossings.toml, with four of its own (doc/crossings.rst): cm, the output common mode against a DC differential input of up to 100 mV; quiet, the operating point alone, whose 30 draws a point give the output common mode and the replica's trip point less vmid; and trip_stb, the regulator's operating point, loop margin by Tian probe, a 100 uA step on vcore and its start-up from power-down (doc/umbra_trip.rst). The long benches run at the skewed corners through ``make long-crossings``.
 
-The datasheet's own benches (settle, cm, idd and psrr_ac, with ac_cl and stb again for their curves) are judged in signoff/umbra_datasheet.toml, which CI runs after the others. They give the settling to 0.05 % after the loads are reconnected from the opposite full scale, the output common mode against a DC differential input, the active current against the supply, and the small-signal rejection against frequency (doc/datasheet.rst). ac_cl, stb and wake write their curves with wrdata for the datasheet's plots.
+The datasheet's own benches (settle, cm, idd and psrr_ac, with ac_cl and stb again for their curves) are judged in signoff/umbra_datasheet.toml, which CI runs beside the others at low priority. They give the settling to 0.05 % after the loads are reconnected from the opposite full scale, the output common mode against a DC differential input, the active current against the supply, and the small-signal rejection against frequency (doc/datasheet.rst). ac_cl, stb and wake write their curves with wrdata for the datasheet's plots.
 
 The measurements of every deck are tested against circuits of ideal elements with known answers (doc/measure_tests.rst).
 
