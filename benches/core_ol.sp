@@ -9,7 +9,7 @@ vclamp clamp 0 0
 * vcore from an ideal trip-point regulator, which holds the replica at vmid below vdda
 bvcore vcore 0 v = min(v(vdda), max(0.9, v(vdda) - 1000 * (v(vm) - {vmid})))
 
-xdut in1p in1n outp outn vcore vssa vss clamp vm umbra_core
+xdut in1p in1n outp outn vcore vssa vss clamp vm vdda umbra_core
 cloadp outp 0 1p
 cloadn outn 0 1p
 

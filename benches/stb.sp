@@ -19,7 +19,7 @@ rsn srcn inn 1k
 xldo vdd 0 vref vdda vdda ldo_en umbra_ldo
 xrnet inp inn fbp fbn outp outn 0 umbra_rnet
 xtrip vdda vcore vm vmid core_en 0 umbra_trip
-xcore in1p in1n outp outn vcore vssa 0 clamp vm umbra_core
+xcore in1p in1n outp outn vcore vssa 0 clamp vm vdda umbra_core
 xpd outp outn vmid vssa 0 core_en clamp umbra_pd
 xloadp outp adc_load
 xloadn outn adc_load

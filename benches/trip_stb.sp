@@ -21,7 +21,7 @@ rsn vmid inn 1k
 xldo vdd 0 vref vdda vdda en umbra_ldo
 xrnet inp inn in1p in1n outp outn 0 umbra_rnet
 xtrip vdda_trip vcore_trip vm_amp vmid en 0 umbra_trip
-xcore in1p in1n outp outn vcore vssa 0 clamp vm umbra_core
+xcore in1p in1n outp outn vcore vssa 0 clamp vm vdda umbra_core
 xpd outp outn vmid vssa 0 en clamp umbra_pd
 xloadp outp adc_load
 xloadn outn adc_load

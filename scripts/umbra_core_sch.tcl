@@ -8,7 +8,7 @@ set lvt_n {sky130_fd_pr/nfet_01v8_lvt.sym nfet_01v8_lvt}
 set lvt_p {sky130_fd_pr/pfet_01v8_lvt.sym pfet_01v8_lvt}
 
 set ports {
-    {in1p ipin} {in1n ipin} {outp opin} {outn opin} {vcore iopin} {vssa iopin} {vss iopin} {clamp ipin} {vm opin}
+    {in1p ipin} {in1n ipin} {outp opin} {outn opin} {vcore iopin} {vssa iopin} {vss iopin} {clamp ipin} {vm opin} {vdda iopin}
 }
 
 # one finger a device, multiplied, so that the models bin on the finger width as drawn
@@ -42,27 +42,28 @@ foreach port $ports {
     incr y 40
 }
 
-# transistors, one column a pair
-set column 0
-foreach {nfet pfet} $devices {
-    set x [expr {$column * 260}]
-    foreach device [list $pfet $nfet] y {0 200} {
-        lassign $device name kind w l fingers drain gate source bulk reason
-        lassign [set lvt_$kind] symbol model
-        puts $out "C {$symbol} $x $y 0 0 {[fet_attributes $name $model $w $l $fingers]}"
-        if {$kind eq "p"} {
-            pin $out [expr {$x + 20}] [expr {$y - 30}] $source
-            pin $out [expr {$x + 20}] [expr {$y + 30}] $drain
-        } else {
-            pin $out [expr {$x + 20}] [expr {$y - 30}] $drain
-            pin $out [expr {$x + 20}] [expr {$y + 30}] $source
-        }
-        pin $out [expr {$x - 20}] $y $gate
-        pin $out [expr {$x + 20}] $y $bulk
-        puts $out "T {$reason} [expr {$x - 40}] [expr {$y + 50}] 0 0 0.12 0.12 {}"
+# transistors, pfets in the upper row and nfets in the lower
+set row_column(p) 0
+set row_column(n) 0
+foreach device $devices {
+    lassign $device name kind w l fingers drain gate source bulk reason
+    lassign [set lvt_$kind] symbol model
+    set x [expr {$row_column($kind) * 260}]
+    set y [expr {$kind eq "p" ? 0 : 200}]
+    incr row_column($kind)
+    puts $out "C {$symbol} $x $y 0 0 {[fet_attributes $name $model $w $l $fingers]}"
+    if {$kind eq "p"} {
+        pin $out [expr {$x + 20}] [expr {$y - 30}] $source
+        pin $out [expr {$x + 20}] [expr {$y + 30}] $drain
+    } else {
+        pin $out [expr {$x + 20}] [expr {$y - 30}] $drain
+        pin $out [expr {$x + 20}] [expr {$y + 30}] $source
     }
-    incr column
+    pin $out [expr {$x - 20}] $y $gate
+    pin $out [expr {$x + 20}] $y $bulk
+    puts $out "T {$reason} [expr {$x - 40}] [expr {$y + 50}] 0 0 0.12 0.12 {}"
 }
+set column [expr {max($row_column(p), $row_column(n))}]
 
 # stage 1 short switch
 set x [expr {$column * 260}]

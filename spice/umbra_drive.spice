@@ -6,7 +6,7 @@
 xldo vdd vss vref vdda vdda ldo_en umbra_ldo
 xrnet inp inn in1p in1n outp outn vss umbra_rnet
 xtrip vdda vcore vm vmid core_en vss umbra_trip
-xcore in1p in1n outp outn vcore vssa vss clamp vm umbra_core
+xcore in1p in1n outp outn vcore vssa vss clamp vm vdda umbra_core
 xpd outp outn vmid vssa vss core_en clamp umbra_pd
 .ends umbra_analog
 
