@@ -63,6 +63,13 @@ if last_phase_deg lt phase_deg
 end
 let crossover_mhz = crossover_hz / 1e6
 print pm_deg crossover_mhz loop_dc_db
+
+* loop gain at 100 kHz, return difference at 300 kHz
+let loop_magnitude = mag(loop)
+let return_magnitude = mag(1 + loop)
+meas ac loop_100k find loop_magnitude at=100k
+meas ac return_300k find return_magnitude at=300k
+print loop_100k return_300k
 wrdata stb.dat loop_db loop_deg
 
 * common-mode loop

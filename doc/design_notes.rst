@@ -229,3 +229,98 @@ CI over its half hour with the grid
 With the grid and the regulator added, the first run of `.ci/run` on a clean clone (commit 9d97310) took 31 minutes 27 s on 8 cores, against the 30 that CI aims at. The wake runs of signoff/umbra_drive.toml are the longest chain. signoff starts them only after the open-loop, latch and supply-rejection draws, 6.5 minutes in, and with the grid, the drawn core and the datasheet's benches running beside them at low priority, each took 22 minutes. The psrr deck now measures three ripple periods after 1 us with steps of at most 2 ns, and the stb, trip_stb and cm decks take coarser steps. With the other three configurations on 2, 3 and 2 jobs, the run of commit e36a93c took 29 minutes 39 s, and its wake runs still took 21 minutes. The wake deck's steps were bounded by its 1 ns print step between the clock edges, where the truncation-error tolerance does not need them, and it now takes steps of at most 2 ns there, and the typ deck of at most 4 ns. Each change was checked against the old deck (see the decks' comments). The run of commit 91abca4, with the grid on 4 jobs, took 22 minutes 56 s, with wake runs of 14 to 15.5 minutes.
 
 Gear's rule with the default truncation-error tolerance ran a wake run in about two thirds of the time of the trapezoidal rule at trtol = 1, and gave the same typ figures to five digits at the three corners. At fast it moved the first wake's ready 50 ns, half a clock period, earlier (wake_us 1.2455 against 1.2955 us), so the sequencer's flops switched differently, and the wake and typ decks keep the trapezoidal rule at trtol = 1. The trapezoidal rule at the default tolerance read 1.6955 us for the second wake at tt, the false wake sequence of the note above.
+
+Distortion at the hot corners and at slow
+-----------------------------------------
+
+Over the grid the stretch THD row misses at 6 of its 20 points, at fs and ff at 85 C and at ss at -40 C, by up to 10.6 dB at fs, 85 C and 1.62 V. The third harmonic sets the figure at every point, and the supply barely moves it. At fs and ff at 85 C the regulator has lowered vcore to 1.10 and 1.21 V, and at ss and -40 C the header is fully on with the inverters near threshold (vcore from a copy of the thd deck that wrote the rails). The loop removes the harmonic by the return difference at 300 kHz, which is 21 at fs and 85 C, 25 at ss and -40 C and 30 at ff and 85 C. The thd_dbc figures come from ``signoff sim signoff/umbra_crossings.toml thd --samples 0 -j 2``, and the loop figures from ``signoff sim signoff/umbra_crossings.toml stb --samples 0 -j 2``, both with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - thd_dbc (dBc)
+     - loop_100k
+     - return_300k
+   * - tt, -40 C, 1.62 V
+     - -56.66
+     - 59.5
+     - 38.1
+   * - tt, -40 C, 1.98 V
+     - -56.94
+     - 59.5
+     - 38.3
+   * - tt, 85 C, 1.62 V
+     - -51.62
+     - 45.0
+     - 32.2
+   * - tt, 85 C, 1.98 V
+     - -51.63
+     - 45.0
+     - 32.2
+   * - ss, -40 C, 1.62 V
+     - -48.28
+     - 51.7
+     - 25.2
+   * - ss, -40 C, 1.98 V
+     - -48.49
+     - 52.1
+     - 25.5
+   * - ss, 85 C, 1.62 V
+     - -53.90
+     - 49.9
+     - 30.2
+   * - ss, 85 C, 1.98 V
+     - -53.93
+     - 49.9
+     - 30.2
+   * - ff, -40 C, 1.62 V
+     - -61.59
+     - 58.1
+     - 44.6
+   * - ff, -40 C, 1.98 V
+     - -61.61
+     - 58.1
+     - 44.6
+   * - ff, 85 C, 1.62 V
+     - -47.96
+     - 35.6
+     - 30.0
+   * - ff, 85 C, 1.98 V
+     - -47.97
+     - 35.5
+     - 30.0
+   * - sf, -40 C, 1.62 V
+     - -53.94
+     - 58.0
+     - 32.9
+   * - sf, -40 C, 1.98 V
+     - -53.99
+     - 58.3
+     - 33.2
+   * - sf, 85 C, 1.62 V
+     - -59.06
+     - 56.4
+     - 39.4
+   * - sf, 85 C, 1.98 V
+     - -59.30
+     - 56.2
+     - 39.4
+   * - fs, -40 C, 1.62 V
+     - -51.09
+     - 49.7
+     - 30.1
+   * - fs, -40 C, 1.98 V
+     - -51.11
+     - 49.7
+     - 30.2
+   * - fs, 85 C, 1.62 V
+     - -39.37
+     - 25.6
+     - 20.6
+   * - fs, 85 C, 1.98 V
+     - -39.38
+     - 25.6
+     - 20.6
+
+The row stands in signoff/pending until the cascoded first stage and a more linear stage 2 are built. Its key is the project's own (thd_stretch), because signoff reports a stretch row as a note and not as an item, so a pending row under umbra_crossings:spec:thd covers nothing and fails the run with "nothing fails under the pending row".

@@ -94,7 +94,7 @@ Cases
      - Fails, psrr_db not a number
    * - stb_two_pole
      - Differential loop of 40 with poles at 1 and 60 MHz, common-mode loop of -0.15 with a Q = 2 peak at 10 MHz
-     - loop_dc_db = 32.041, crossover_mhz = 34.63, pm_deg = 61.66, cm_loop_gain = 0.3098, overshoot_pct = 8.6 (approximate)
+     - loop_dc_db = 32.041, crossover_mhz = 34.63, pm_deg = 61.66, cm_loop_gain = 0.3098, overshoot_pct = 8.6 (approximate), loop_100k = 39.801, return_300k = 39.270, against 38.31 for the loop gain alone and 37.36 for 1 - T at 300 kHz
    * - stb_open_loop
      - Feedback resistors left out
      - Fails, pm_deg missing
@@ -143,6 +143,21 @@ Cases
    * - typ_low_distortion
      - 0.4 V out with harmonics near -51 dBc, the window ending near a peak of the output
      - thd_dbc = -50.77
+   * - thd_harmonics
+     - 0.1 V in, 0.4 V out with 4 mV second, 2 mV third, 1 mV fifth and 4 mV sixth harmonic, a 0.3 V step on the output until 1.52 us, common mode 10 mV above vmid
+     - gain = 4, thd_dbc = -38.819, out_cm_mv = 10. Counting the sixth harmonic would give -36.36 dBc, and a window from 0 reads a gain of 4.99
+   * - thd_clean
+     - 0.4 V sine on a 20 mV differential offset
+     - gain = 4, thd_dbc = -120 (the deck's floor), out_cm_mv = 0
+   * - thd_asleep
+     - Both outputs held at vmid
+     - Fails, thd_dbc = 0 and gain = 0
+   * - thd_inverted
+     - 0.4 V out of phase with the input
+     - Fails, thd_dbc = 0, because the gain reads -4
+   * - thd_no_source
+     - No srcp and srcn
+     - Fails with an ngspice error
    * - wake_ready_early
      - ready rises before en and never falls
      - Fails, wake_us = 1000 for both wakes

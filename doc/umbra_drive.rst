@@ -119,7 +119,7 @@ Every figure comes from a plain ngspice deck in ``benches/`` that includes ``spi
      - open-loop gain as the differential output over the stage-1 input difference, both stage gains, output common mode
    * - stb
      - .ac with a Tian probe at each stage-1 input, then a 10 mV step
-     - differential phase margin at the worse of the first and last 0 dB crossing, peak common-mode loop gain, step overshoot
+     - differential phase margin at the worse of the first and last 0 dB crossing, loop gain magnitude at 100 kHz (loop_100k) and return difference \|1 + T\| at 300 kHz (return_300k), peak common-mode loop gain, step overshoot
    * - ac_cl
      - .ac
      - closed-loop -3 dB bandwidth and peaking
@@ -154,7 +154,7 @@ Every figure comes from a plain ngspice deck in ``benches/`` that includes ``spi
      - command, no corner: the reports of the OpenROAD flow that make seq ran
      - worst setup and hold slack over the slow and fast libraries with a 5 % derate, violations left by the detailed router
 
-The short benches also run over the whole range of process, supply and temperature in signoff/umbra_crossings.toml, with four of its own (doc/crossings.rst): cm, the output common mode against a DC differential input of up to 100 mV; quiet, the operating point alone, whose 30 draws a point give the output common mode and the replica's trip point less vmid; and trip_stb, the regulator's operating point, loop margin by Tian probe, a 100 uA step on vcore and its start-up from power-down (doc/umbra_trip.rst). The long benches run at the skewed corners through ``make long-crossings``.
+The short benches also run over the whole range of process, supply and temperature in signoff/umbra_crossings.toml, with benches of its own (doc/crossings.rst): cm, the output common mode against a DC differential input of up to 100 mV; quiet, the operating point alone, whose 30 draws a point give the output common mode and the replica's trip point less vmid; trip_stb, the regulator's operating point, loop margin by Tian probe, a 100 uA step on vcore and its start-up from power-down (doc/umbra_trip.rst); and thd, the distortion of the analog part without the sequencer (below). The long benches run at the skewed corners through ``make long-crossings``.
 
 The datasheet's own benches (settle, cm, idd and psrr_ac, with ac_cl and stb again for their curves) are judged in signoff/umbra_datasheet.toml, which CI runs beside the others at low priority. They give the settling to 0.05 % after the loads are reconnected from the opposite full scale, the output common mode against a DC differential input, the active current against the supply, and the small-signal rejection against frequency (doc/datasheet.rst). ac_cl, stb and wake write their curves with wrdata for the datasheet's plots.
 
@@ -162,7 +162,64 @@ The measurements of every deck are tested against circuits of ideal elements wit
 
 The wake and typ decks set ngspice's truncation-error tolerance to 1. At the default of 7 the flops of the PDK's cells flip falsely on clock edges, because their internal nodes carry no junction capacitance (doc/design_notes.rst). The wake, typ and psrr decks use the KLU solver. At tt it gave the figures of the default solver to five digits or more (psrr on its first draw, wake and typ with no draw) and took a fifth less time.
 
+Distortion without the sequencer
+--------------------------------
+
+The thd bench judges the stretch THD row over the grid, where typ, which wakes the macro through its sequencer, would take too long. It runs umbra_analog with the sequencer's outputs tied active by kit cells, as psrr and ac_ol do, so the transient starts from the operating point of the awake macro. The source, loads and package are those of typ: 0.2 Vpp differential at 100 kHz through 1 kohm per side, for 0.8 Vpp differential at the outputs, 1 pF of MIM on each output and the package on the supply. The transient runs to 12 us with steps of at most 10 ns, and the Fourier terms are taken over the one period from 2 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - gain
+     - fundamental of the differential output over that of the source, negative where the output is out of phase
+   * - thd_dbc
+     - harmonics 2 to 5 of the differential output against its fundamental, with a floor of -120 dBc
+   * - out_cm_mv
+     - mean output common mode less vmid over the period, under signal
+
+A gain outside 3.5 to 4.5 marks a macro that is not awake or does not amplify, and thd_dbc then reads 0 dBc, which fails the row.
+
+In a copy of the deck that ran 40 us and wrote vdda, vcore, vm and both outputs, at every corner at both supplies and temperatures but tt, and at tt, 85 C and 1.62 V, the rails and the loop had taken up the sine within 1 us. The one-period means of vdda, vcore and vm from 2 us on equal those from 30 us to within 10 uV, and the THD of the period from 1 us equals that of the period from 30 us to 0.001 dB. Against steps of 2 ns, steps of 10 ns move thd_dbc by 0.001 dB and the fundamental by at most 3 ppm (fs at 85 C and ss at -40 C, both at 1.62 V).
+
+thd agrees with typ at the three corners of the sign-off. The typ figures are those of ``signoff sim signoff/umbra_drive.toml typ --samples 0 -j 2``. The thd figures at slow and fast are the points ss at -40 C and 1.62 V and ff at 85 C and 1.98 V of ``signoff sim signoff/umbra_crossings.toml thd --samples 0 -j 2``, whose ss and ff corners take the resistors and capacitors of slow and fast, and at tt those of ``signoff sim signoff/umbra_crossings.toml thd --corner tt --at temp=27 --at vdd=1.8 --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain, typ
+     - gain, thd
+     - thd_dbc, typ
+     - thd_dbc, thd
+     - out_cm_mv, typ
+     - out_cm_mv, thd
+   * - tt
+     - 4.0205
+     - 4.0205
+     - -57.633
+     - -57.633
+     - 11.616
+     - 11.615
+   * - slow
+     - 4.0955
+     - 4.0955
+     - -48.281
+     - -48.280
+     - -4.136
+     - -4.136
+   * - fast
+     - 3.8581
+     - 3.8582
+     - -47.975
+     - -47.974
+     - 10.148
+     - 10.147
+
 Run times
 ---------
 
 In the run of `.ci/run` on a clean clone of commit 91abca4, with the core extracted, one psrr run took 16 to 30 s, one wake run 14 to 15.5 minutes and one typ run 6 to 8 minutes, while signoff/umbra_core.toml, signoff/umbra_crossings.toml and signoff/umbra_datasheet.toml ran beside them at low priority on 2, 4 and 2 jobs. The .ac benches take seconds each, a run of the model bench about 12 s and the logic and flow benches a second. signoff runs a configuration's benches in the order of its rows, which the locked limits file sets, so the wake runs start after the open-loop, latch and supply-rejection draws, 5.2 minutes in. The wake and typ runs have a time-out of 30 minutes. The spec checks of `signoff run signoff/umbra_drive.toml` took 1155 s and its planted faults 131 s, and the whole of `.ci/run` 22 minutes 56 s, within the 30 minutes that CI aims at. The grid ended 20 minutes in. Every run beside a wake run slows it, and with the other configurations on more jobs a wake run took up to 22 minutes (doc/design_notes.rst, CI over its half hour with the grid). The wake deck was 19.5 us long before, with 4 us awake in each wake, and ran with the default solver, and a wake run then took 25 minutes.
+
+A run of the thd deck takes 4 to 6 s in ngspice at tt, with 4 to 5 other simulations on the 8 cores, and 7.5 to 9 s with signoff's preparation, and the 20 points of the grid took 48 to 54 s on 2 jobs (``signoff sim signoff/umbra_crossings.toml thd --samples 0 -j 2``). The typ runs of the comparison above took 5.3 minutes at tt, 6.9 at slow and 6.5 at fast.

@@ -4,6 +4,8 @@
 * expect: pm_deg = 61.66 +- 0.3
 * expect: cm_loop_gain = 0.3098 +- 0.002
 * expect: overshoot_pct = 8.6 +- 0.5
+* expect: loop_100k = 39.801 +- 0.02
+* expect: return_300k = 39.270 +- 0.05
 
 * 1 kohm source per side with the bench's step
 vvmid vmid 0 {vmid}
