@@ -7,31 +7,31 @@
 # vdda less vcore. It is zero where the header is fully on, and up to 0.3 V at the hot
 # corners, where it raises their threshold and with it vcore and the pfets' headroom.
 set devices {
-    {MN1A  n 11.2    1    4   x1n  in1p vssa  vss   "stage 1 signal, 1.4 times the first cut for noise at the hot corners, gm1 0.99 mS at tt"}
+    {MN1A  n 11.2    1    4   x1n  in1p vssa  vss   "stage 1 signal, 1.4 times the uncascoded core's for noise at the hot corners"}
     {MN1KA n 11.2    0.5  4   o1n  vbn  x1n   vss   "cascode, its gate from the bias column, leaves the signal nfet its stack less about 0.1 V"}
     {MP1A  p 61.92   1    24  o1n  in1p vcore vdda  "5.5 x nfet, not cascoded, because its headroom at fs and 85 C is about its threshold"}
-    {MN1B  n 11.2    1    4   x1p  in1n vssa  vss   "stage 1 signal, 1.4 times the first cut for noise at the hot corners, gm1 0.99 mS at tt"}
+    {MN1B  n 11.2    1    4   x1p  in1n vssa  vss   "stage 1 signal, 1.4 times the uncascoded core's for noise at the hot corners"}
     {MN1KB n 11.2    0.5  4   o1p  vbn  x1p   vss   "cascode, its gate from the bias column, leaves the signal nfet its stack less about 0.1 V"}
     {MP1B  p 61.92   1    24  o1p  in1n vcore vdda  "5.5 x nfet, not cascoded, because its headroom at fs and 85 C is about its threshold"}
-    {MN1DA n 23.04   4    4   o1n  o1n  vssa  vss   "diode load at L 4 and twice the signal nfet's W, area 16 times the first cut for the latch margin"}
-    {MP1DA p 124.8   4    16  o1n  o1n  vcore vdda  "diode load, L 4 for gm/gds above 100, W/L keeps the loads together as strong as the signal inverter"}
-    {MN1DB n 23.04   4    4   o1p  o1p  vssa  vss   "diode load at L 4 and twice the signal nfet's W, area 16 times the first cut for the latch margin"}
-    {MP1DB p 124.8   4    16  o1p  o1p  vcore vdda  "diode load, L 4 for gm/gds above 100, W/L keeps the loads together as strong as the signal inverter"}
-    {MN1CA n 22.56   4    4   o1n  o1p  vssa  vss   "cross pair 2 % weaker than the diode pair for the latch margin"}
-    {MP1CA p 122.24  4    16  o1n  o1p  vcore vdda  "cross pair 2 % weaker than the diode pair for the latch margin"}
-    {MN1CB n 22.56   4    4   o1p  o1n  vssa  vss   "cross pair 2 % weaker than the diode pair for the latch margin"}
-    {MP1CB p 122.24  4    16  o1p  o1n  vcore vdda  "cross pair 2 % weaker than the diode pair for the latch margin"}
-    {MN2A  n 40.32   1    16  outp o1n  vssa  vss   "stage 2 signal, its fingers in the bin of stage 1's, so that the trip points of both stages track"}
+    {MN1DA n 11.52   2    8   o1n  o1n  vssa  vss   "diode load at L 2, four times the area of the uncascoded core's for the latch margin, W/L 0.515 of the signal nfet"}
+    {MP1DA p 62.4    2    24  o1n  o1n  vcore vdda  "diode load, L 2 for gm/gds and matching, so that the loads' pfets together about equal the signal pfet"}
+    {MN1DB n 11.52   2    8   o1p  o1p  vssa  vss   "diode load at L 2, four times the area of the uncascoded core's for the latch margin, W/L 0.515 of the signal nfet"}
+    {MP1DB p 62.4    2    24  o1p  o1p  vcore vdda  "diode load, L 2 for gm/gds and matching, so that the loads' pfets together about equal the signal pfet"}
+    {MN1CA n 11.28   2    8   o1n  o1p  vssa  vss   "cross pair 2 % weaker than the diode pair for the latch margin"}
+    {MP1CA p 61.2    2    24  o1n  o1p  vcore vdda  "cross pair 2 % weaker than the diode pair for the latch margin"}
+    {MN1CB n 11.28   2    8   o1p  o1n  vssa  vss   "cross pair 2 % weaker than the diode pair for the latch margin"}
+    {MP1CB p 61.2    2    24  o1p  o1n  vcore vdda  "cross pair 2 % weaker than the diode pair for the latch margin"}
+    {MN2A  n 46.4    1    16  outp o1n  vssa  vss   "stage 2 signal, 1.15 times the uncascoded core's, which centres the output common mode on the L 2 stage-1 loads"}
     {MP2A  p 268     1    40  outp o1n  vcore vdda  "6.6 x nfet lifts stage 2's trip point to stage 1's, which its 5 to 7 um pfet bin would leave lower"}
-    {MN2B  n 40.32   1    16  outn o1p  vssa  vss   "stage 2 signal, its fingers in the bin of stage 1's, so that the trip points of both stages track"}
+    {MN2B  n 46.4    1    16  outn o1p  vssa  vss   "stage 2 signal, 1.15 times the uncascoded core's, which centres the output common mode on the L 2 stage-1 loads"}
     {MP2B  p 268     1    40  outn o1p  vcore vdda  "6.6 x nfet lifts stage 2's trip point to stage 1's, which its 5 to 7 um pfet bin would leave lower"}
-    {MN2DA n 21.12   1    16  outp outp vssa  vss   "diode load, so that the loads' nfets together equal the signal nfet"}
+    {MN2DA n 24.32   1    16  outp outp vssa  vss   "diode load, so that the loads' nfets together equal the signal nfet"}
     {MP2DA p 140.88  1    24  outp outp vcore vdda  "diode load, so that the loads' pfets together equal the signal pfet"}
-    {MN2DB n 21.12   1    16  outn outn vssa  vss   "diode load, so that the loads' nfets together equal the signal nfet"}
+    {MN2DB n 24.32   1    16  outn outn vssa  vss   "diode load, so that the loads' nfets together equal the signal nfet"}
     {MP2DB p 140.88  1    24  outn outn vcore vdda  "diode load, so that the loads' pfets together equal the signal pfet"}
-    {MN2CA n 19.2    1    16  outp outn vssa  vss   "cross pair 9 % weaker than the diode pair keeps the output pole high"}
+    {MN2CA n 22.08   1    16  outp outn vssa  vss   "cross pair 9 % weaker than the diode pair keeps the output pole high"}
     {MP2CA p 126.96  1    24  outp outn vcore vdda  "cross pair 9 % weaker than the diode pair keeps the output pole high"}
-    {MN2CB n 19.2    1    16  outn outp vssa  vss   "cross pair 9 % weaker than the diode pair keeps the output pole high"}
+    {MN2CB n 22.08   1    16  outn outp vssa  vss   "cross pair 9 % weaker than the diode pair keeps the output pole high"}
     {MP2CB p 126.96  1    24  outn outp vcore vdda  "cross pair 9 % weaker than the diode pair keeps the output pole high"}
 }
 
@@ -78,6 +78,6 @@ set capacitors {
     {CX1B 1.4  1.4  o1n  in1n "Cx1 starts at Cgd of the stage 1 inverter, 4.5 fF"}
     {CX2A 2.6  2.6  outn o1n  "Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF"}
     {CX2B 2.6  2.6  outp o1p  "Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF"}
-    {CD1A 48   48   o1p  o1n  "Cd1 half, 4.6 pF, sets the dominant pole"}
-    {CD1B 48   48   o1n  o1p  "Cd1 half, plates swapped so each output sees both plates"}
+    {CD1A 54   54   o1p  o1n  "Cd1 half, 5.9 pF, sets the dominant pole"}
+    {CD1B 54   54   o1n  o1p  "Cd1 half, plates swapped so each output sees both plates"}
 }
