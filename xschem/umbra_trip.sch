@@ -69,15 +69,48 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdda}
 T {opens the bias branch when disabled} 870 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 160 0 0 {name=Rbias
-L=28
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 160 0 0 {name=Rbias1
+L=40
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 130 0 1 {name=l13 sig_type=std_logic lab=rtop}
-C {lab_pin.sym} 820 190 0 1 {name=l14 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 800 160 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {28 um of xhigh_po, about 230 kohm: 3.0 uA at typical} 870 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 130 0 1 {name=lr1t sig_type=std_logic lab=rtop}
+C {lab_pin.sym} 820 190 0 1 {name=lr1b sig_type=std_logic lab=rbias_1}
+C {lab_pin.sym} 800 160 0 0 {name=lr1s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 1160 0 0 {name=Rbias2
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 980 1130 0 1 {name=lr2t sig_type=std_logic lab=rbias_1}
+C {lab_pin.sym} 980 1190 0 1 {name=lr2b sig_type=std_logic lab=rbias_2}
+C {lab_pin.sym} 960 1160 0 0 {name=lr2s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 1160 0 0 {name=Rbias3
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1140 1130 0 1 {name=lr3t sig_type=std_logic lab=rbias_2}
+C {lab_pin.sym} 1140 1190 0 1 {name=lr3b sig_type=std_logic lab=rbias_3}
+C {lab_pin.sym} 1120 1160 0 0 {name=lr3s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1160 0 0 {name=Rbias4
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1300 1130 0 1 {name=lr4t sig_type=std_logic lab=rbias_3}
+C {lab_pin.sym} 1300 1190 0 1 {name=lr4b sig_type=std_logic lab=rbias_4}
+C {lab_pin.sym} 1280 1160 0 0 {name=lr4s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1460 1160 0 0 {name=Rbias5
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1460 1130 0 1 {name=lr5t sig_type=std_logic lab=rbias_4}
+C {lab_pin.sym} 1460 1190 0 1 {name=lr5b sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1440 1160 0 0 {name=lr5s sig_type=std_logic lab=vss}
+T {five units of high_po, about 190 kohm: 3.3 uA at typical;
+xhigh_po gave false operating points in ngspice} 870 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=Mbias
 L=2
 W=2
@@ -137,8 +170,8 @@ C {lab_pin.sym} 1720 510 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 480 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {twice the bias: 5.6 uA at typical} 1770 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 320 0 0 {name=Mpair_vm
-L=1
-W=4
+L=2
+W=8
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -155,10 +188,11 @@ C {lab_pin.sym} 1480 320 0 0 {name=l29 sig_type=std_logic lab=vm}
 C {lab_pin.sym} 1520 350 0 1 {name=l30 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1520 320 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {lvt leaves the tail 0.14 to 0.2 V with the inputs at vmid;
-W 8 um for matching} 1570 310 0 0 0.2 0.2 {}
+16 / 2 um in all, four times the area for
+the regulated trip point's error over mismatch} 1570 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 320 0 0 {name=Mpair_ref
-L=1
-W=4
+L=2
+W=8
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
