@@ -324,3 +324,25 @@ Over the grid the stretch THD row misses at 6 of its 20 points, at fs and ff at 
      - 20.6
 
 The row stands in signoff/pending until the cascoded first stage and a more linear stage 2 are built. Its key is the project's own (thd_stretch), because signoff reports a stretch row as a note and not as an item, so a pending row under umbra_crossings:spec:thd covers nothing and fails the run with "nothing fails under the pending row".
+
+Cascoded pfet with no headroom at fs and 85 C
+---------------------------------------------
+
+On the uncascoded core the stage-1 output conductance at fs, 85 C and 1.62 V was 38.8 uS per side, 29.8 uS of it in the three pfets, and the signal pfet ran at a gm/gds of 21 with 0.39 V across it. A pfet cascode as wide as the signal pfet, at L 0.5 and with its gate from a bias column on vm, left the signal pfet 0.165 V, pushed it into triode (gds 145 uS) and gave 27.0 dB of stage-1 gain. With four times the column current the cascode kept 0.115 V, at a gds of 306 uS against a gm of about 380 uS, and a cascode four times wider at L 1 with its well on its own source kept 0.096 V at 332 uS against 418 uS. These figures come from scratch copies of the core and of the ac_ol deck that printed each device's operating point (``signoff sim ... --schematic --corner fs --at temp=85 --at vdd=1.62``).
+
+The cause is the bias of a Nauta stage. Its input and output both sit at the trip point, so every device's drain-source voltage equals its gate-source voltage, and its saturation margin is its own threshold. The lvt pfet's threshold at fs and 85 C is 0.15 V, which one device can use and two stacked devices cannot share. Only the signal nfet is cascoded, because its threshold there is 0.47 V. The pfets' n-wells went to vdda instead of vcore, which raises their threshold where the header regulates and adds 45 mV to the signal pfet's drain voltage at fs and 85 C, at no cost where the header is fully on. A signal pfet at L 2 halved its gds, but added about 1.1 pF to each stage-1 input, and the phase margin over the grid fell from 54 to 43.8 degrees, so it stays at L 1.
+
+Stage-1 loads at L 4 and the output common mode
+-----------------------------------------------
+
+The first cascoded core ran the stage-1 loads at L 4 with 16 times the area, for the latch margin. With the stage 2 of the uncascoded core the quiet output common mode lay between 47.6 and 65.9 mV over the grid. Every stage-2 sizing that centred it widened the range: a coordinate search over 27 sizings (stage-2 nfet width, stage-2 pfet finger width, stage-1 load pfet width and stage-1 signal nfet width) ended at -27.3 to +19.4 mV, against the 15 mV of out_cm_quiet (quiet bench over the grid on scratch netlists, ``--schematic --samples 0``). An inverter of L 4 trips 35 to 53 mV below one of L 1 with the same ratio, from sf and -40 C to fs and 85 C at 1.25 V, and each stage's common-mode gain near -1 doubles any difference between the trip points of the two stages. The stage-1 loads now run at L 2 with four times the area. With the stage-2 nfets 1.15 times wider the quiet output common mode lies within 6.4 mV of vmid nominally and within -10.2 to +9.3 mV over 30 draws at every point (``signoff sim ... quiet --schematic --samples 30 --corner tt,ss,ff,sf,fs --at temp=-40,85 --at vdd=1.62,1.98``).
+
+Trip-point bias at 44 V
+-----------------------
+
+With the cascoded core, one trip_stb run at fs, 85 C and 1.62 V printed trip_ua = 2135, where the regulator draws about 25 uA. Its operating point had the bias node of umbra_trip at 43.6 V and the inner node of its res_xhigh_po bias resistor at -795 V, a state that the resistor's ngspice model allows and silicon does not. The same netlist with a Cx2 of another size converged to the right point, so the false point depended on the solver's path alone. The bias resistor is now five res_high_po_0p35 units of L 40 in series (about 190 kohm, 3.3 uA at typical), and the operating point has been right at every point of the grid since.
+
+Trip error at the boundary of regulation
+----------------------------------------
+
+At ff, -40 C and 1.62 V the cascoded replica trips 1.6 mV above vmid at full vdda, so the header regulates with little loop gain, and over 30 draws vm lay 9.2 mV below vmid in the worst draw, against the 10 mV of trip_error. The spread is that of the error amplifier's input pair (nfet_01v8_lvt, 8 / 1 um in all). The pair is now 16 / 2 um in all, four times the area, and the worst draw at that point is 6.4 mV (quiet, 30 draws at ff, tt and fs at both temperatures and 1.62 V, schematics).
