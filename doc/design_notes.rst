@@ -229,3 +229,15 @@ CI over its half hour with the grid
 With the grid and the regulator added, the first run of `.ci/run` on a clean clone (commit 9d97310) took 31 minutes 27 s on 8 cores, against the 30 that CI aims at. The wake runs of signoff/umbra_drive.toml are the longest chain. signoff starts them only after the open-loop, latch and supply-rejection draws, 6.5 minutes in, and with the grid, the drawn core and the datasheet's benches running beside them at low priority, each took 22 minutes. The psrr deck now measures three ripple periods after 1 us with steps of at most 2 ns, and the stb, trip_stb and cm decks take coarser steps. With the other three configurations on 2, 3 and 2 jobs, the run of commit e36a93c took 29 minutes 39 s, and its wake runs still took 21 minutes. The wake deck's steps were bounded by its 1 ns print step between the clock edges, where the truncation-error tolerance does not need them, and it now takes steps of at most 2 ns there, and the typ deck of at most 4 ns. Each change was checked against the old deck (see the decks' comments). The run of commit 91abca4, with the grid on 4 jobs, took 22 minutes 56 s, with wake runs of 14 to 15.5 minutes.
 
 Gear's rule with the default truncation-error tolerance ran a wake run in about two thirds of the time of the trapezoidal rule at trtol = 1, and gave the same typ figures to five digits at the three corners. At fast it moved the first wake's ready 50 ns, half a clock period, earlier (wake_us 1.2455 against 1.2955 us), so the sequencer's flops switched differently, and the wake and typ decks keep the trapezoidal rule at trtol = 1. The trapezoidal rule at the default tolerance read 1.6955 us for the second wake at tt, the false wake sequence of the note above.
+
+Folded pfets and deep drain channels far from a tap
+---------------------------------------------------
+
+The first drawing of the cascoded core put the two folds of the stage 1 pfets back to back with no tap between them, and Magic found 131 LU.3 violations (p-diffusion more than 15 um from an n-well tap) in the first fold (`signoff run signoff/umbra_core.toml --only drc,lvs,pex`). An n-well tap now lies between the folds. Once the stage 1 nfet drain channel held ten buses, the same run found 67 LU.2 violations on the gate side of the stage 1 nfets, and a substrate tap now lies between the stage 1 gate channels. The first fold then had an n-well tap on its drain side only, and a scratch copy of the device table with stage 1 pfet diode loads of 9 um fingers gave 83 LU.3 violations there. An n-well tap now lies beside that substrate tap, so both stage 1 rows have a tap on either side. It also evened out the couplings of the inputs to vdda (11.5 and 12.6 fF before, 19.0 and 18.7 fF after), at the cost of a difference of 1.1 fF in their couplings to vss, and it added 507 um2.
+
+Unequal couplings in the first cascoded core
+--------------------------------------------
+
+The first drawing of the cascoded core kept the gate channels of the drawing before it, in which the nfet and pfet channels of each stage balanced each other, and gave the two pfet folds a pair of mirrored channels. That left the stage 1 nfet channel without a partner. The extraction of the run above gave 13.46 fF from in1p to o1p against 12.06 fF from in1n to o1n (couplings read from its netlist). vbn, the one new gate net, ran beside o1n nearest the stage 1 nfets and coupled 36.7 fF to o1n against 24.8 fF to o1p. The Cd1 top-plate straps ran over the stage 1 gate channels, each over the input buses of one side only. The stage 2 drain channels faced o1p across the substrate tap, and o1p coupled 33.1 fF to outn against 27.9 fF from o1n to outp.
+
+Each gate channel now holds its stage's outputs on one side of its inputs, so that it balances itself, and vbn runs between the two outputs. The Cd1 straps run over a tap, and every drain channel holds its outputs between two source buses. With the outputs nearest the row, the two sides of stage 1 differed by 0.15 and 0.22 fF and those of stage 2 by 1.2 and 1.3 fF. With the outputs farthest from the row they differed by 0.13 and 0.54 fF in stage 1 and by 0.09 and 0.18 fF in stage 2, so each stage keeps its better order. In the drawing as committed the sides differ by at most 0.36 fF in stage 1 and 0.25 fF in stage 2, and vbn couples 33.9 fF to o1n and 33.5 fF to o1p (`signoff run signoff/umbra_core.toml -v -j 2`).

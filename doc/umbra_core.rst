@@ -213,9 +213,9 @@ Layout
 
 .. image:: umbra_core_layout.png
 
-The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length, finger count and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 249.9 by 60.0 um (14989 um2), most of it the stage-2 pfet row, which holds 176 fingers of L = 1 um. Before the core moved to vcore and took the replica it measured 248.9 by 58.4 um (14533 um2). The replica fits within the width of the stage-2 rows. The five vm buses raise the row stack by 4.5 um, so that the rows and no longer the capacitor column set the height, and the vm trunk widens the core by one trunk pitch.
+The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length, finger count and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 253.3 by 103.5 um (26205 um2, `signoff run signoff/umbra_core.toml -v -j 2`). Before stage 1 was cascoded it measured 249.9 by 60.0 um (14989 um2). The stage-1 loads at L = 4 um account for most of the growth. In one row the stage-1 pfets would make the core 466.2 by 81.8 um (`make layout` with their fold count set to 1 in the script), so they are folded into two rows, each with half the units of every device. The two folds (235.7 and 233.1 um) are as long as the stage-2 pfet row (235.3 um), which sets the width with the trunks.
 
-The four transistor rows run across the middle, from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets and stage 1 pfets. The two rows of a stage face each other across their gate channels, and their drain and source channels lie on the outer side of each row. The two nfet rows meet back to back at a substrate tap, and an n-well tap closes each pfet row. Wiring in the rows stays on metal 1 (strips and gate stubs) and metal 2 (buses). The halves of Cd1 cover the rows, Cx1 sits above them and Cx2 below. Every bus runs out to a vertical metal 3 trunk at the side of its net, and the capacitor plates reach the trunks on metal 4.
+The transistor rows run across the middle, from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets and the two folds of the stage 1 pfets. The stage 2 rows face each other across their gate channels, as do the stage 1 nfets and the first fold. The second fold lies back to back with the first. The drain and source channel of each row lies on its outer side. Wiring in the rows stays on metal 1 (strips and gate stubs) and metal 2 (buses). The halves of Cd1 cover the middle of the stack, Cx1 sits above them and Cx2 below. Every bus of a net with a trunk runs out to a vertical metal 3 trunk at the side of its net, and the capacitor plates reach the trunks on metal 4.
 
 .. list-table::
    :header-rows: 1
@@ -223,16 +223,42 @@ The four transistor rows run across the middle, from the bottom: stage 2 pfets, 
    * - Side
      - Trunks, inner to outer
    * - left
-     - o1p, vcore, outp, vssa, in1p, vss, clamp
+     - o1p, vcore, outp, vssa, in1p, vss, clamp, vdda
    * - right
-     - o1n, vcore, outn, vssa, in1n, vss, vm
+     - o1n, vcore, outn, vssa, in1n, vss, vm, vbn, vdda
 
-The ports are labelled on metal 3 at the top of their trunks, in the order of the schematic (in1p, in1n, outp, outn, vcore, vssa, vss, clamp, vm). Quiet trunks separate the signal trunks. The gate channels hold each stage's inputs between two shield buses on the row's source net, away from that stage's outputs, and each gate channel reads the same when mirrored with p and n exchanged. In stage 1 the order is o1n, shield, in1p, vm, in1n, shield, o1p. The nfet channel holds clamp between two vm buses instead of the single vm bus, so that clamp is kept off the inputs. The stage 1 drain channels hold o1p, vm and o1n, outer to inner, with vm between the two outputs, so that it couples to both alike. The clamp and vm buses have a trunk on one side only, and each runs as far beyond the other side's trunks as well, because the inputs run beside them and would otherwise see more of them on one side.
+The ports are labelled on metal 3 at the top of their trunks, in the order of the schematic (in1p, in1n, outp, outn, vcore, vssa, vss, clamp, vm, vdda). vbn has a trunk but no port. The substrate taps tie to vss and the n-well taps to vdda. Taps lie at the bottom and top of the stack, between the two stages, between the two folds, and between the gate channels of stage 1, where a substrate tap and an n-well tap lie side by side. Both stage 1 rows thus have a tap on either side, because their deep drain channels would otherwise leave their far diffusion more than 15 um from a tap (LU.2 and LU.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Gate channel, outward from the row
+     - Drain channel, outward to inward
+   * - Stage 2 pfets
+     - vcore, o1p, o1n, vcore, outn, outp
+     - vcore, outn, outp, vcore
+   * - Stage 2 nfets
+     - vssa, o1n, o1p, vssa, outp, outn
+     - vssa, outn, outp, vssa
+   * - Stage 1 nfets
+     - o1n, vbn, o1p, vssa, in1p, vm, clamp, vm, in1n, vssa
+     - vssa, o1p, vm, o1n, vssa, vbn, xb, x1r, x1p, x1n
+   * - Stage 1 pfets, first fold
+     - o1p, o1n, vcore, in1n, vm, in1p, vcore
+     - vcore, o1p, vm, o1n, vcore, vbn
+   * - Stage 1 pfets, second fold
+     - o1n, o1p, vcore, in1p, vm, in1n, vcore
+     - vcore, o1p, vm, o1n, vcore, vbn
+
+Each gate channel holds its stage's inputs between two shield buses on the row's source net, with both outputs on one side of them. The stubs of both inputs then cross both outputs, no output stub crosses an input, and each channel couples both inputs to both outputs alike. Successive rows of a stage read with p and n exchanged, which evens out the stubs that cross the middle of a channel. Stage 1 has its outputs nearest the row and stage 2 farthest from it, the two orders whose extractions gave the smallest differences (doc/design_notes.rst). vbn, the gate of the cascodes, runs between the two outputs in the stage 1 nfet channel, so that it couples to both alike and the stubs of both inputs cross it. clamp lies between two vm buses. Every drain channel holds its outputs between two source buses, so that both outputs see the supplies alike and the drain channels of the two stages are shielded from each other across the substrate tap. The internal nets of the cascodes and the bias column lie nearest the stage 1 nfets. The clamp, vm and vbn buses have a trunk on one side only, and each runs as far beyond the other side's trunks as well, because the inputs run beside them and would otherwise see more of them on one side. The buses of x1n, x1p, x1r and xb have no trunk and span their own stubs only, with x1p drawn as long as x1n.
 
 Matching
 ~~~~~~~~
 
-A unit is a two-finger kit transistor whose fingers share the drain. Each device is drawn with the finger count of the device table, and the finger width is its W over that count, rounded to 10 nm exactly as the schematic rounds it. The finger count of each A and B device must be a multiple of four, so that it has an even number of units, and that of each replica device must be even. The script stops with an error on any other count. The signal pair lies in the centre of its row in ABBA order. The diode pair and then the cross pair follow on each side, with the right side mirroring the left, so that every A and B device has its centroid on the axis. A dummy unit with gate, drain and source on the row's source net ends each row. Units of one size share their source strips, and where the size changes the diffusion is broken.
+A unit is a two-finger kit transistor whose fingers share the middle strip. Each device is drawn with the finger count of the device table, and the finger width is its W over that count, rounded to 10 nm exactly as the schematic rounds it. The finger count of each A and B device must be a multiple of four, and of eight in the folded stage-1 pfets, so that each half of each row holds an even number of its units. The count of each replica and bias device must be even, and a signal nfet and its cascode must have the same count. The script stops with an error on any other count. The signal pair lies in the centre of its row in ABBA order. The diode pair and then the cross pair follow on each side, with the right side mirroring the left, so that every A and B device has its centroid on the axis. A dummy unit with gate, drain and source on the row's source net ends each row. Adjacent units of one finger width share the strip between them where both put the same net on it. Elsewhere the diffusion is broken, because the contact arrays of different widths do not line up.
+
+Each unit of a stage-1 signal nfet is drawn with its drain on the outer strips and its source in the middle. A unit of its cascode stands beside it and shares one of those strips, so that most of x1n and x1p lies in shared diffusion. The ABBA order places these stacks of one signal unit and one cascode unit, with the signal unit outside on the left half and the right half mirrored. The other x1 strips reach a bus nearest the row. The x1p stacks lie inside the x1n stacks, and the x1p bus runs as far as the x1n bus. The fingers of one stack differ in length (1 and 0.5 um) but not in width, so their contact arrays line up in the shared strip.
 
 .. list-table::
    :header-rows: 1
@@ -250,63 +276,71 @@ A unit is a two-finger kit transistor whose fingers share the drain. Each device
      - 16 x 1.32
      - 16 x 1.20
    * - Stage 1 nfets
-     - 4 x 2.00
-     - 4 x 1.03
-     - 4 x 1.01
-   * - Stage 1 pfets
-     - 16 x 2.76
-     - 8 x 2.79
-     - 8 x 2.74
+     - 4 x 2.80, each with 4 x 2.80 of cascode
+     - 4 x 5.76
+     - 4 x 5.64
+   * - Stage 1 pfets, each fold
+     - 12 x 2.58
+     - 8 x 7.80
+     - 8 x 7.64
 
 Entries are fingers times finger width (um) for each device of the pair. The stage 1 short MSH is drawn as two single fingers of 2.5 um, one beyond each end of the stage 1 nfet row.
 
-The replica devices are drawn in the stage 1 rows among the units of the device that each one copies, with the same finger width, so that they fall in the same model bin, follow the same gradients and share its source strips without a diffusion break. Their units are added in mirrored pairs in the middle of each half of the signal group and of each side of the diode and cross groups. This keeps the A and B order unchanged around them and every A and B centroid on the axis. An odd unit left over in the signal group is placed on the axis. One left over in the diode group is placed at the left boundary between the diode and cross groups, and one in the cross group at the right boundary, so that the two mirror each other and the row stays symmetric. A single odd unit in the diode or cross group would make its row one unit longer on that side and leave the replica off the axis. The A and B centroids would still coincide.
+The replica devices are drawn among the units of the device that each one copies, with the same finger width, so that they fall in the same model bin and follow the same gradients. Their units are added in mirrored pairs in the middle of each half of the signal group and of each side of the diode and cross groups. This keeps the A and B order unchanged around them and every A and B centroid on the axis. An odd unit left over in the signal group is placed on the axis. One left over in the diode group is placed at the left boundary between the diode and cross groups, and one in the cross group at the right boundary, so that the two mirror each other. The bias column is drawn beside the axis in the signal groups, the nfets as stacks like the signal nfets. A folded row takes half of each replica and bias device, and the first fold takes any odd unit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Replica
+   * - Device
      - Copies
      - Fingers x width (um)
      - Placement
-   * - MN1RS
-     - MN1A
-     - 2 x 2.00
-     - one unit on the axis
+   * - MN1RS, MN1RK
+     - MN1A, MN1KA
+     - 2 x 2.80 each
+     - one stack on the axis
    * - MN1RD
      - MN1DA
-     - 2 x 1.03
-     - one unit at the left diode-cross boundary, 13.6 um from the axis
+     - 2 x 5.76
+     - one unit at the left diode-cross boundary, 38.8 um from the axis
    * - MN1RC
      - MN1CA
-     - 2 x 1.01
-     - one unit at the right diode-cross boundary, 14.3 um from the axis
+     - 2 x 5.64
+     - one unit at the right diode-cross boundary, 39.5 um from the axis
+   * - MBS, MBK
+     - MN1A, MN1KA
+     - 4 x 2.80 each
+     - one stack on each side of the replica stack, 5.6 and 3.6 um from the axis
    * - MP1RS
      - MP1A
-     - 8 x 2.76
-     - two units in the middle of each half of the signal group
+     - 12 x 2.58
+     - in each fold, one unit in the middle of each half of the signal group and one at the centre
+   * - MBP
+     - a quarter of MP1A
+     - 6 x 2.58
+     - two units on either side of the centre unit of MP1RS in the first fold, one beside it in the second
    * - MP1RD
      - MP1DA
-     - 4 x 2.79
-     - one unit in the middle of each side of the diode group
+     - 8 x 7.80
+     - in each fold, one unit in the middle of each side of the diode group
    * - MP1RC
      - MP1CA
-     - 4 x 2.74
-     - one unit in the middle of each side of the cross group
+     - 8 x 7.64
+     - in each fold, one unit in the middle of each side of the cross group
 
-MN1RD lies 13.6 um left of the axis and MN1RC 14.3 um right of it, because the diffusion break lies outside MN1RD and inside MN1RC. Both have gate and drain on vm and source on vssa, so they act as one device of two units, mirrored to within 0.7 um.
+MN1RD lies 38.8 um left of the axis and MN1RC 39.5 um right of it, because the diffusion break lies outside MN1RD and inside MN1RC. Both have gate and drain on vm and source on vssa, so they act as one device of two units, mirrored to within 0.7 um. MBS has its gate on xb, which its outer strip carries at the diffusion break beside it, so its gate is tied to that strip at the edge of the row, as the dummies' gates are, and xb needs no gate bus.
 
 Capacitors and taps
 ~~~~~~~~~~~~~~~~~~~
 
-CD1A lies left of the axis and CD1B right of it, drawn mirrored, so that their bottom-plate contacts face each other at the axis. The plate swap is kept: CD1A has its top plate on o1p and its bottom plate on o1n, and CD1B the reverse. Each bottom plate drops by via 2 onto the stage 1 drain bus of its net, and each top plate runs on metal 4 to the o1p or o1n trunk of its own side. CX1A and CX2B sit on the left, CX1B and CX2A mirrored on the right. The MIM generator limits a side to 2 to 30 um, so the script sets its limits to the table's sizes, which the kit's rules allow.
+CD1A lies left of the axis and CD1B right of it, drawn mirrored, so that their bottom-plate contacts face each other at the axis. The plate swap is kept: CD1A has its top plate on o1p and its bottom plate on o1n, and CD1B the reverse. Each bottom plate drops by via 2 onto the stage 1 nfet drain bus of its net. Each top plate runs on metal 4 to the o1p or o1n trunk of its own side over the tap nearest the middle of the plate, at present the substrate tap between the stage 1 gate channels. A strap over a channel would couple its output to the buses under one side only. The plates are centred on the stack, and a plate too small to reach the stage 1 drain buses moves towards them and the substrate tap beside them. CX1A and CX2B sit on the left, CX1B and CX2A mirrored on the right. The MIM generator limits a side to 2 to 30 um, so the script sets its limits to the table's sizes, which the kit's rules allow.
 
-The substrate taps tie to vss only. vssa reaches the nfets only through their sources, and vcore feeds the pfet sources and the n-well taps.
+The substrate taps tie to vss only, never to vssa, because two grounds that tap the substrate would be shorted. vssa reaches the nfets only through their sources. The n-well taps tie to vdda, the bulk of every pfet, and vcore reaches only the pfet sources.
 
 Checks
 ~~~~~~
 
-The figures are from `signoff run signoff/umbra_core.toml -v` (sign-off 1.6c) on the present device table, which ended SIGNOFF PASS. The couplings were read from the extracted netlist that it wrote (netlists/umbra_core.spice in its run folder, C only).
+The figures are from `signoff run signoff/umbra_core.toml -v -j 2` (sign-off 1.6c) on the present device table, which ended SIGNOFF PASS. The couplings were read from the extracted netlist that it wrote (netlists/umbra_core.spice in its run folder, C only).
 
 .. list-table::
    :header-rows: 1
@@ -316,22 +350,63 @@ The figures are from `signoff run signoff/umbra_core.toml -v` (sign-off 1.6c) on
    * - DRC, KLayout deck and Magic's full rules
      - no errors
    * - LVS, Magic and netgen
-     - match, 37 devices and 9 ports
+     - match, 43 devices and 10 ports
    * - Area, umbra_core.area_um2
-     - 14989 um2
+     - 26205 um2
    * - Wiring capacitance, umbra_core.wiring_fF (C only)
-     - 2671 fF
+     - 4735 fF
    * - Open-loop gain, core_ol.ol_gain_db, 30 mismatch draws a corner
-     - 47.6 to 51.9 dB at tt, 47.0 to 56.7 dB at slow, 44.7 to 46.8 dB at fast
+     - 54.8 to 55.7 dB at tt, 55.2 to 57.4 dB at slow, 51.8 to 52.4 dB at fast
    * - Planted fault cd1_half_not_mirrored
      - caught by lvs
 
 The core_ol bench loads each output with 1 pF and feeds vcore from an ideal behavioural trip-point regulator in place of umbra_trip. It holds vdda at the LDO's setting and lowers vcore below it by 1 V for every millivolt that vm lies above vmid, never below 0.9 V, so vm settles at vmid wherever vdda allows. It biases the inputs through inductors from the 1:4 divider of the feedback network between vmid and the opposite output.
 
-The largest wiring capacitance between two signal nets lies between o1n and o1p (503 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage 1 input to its own side's output with 13.5 fF (in1p to o1n) and 14.0 fF (in1n to o1p), and to the opposite output with 9.8 fF (in1p to o1p) and 9.3 fF (in1n to o1n). In stage 2 it gives 39.5 and 45.3 fF from each input to its own output and 27.0 and 24.4 fF to the opposite one. These are larger than Cx1 (3.6 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1.
+.. list-table::
+   :header-rows: 1
 
-vm couples 22.4 fF to in1p and 22.2 fF to in1n, and 43.5 fF to o1p and 42.1 fF to o1n. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do, and a ripple left on vm reaches both inputs nearly alike. The clamp buses, shielded by vm and run as far on both sides, couple 0.2 fF to each input. The largest asymmetries at the stage 1 inputs are therefore those of their couplings to the stage 1 outputs and to vss, about 0.5 fF each.
+   * - Coupling (fF)
+     - A side
+     - B side
+   * - Stage 1 input to own output (in1p to o1n, in1n to o1p)
+     - 15.32
+     - 14.96
+   * - Stage 1 input to opposite output (in1p to o1p, in1n to o1n)
+     - 12.35
+     - 12.48
+   * - Stage 2 input to own output (o1n to outp, o1p to outn)
+     - 25.72
+     - 25.83
+   * - Stage 2 input to opposite output (o1p to outp, o1n to outn)
+     - 9.44
+     - 9.69
+   * - Stage 1 input to vm
+     - 45.02
+     - 45.65
+   * - Stage 1 input to vbn
+     - 0.82
+     - 0.89
+   * - Stage 1 input to clamp
+     - 0.21
+     - 0.21
+   * - Stage 1 input to vdda
+     - 18.99
+     - 18.74
+   * - Stage 1 input to vss
+     - 16.96
+     - 18.09
+   * - vbn to stage 1 output (o1n, o1p)
+     - 33.93
+     - 33.53
+   * - Cascode node to its own output (x1n to o1n, x1p to o1p)
+     - 4.50
+     - 3.82
+   * - Cascode node, all wiring (x1n, x1p)
+     - 16.57
+     - 15.31
+
+The largest wiring capacitance between two signal nets lies between o1n and o1p (541 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage input to its own side's output with more than the drawn Cx1 (4.5 fF) and Cx2 (15.1 fF), as it did before, and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1. The input-to-output couplings of the two sides differ by at most 0.36 fF in stage 1 and 0.25 fF in stage 2, against 0.5 and 5.8 fF in the drawing before the cascode. vbn couples 0.8 and 0.9 fF to the inputs, whose stubs cross its bus. vm couples to both inputs within 0.6 fF. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do. The largest difference at the inputs is that of their couplings to vss (1.1 fF). In the stage 1 nfet gate channel in1n runs nearer the substrate tap than in1p, and the n-well tap on the other side of that tap lies nearer in1p in the first fold, which evens out the couplings to vdda instead. The wiring loads o1p with 14 fF more than o1n (1105.7 against 1091.5 fF in all, vssa and vdda mostly), against the 9.3 pF of Cd1.
 
 Antenna and density rules were not run, and the extraction has no wire resistance.
 
-The core is four times as wide as it is high, because the stage-2 pfets (176 fingers) lie in one row. Folding that row in two would bring the core near a square, at the cost of longer output wiring and new couplings. It has not been done, and the block that places the core must take its present outline.
+The core is 2.4 times as wide as it is high. The stage-1 pfet folds and the stage-2 pfet row set its width, and the stage-1 nfet row (143 um with MSH) and the stage-2 nfet row (132 um) leave room at their ends that no other device uses. The block that places the core must take its present outline.

@@ -71,10 +71,42 @@ proc place {cell name x y {orient 0}} {
     identify $name
 }
 
-proc unit_size {name} {
+proc units {name} {
     global device
-    lassign $device($name) kind w l fingers
-    return [list [expr {round(double($w) / $fingers * 100) / 100.0}] $l]
+    set fingers [lindex $device($name) 3]
+    if {$fingers % 2 || $fingers < 2} {
+        error "$name needs an even finger count, it has $fingers"
+    }
+    return [expr {$fingers / 2}]
+}
+
+# a unit, two kit fingers around a middle strip: name, finger width, length, middle net,
+# outer net, gate
+proc unit {name {role plain}} {
+    global device
+    lassign $device($name) kind w l fingers drain gate source
+    set size [expr {round(double($w) / $fingers * 100) / 100.0}]
+    if {$role eq "lower"} {
+        return [list $name $size $l $source $drain $gate]
+    }
+    return [list $name $size $l $drain $source $gate]
+}
+
+# Each unit of a stacked device is turned round, with its drain on the outer strips, so that
+# the unit stacked on it shares one of them.
+proc piece {name} {
+    global stack_of
+    if {$name eq ""} {
+        return {}
+    }
+    if {[dict exists $stack_of $name]} {
+        return [list [unit $name lower] [unit [dict get $stack_of $name] upper]]
+    }
+    return [list [unit $name]]
+}
+
+proc mirror {pieces} {
+    return [lreverse [lmap piece $pieces {lreverse $piece}]]
 }
 
 # ABBA order
@@ -86,122 +118,256 @@ proc interleave {count a b} {
     return $order
 }
 
-proc with_replica {part replica count} {
-    return [linsert $part [expr {[llength $part] / 2}] {*}[lrepeat $count $replica]]
+proc with_replica {part piece count} {
+    return [linsert $part [expr {[llength $part] / 2}] {*}[lrepeat $count $piece]]
+}
+
+# units of one fold, the first folds taking any remainder
+proc share {name fold count} {
+    if {$name eq ""} {
+        return 0
+    }
+    set total [units $name]
+    return [expr {$total / $count + ($fold < $total % $count ? 1 : 0)}]
 }
 
 cellname rename (UNNAMED) umbra_core
 load umbra_core
 snap internal
 
-set rows {{2 p} {2 n} {1 n} {1 p}}
-# Each stage's inputs sit between shields, off its outputs, in an order that reads the same
-# mirrored with p and n exchanged, so the input-to-output couplings match on both sides.
-set gate_nets {1 {o1n shield in1p vm in1n shield o1p} 2 {outn shield o1p o1n shield outp}}
+# Groups of each row from the axis outward: the signal pair with its replica and the bias
+# devices, then the diode pair and the cross pair, each with its replica.
+set row_groups {
+    2p {{MP2A MP2B} {MP2DA MP2DB} {MP2CA MP2CB}}
+    2n {{MN2A MN2B} {MN2DA MN2DB} {MN2CA MN2CB}}
+    1n {{MN1A MN1B MN1RS MBS} {MN1DA MN1DB MN1RD} {MN1CA MN1CB MN1RC}}
+    1p {{MP1A MP1B MP1RS MBP} {MP1DA MP1DB MP1RD} {MP1CA MP1CB MP1RC}}
+}
+# The stage-1 pfets at L 4 would make one row nearly twice as long as the others, so they
+# are folded into two rows back to back, each with half of every device.
+set folds {2p 1 2n 1 1n 1 1p 2}
+set stack_of {MN1A MN1KA MN1B MN1KB MN1RS MN1RK MBS MBK}
+set switch_row 1n.0
+
+# Gate channels, outward from the row. Each stage's inputs lie between shields with both
+# outputs to one side, so that each channel couples both inputs to both outputs alike.
+# Successive rows of a stage exchange p and n, which evens out the stubs that cross the
+# middle of a channel. Stage 1 has its outputs nearest the row and stage 2 farthest, the
+# orders whose extractions matched best.
+set gate_nets {1 {o1n o1p shield in1p vm in1n shield} 2 {shield o1p o1n shield outn outp}}
+set outputs {1 {o1p o1n} 2 {outp outn}}
+set exchanged {in1p in1n in1n in1p o1p o1n o1n o1p outp outn outn outp}
+# drain and source channels, outward to inward, with the internal nets of the stacks and the
+# bias column nearest the row
 set drain_nets {1 {o1p vm o1n} 2 {outn outp}}
+set inner_nets {vbn xb x1r x1p x1n}
 set supply {n vssa p vcore}
-set tap_net {n vss p vcore}
-set side_of {o1p left in1p left outp left clamp left o1n right in1n right outn right vm right vcore both vssa both vss both}
-set trunks(left) {o1p vcore outp vssa in1p vss clamp}
-set trunks(right) {o1n vcore outn vssa in1n vss vm}
+set tap_net {n vss p vdda}
+set side_of {o1p left in1p left outp left clamp left o1n right in1n right outn right vm right vbn right vcore both vssa both vss both vdda both}
+set trunks(left) {o1p vcore outp vssa in1p vss clamp vdda}
+set trunks(right) {o1n vcore outn vssa in1n vss vm vbn vdda}
 # Buses of these one-sided nets run as far beyond the other side's trunks, because they lie
 # beside the inputs and would otherwise couple more to one of them.
-set balanced {clamp vm}
+set balanced {clamp vm vbn}
+# the buses of the two cascode nodes run equally far
+set equal_spans {x1n x1p}
+
+# every device of the table drawn once
+set drawn [list $switch_name]
+foreach {key groups} $row_groups {
+    foreach group $groups {
+        lappend drawn {*}[lsearch -all -inline -not $group {}]
+    }
+}
+dict for {lower upper} $stack_of {
+    lassign $device($lower) - - - - drain
+    lassign $device($upper) - - - - - - source
+    if {$drain ne $source} {
+        error "$upper does not sit on the drain of $lower"
+    }
+    if {[units $lower] != [units $upper]} {
+        error "$lower and $upper need one finger count to be drawn stacked"
+    }
+    lappend drawn $upper
+}
+foreach name [array names device] {
+    if {[llength [lsearch -all $drawn $name]] != 1} {
+        error "$name is not placed exactly once"
+    }
+}
 
 # Units of each row. Replica units go in the middle of each mirrored part of the pair they
-# copy. An odd unit goes on the axis in the signal group, and at a diode-cross boundary in
-# the others (left for the diode replica, right for the cross one), so that the two mirror
-# each other and the row keeps its axis.
-foreach row $rows {
-    lassign $row stage kind
-    set prefix [string toupper "M$kind$stage"]
-    set outer_left {}
-    set outer_right {}
-    foreach role {"" D C} replica_role {S D C} {
-        set a $prefix${role}A
-        set b $prefix${role}B
-        set fingers [lindex $device($a) 3]
-        if {$fingers % 4 || $fingers < 4 || [lindex $device($b) 3] != $fingers} {
-            error "$a and $b need one finger count, a multiple of 4"
-        }
-        set units [expr {$fingers / 2}]
-        set replica ${prefix}R$replica_role
-        set pairs 0
-        set spare 0
-        if {[info exists device($replica)]} {
-            set replica_fingers [lindex $device($replica) 3]
-            if {$replica_fingers % 2 || $replica_fingers < 2} {
-                error "$replica needs an even finger count"
+# copy, and the bias devices beside the axis. An odd unit goes on the axis in the signal
+# group, and at a diode-cross boundary in the others (left for the diode replica, right for
+# the cross one), so that the two mirror each other and the row keeps its axis.
+set rows {}
+foreach {key groups} $row_groups {
+    set kind [string index $key 1]
+    set count [dict get $folds $key]
+    for {set fold 0} {$fold < $count} {incr fold} {
+        set outer_left {}
+        set outer_right {}
+        foreach group $groups index [lsearch -all $groups *] {
+            lassign $group a b replica bias
+            if {[units $a] != [units $b] || [units $a] % (2 * $count)} {
+                error "$a and $b need one finger count, a multiple of [expr {4 * $count}]"
             }
-            set pairs [expr {$replica_fingers / 4}]
-            set spare [expr {$replica_fingers / 2 % 2}]
+            set half [expr {[units $a] / $count}]
+            set replica_units [share $replica $fold $count]
+            set pairs [expr {$replica_units / 2}]
+            set spare [expr {$replica_units % 2}]
+            set bias_units [share $bias $fold $count]
+            if {$index == 0} {
+                set order [interleave [expr {2 * $half}] $a $b]
+                set left [lmap name [lrange $order 0 [expr {$half - 1}]] {piece $name}]
+                set left [with_replica $left [piece $replica] $pairs]
+                lappend left {*}[lrepeat [expr {$bias_units / 2}] [piece $bias]]
+                set middle [concat [lrepeat $spare [piece $replica]] [lrepeat [expr {$bias_units % 2}] [piece $bias]]]
+                set centre [concat $left $middle [mirror $left]]
+                continue
+            }
+            set left [with_replica [lmap name [interleave $half $a $b] {piece $name}] [piece $replica] $pairs]
+            set right [mirror $left]
+            if {$spare && $index % 2} {
+                set left [linsert $left 0 [piece $replica]]
+            } elseif {$spare} {
+                set right [linsert $right 0 [lreverse [piece $replica]]]
+            }
+            set outer_left [concat $left $outer_left]
+            set outer_right [concat $outer_right $right]
         }
-        if {$role eq ""} {
-            set order [interleave [expr {2 * $units}] $a $b]
-            set left [with_replica [lrange $order 0 [expr {$units - 1}]] $replica $pairs]
-            set right [with_replica [lrange $order $units end] $replica $pairs]
-            set centre [concat $left [lrepeat $spare $replica] $right]
-            continue
-        }
-        set left [with_replica [interleave $units $a $b] $replica $pairs]
-        set right [lreverse $left]
-        if {$spare && $role eq "D"} {
-            set left [linsert $left 0 $replica]
-        } elseif {$spare} {
-            set right [linsert $right 0 $replica]
-        }
-        set outer_left [concat $left $outer_left]
-        set outer_right [concat $outer_right $right]
+        set sequence [concat {*}$outer_left {*}$centre {*}$outer_right]
+        set source [dict get $supply $kind]
+        set first [lreplace [lindex $sequence 0] 0 0 dummy]
+        set last [lreplace [lindex $sequence end] 0 0 dummy]
+        set first [lreplace $first 3 5 $source $source $source]
+        set last [lreplace $last 3 5 $source $source $source]
+        set row $key.$fold
+        set units_of($row) [concat [list $first] $sequence [list $last]]
+        lappend rows $row
     }
-    set sequence [concat [list dummy] $outer_left $centre $outer_right [list dummy]]
-    set units_of($row) {}
-    foreach name $sequence index [lsearch -all $sequence *] {
-        set source $name
-        if {$name eq "dummy"} {
-            set source [lindex $sequence [expr {$index == 0 ? 1 : $index - 1}]]
+}
+
+# Positions along a row, centred on the axis. Units of one finger width share an outer strip
+# where both put the same net on it. Elsewhere the diffusion is broken, because the two
+# cells' contact arrays do not line up where the width changes.
+proc arrange {row} {
+    global units_of strip_break positions_of shared_of reach_of
+    set positions {}
+    set shared {}
+    set x 0.0
+    set previous {}
+    foreach unit $units_of($row) {
+        lassign $unit name w l middle outer
+        set pitch [expr {$l + 0.29}]
+        if {$previous ne ""} {
+            lassign $previous - before_w before_l - before_outer
+            set joined [expr {abs($w - $before_w) < 0.001 && $outer eq $before_outer}]
+            lappend shared $joined
+            set x [expr {$x + $before_l + 0.29 + $pitch + ($joined ? 0.0 : $strip_break)}]
         }
-        lappend units_of($row) [list $name {*}[unit_size $source]]
+        lappend positions $x
+        set previous $unit
     }
+    set first_pitch [expr {[lindex $units_of($row) 0 2] + 0.29}]
+    set last_pitch [expr {[lindex $previous 2] + 0.29}]
+    set shift [expr {-($x + $last_pitch - $first_pitch) / 2.0}]
+    set positions_of($row) [lmap x $positions {expr {$x + $shift}}]
+    set shared_of($row) $shared
+    set reach_of($row) [expr {$x + $shift + $last_pitch + 0.145}]
+}
+
+# A unit whose gate is on an outer strip at a diffusion end is tied to it beside the row,
+# as the dummies are, and needs no gate bus.
+proc tie_side {row index} {
+    global units_of shared_of
+    lassign [lindex $units_of($row) $index] name w l middle outer gate
+    if {$gate ne $outer} {
+        return ""
+    }
+    set last [expr {[llength $units_of($row)] - 1}]
+    if {$index == 0 || ![lindex $shared_of($row) [expr {$index - 1}]]} {
+        return left
+    }
+    if {$index == $last || ![lindex $shared_of($row) $index]} {
+        return right
+    }
+    return ""
+}
+
+# channel nets of each row
+foreach row $rows {
+    arrange $row
+    lassign [split $row .] key
+    set stage [string index $key 0]
+    set kind [string index $key 1]
+    set source [dict get $supply $kind]
+    set strip_nets {}
+    set gates {}
+    foreach unit $units_of($row) index [lsearch -all $units_of($row) *] {
+        lassign $unit name w l middle outer gate
+        lappend strip_nets $middle $outer
+        if {[tie_side $row $index] eq ""} {
+            lappend gates $gate
+        }
+    }
+    if {$row eq $switch_row} {
+        lassign $device($switch_name) - - - - drain gate source_net
+        lappend strip_nets $drain $source_net
+        lappend gates $gate
+    }
+    set strip_nets [lsort -unique $strip_nets]
+    set gates [lsort -unique $gates]
+
+    # The outputs lie between two source buses, so that both see the supplies alike and the
+    # drain channels of the two stages, which face each other across the substrate tap, are
+    # shielded from one another.
+    set sd [list $source]
+    foreach net [dict get $drain_nets $stage] {
+        if {$net in $strip_nets} {
+            lappend sd $net
+        }
+    }
+    lappend sd $source
+    foreach net [concat $inner_nets [lsort $strip_nets]] {
+        if {$net in $strip_nets && $net ni $sd} {
+            lappend sd $net
+        }
+    }
+    set sd_nets($row) $sd
+
+    set channel [lmap net [dict get $gate_nets $stage] {expr {$net eq "shield" ? $source : $net}}]
+    if {[incr rows_of_stage($stage)] % 2 == 0} {
+        set channel [lmap net $channel {expr {[dict exists $exchanged $net] ? [dict get $exchanged $net] : $net}}]
+    }
+    # clamp sits between two vm buses, which keep it off the inputs
+    if {$row eq $switch_row} {
+        set middle [lsearch $channel vm]
+        set channel [lreplace $channel $middle $middle vm clamp vm]
+    }
+    # any other gate net goes between the two outputs, which it then couples to alike
+    set extra [lmap net $gates {expr {$net in $channel ? [continue] : $net}}]
+    set at [tcl::mathfunc::min {*}[lmap net [dict get $outputs $stage] {lsearch $channel $net}]]
+    set gate_list($row) [linsert $channel [expr {$at + 1}] {*}$extra]
 }
 
 # one transistor row, edge being the gate side of its diffusion
 proc draw_row {row edge direction sd_y gate_y} {
-    global units_of device generator supply switch_name island_gap strip_break
-    lassign $row stage kind
+    global units_of positions_of reach_of device generator supply switch_name switch_row island_gap bus_stubs
+    lassign [split $row .] key
+    set stage [string index $key 0]
+    set kind [string index $key 1]
     lassign [dict get $generator $kind] offset pad_low pad_high
-    set units $units_of($row)
     set source_net [dict get $supply $kind]
     set d $direction
     set orient [expr {$d > 0 ? 0 : "v"}]
+    set right_edge $reach_of($row)
 
-    # Units of one size share their source strips. Where the finger width changes, the
-    # diffusion is broken, because the two cells' contact arrays do not line up.
-    set positions {}
-    set x 0.0
-    set previous 0.0
-    set last_size {}
-    foreach unit $units {
-        set pitch [expr {[lindex $unit 2] + 0.29}]
-        if {[llength $positions] > 0} {
-            set x [expr {$x + $previous + $pitch}]
-            if {[lrange $unit 1 2] ne $last_size} {
-                set x [expr {$x + $strip_break}]
-            }
-        }
-        lappend positions $x
-        set previous $pitch
-        set last_size [lrange $unit 1 2]
-    }
-    set first_pitch [expr {[lindex $units 0 2] + 0.29}]
-    set shift [expr {-($x + $previous + [lindex $positions 0] - $first_pitch) / 2.0}]
-    set positions [lmap x $positions {expr {$x + $shift}}]
-    set right_edge [expr {-([lindex $positions 0] - $first_pitch - 0.145)}]
-
-    # source strips outside, drain inside
+    # cells, gate bars and ties; strips outside, keyed by position
     set strips {}
     set gate_points {}
-    foreach unit $units position $positions index [lsearch -all $units *] {
-        lassign $unit name w l
+    foreach unit $units_of($row) position $positions_of($row) index [lsearch -all $units_of($row) *] {
+        lassign $unit name w l middle outer gate
         set pitch [expr {$l + 0.29}]
         set cell [device_cell sky130_fd_pr__${kind}fet_01v8_lvt w $w l $l nf 2 guard 0 topc 1 botc 0]
         set label [expr {$name eq "dummy" ? "dummy_${stage}${kind}" : $name}]
@@ -210,27 +376,23 @@ proc draw_row {row edge direction sd_y gate_y} {
         set half [expr {max($l / 2.0 - 0.02, 0.145)}]
         set bar_left [expr {$position - $pitch / 2.0 - $half}]
         set bar_right [expr {$position + $pitch / 2.0 + $half}]
-        if {$name eq "dummy"} {
-            set outer [expr {$index == 0 ? $position - $pitch : $position + $pitch}]
-            set bar_left [expr {min($bar_left, $outer - 0.115)}]
-            set bar_right [expr {max($bar_right, $outer + 0.115)}]
-            rect metal1 [expr {$outer - 0.115}] [expr {$edge - $d * 0.1}] [expr {$outer + 0.115}] [expr {$edge + $d * $pad_high}]
-            set drain $source_net
+        set tie [tie_side $row $index]
+        if {$tie ne ""} {
+            set outer_x [expr {$tie eq "left" ? $position - $pitch : $position + $pitch}]
+            set bar_left [expr {min($bar_left, $outer_x - 0.115)}]
+            set bar_right [expr {max($bar_right, $outer_x + 0.115)}]
+            rect metal1 [expr {$outer_x - 0.115}] [expr {$edge - $d * 0.1}] [expr {$outer_x + 0.115}] [expr {$edge + $d * $pad_high}]
         } else {
-            lassign $device($name) - - - - drain gate source
-            if {$source ne $source_net} {
-                error "$name has its source on $source, but its row shares $source_net"
-            }
             lappend gate_points [list $position $gate]
         }
         rect metal1 $bar_left [expr {$edge + $d * $pad_low}] $bar_right [expr {$edge + $d * $pad_high}]
-        dict set strips [expr {$position - $pitch}] $source_net
-        dict set strips $position $drain
-        dict set strips [expr {$position + $pitch}] $source_net
+        dict set strips [format %.3f [expr {$position - $pitch}]] $outer
+        dict set strips [format %.3f $position] $middle
+        dict set strips [format %.3f [expr {$position + $pitch}]] $outer
     }
 
     # stage 1 short, split in two
-    if {$kind eq "n" && [dict exists $gate_y clamp]} {
+    if {$row eq $switch_row} {
         lassign $device($switch_name) k w l fingers drain gate source
         if {$fingers != 2} {
             error "$switch_name is drawn as two halves and needs 2 fingers"
@@ -242,10 +404,10 @@ proc draw_row {row edge direction sd_y gate_y} {
         place $cell ${switch_name}_left [expr {-$reach}] $origin_y $orient
         place $cell ${switch_name}_right $reach $origin_y $orient
         set half [expr {($l + 0.29) / 2.0}]
-        dict set strips [expr {-$reach - $half}] $source
-        dict set strips [expr {-$reach + $half}] $drain
-        dict set strips [expr {$reach - $half}] $drain
-        dict set strips [expr {$reach + $half}] $source
+        dict set strips [format %.3f [expr {-$reach - $half}]] $source
+        dict set strips [format %.3f [expr {-$reach + $half}]] $drain
+        dict set strips [format %.3f [expr {$reach - $half}]] $drain
+        dict set strips [format %.3f [expr {$reach + $half}]] $source
         lappend gate_points [list [expr {-$reach}] $gate] [list $reach $gate]
         set right_edge [expr {$reach + 0.365}]
     }
@@ -255,25 +417,16 @@ proc draw_row {row edge direction sd_y gate_y} {
         set y [bus_y $sd_y $net $edge]
         rect metal1 [expr {$x - 0.115}] [expr {$y - $d * 0.16}] [expr {$x + 0.115}] $edge
         via $x $y 1 2
+        dict lappend bus_stubs [format %.3f $y] $x
     }
     foreach point $gate_points {
         lassign $point x net
         set y [bus_y $gate_y $net $edge]
         rect metal1 [expr {$x - 0.13}] [expr {$edge + $d * $pad_low}] [expr {$x + 0.13}] $y
         via $x $y 1 2
+        dict lappend bus_stubs [format %.3f $y] $x
     }
     return $right_edge
-}
-
-# channel buses as net and y pairs
-proc channel {nets y direction} {
-    global bus_pitch
-    set buses {}
-    foreach net $nets {
-        lappend buses $net $y
-        set y [expr {$y + $direction * $bus_pitch}]
-    }
-    return $buses
 }
 
 # the bus of a net nearest the row, where a channel holds two
@@ -288,10 +441,6 @@ proc bus_y {buses net edge} {
         error "no $net bus beside the row at $edge um"
     }
     return $nearest
-}
-
-proc last_bus {buses} {
-    return [lindex $buses end]
 }
 
 proc tap {kind y half_width} {
@@ -312,64 +461,98 @@ proc tallest {row} {
     return [tcl::mathfunc::max {*}[lmap unit $units_of($row) {lindex $unit 1}]]
 }
 
-# Stage 2 pfets and nfets, then stage 1 nfets and pfets, each pair of rows facing its gate
-# channels. The two rows of a stage keep separate gate channels, because their units do not
-# line up and stubs from both sides would meet.
+# The stack from the bottom: stage 2 pfets facing stage 2 nfets, the substrate tap, stage 1
+# nfets facing the first fold of the stage 1 pfets, and further folds back to back. Rows
+# that face each other keep separate gate channels, because their units do not line up.
+# Both stage 1 rows have a tap of their own on either side, and so do the folds, because
+# their deep drain channels would leave diffusion more than 15 um from a tap.
+set stack [list {tap p}]
+for {set fold [expr {[dict get $folds 2p] - 1}]} {$fold >= 0} {incr fold -1} {
+    lappend stack [list row 2p.$fold [expr {$fold % 2 ? -1 : 1}]]
+    if {$fold % 2} {
+        lappend stack {tap p}
+    }
+}
+if {[dict get $folds 2n] != 1 || [dict get $folds 1n] != 1} {
+    error "only the outer pfet rows can be folded"
+}
+lappend stack {row 2n.0 -1} {tap n} {row 1n.0 1} {tap n} {tap p}
+for {set fold 0} {$fold < [dict get $folds 1p]} {incr fold} {
+    if {$fold % 2} {
+        lappend stack {tap p}
+    }
+    lappend stack [list row 1p.$fold [expr {$fold % 2 ? 1 : -1}]]
+}
+lappend stack {tap p}
+
+# buses from the bottom up, after what lies below
+proc lay {nets} {
+    global bus_pitch below below_y
+    set buses {}
+    foreach net $nets {
+        set below_y [expr {$below_y + ($below eq "tap" ? 1.0 : $bus_pitch)}]
+        set below channel
+        lappend buses $net $below_y
+    }
+    return $buses
+}
+
 set channels {}
+set bus_stubs {}
 set taps {}
 set widest 0.0
-set y 0.5
-lappend taps [list p $y]
-set y [expr {$y + 1.0}]
-foreach {lower upper} {{2 p} {2 n} {1 n} {1 p}} {
-    lassign $lower stage kind
-    lassign $upper - upper_kind
-    set source [dict get $supply $kind]
-    set drains [dict get $drain_nets $stage]
-    set spread [expr {[llength $drains] * $bus_pitch}]
-    set sd_lower [channel [concat $drains $source] $y 1]
-    set edge_lower [expr {$y + $spread + 0.93 + [tallest $lower]}]
-    set gates [dict get $gate_nets $stage]
-    set lower_gates [lmap net $gates {expr {$net eq "shield" ? $source : $net}}]
-    # clamp sits between two vm buses, which keep it off the inputs
-    set middle [lsearch $lower_gates vm]
-    if {$middle >= 0} {
-        set lower_gates [lreplace $lower_gates $middle $middle vm clamp vm]
+set below start
+set below_y 0.5
+foreach item $stack {
+    lassign $item what row d
+    if {$what eq "tap"} {
+        # a substrate tap beside an n-well tap keeps clear of the well around it
+        set gap [expr {$below eq "tap" ? 2.0 : 1.0}]
+        set below_y [expr {$below eq "start" ? $below_y : $below_y + $gap}]
+        lappend taps [list $row $below_y]
+        set below tap
+        continue
     }
-    set upper_source [dict get $supply $upper_kind]
-    set upper_gates [lmap net $gates {expr {$net eq "shield" ? $upper_source : $net}}]
-    set pad_high [lindex [dict get $generator $kind] 2]
-    set gate_lower [channel $lower_gates [expr {$edge_lower + $pad_high + 0.65}] 1]
-    set gate_upper [channel $upper_gates [expr {[last_bus $gate_lower] + $bus_pitch}] 1]
-    set top_gate [last_bus $gate_upper]
-    set pad_high [lindex [dict get $generator $upper_kind] 2]
-    set edge_upper [expr {$top_gate + 0.65 + $pad_high}]
-    set y [expr {$edge_upper + [tallest $upper] + 0.93 + $spread}]
-    set sd_upper [channel [concat $drains $upper_source] $y -1]
-
-    set reach_lower [draw_row $lower $edge_lower 1 $sd_lower $gate_lower]
-    set reach_upper [draw_row $upper $edge_upper -1 $sd_upper $gate_upper]
-    set widest [expr {max($widest, $reach_lower, $reach_upper)}]
-    lappend channels [list $sd_lower $reach_lower] [list $gate_lower $reach_lower] [list $gate_upper $reach_upper] [list $sd_upper $reach_upper]
-    set edge_of($stage$kind) $edge_lower
-    set edge_of($stage$upper_kind) $edge_upper
-    set sd_of($stage$kind) $sd_lower
-    set sd_of($stage$upper_kind) $sd_upper
-
-    set y [expr {$y + 1.0}]
-    lappend taps [list $upper_kind $y]
-    set y [expr {$y + 1.0}]
+    set kind [string index $row 1]
+    lassign [dict get $generator $kind] offset pad_low pad_high
+    if {$d > 0} {
+        set sd_y [lay $sd_nets($row)]
+        set edge [expr {$below_y + 0.93 + [tallest $row]}]
+        set below_y [expr {$edge + $pad_high + 0.65 - $bus_pitch}]
+        set below channel
+        set gate_y [lay $gate_list($row)]
+    } else {
+        set gate_y [lay [lreverse $gate_list($row)]]
+        set edge [expr {$below_y + 0.65 + $pad_high}]
+        set below_y [expr {$edge + [tallest $row] + 0.93 - $bus_pitch}]
+        set below channel
+        set sd_y [lay [lreverse $sd_nets($row)]]
+    }
+    set reach [draw_row $row $edge $d $sd_y $gate_y]
+    set widest [expr {max($widest, $reach)}]
+    lappend channels [list $sd_y $reach] [list $gate_y $reach]
+    set edge_of($row) $edge
+    set direction_of($row) $d
+    set sd_of($row) $sd_y
 }
-set stack_top [expr {$y - 0.7}]
+set stack_top [expr {$below_y + 0.3}]
 
 # taps and n-wells
 foreach entry $taps {
     tap {*}$entry $widest
 }
+set pad_high [lindex [dict get $generator p] 2]
 set well_low [expr {[lindex $taps 0 1] - 0.8}]
-set well_high [expr {$edge_of(2p) + [lindex [dict get $generator p] 2] + 0.3}]
+set well_high [tcl::mathfunc::max {*}[lmap row [array names edge_of 2p.*] {
+    expr {$edge_of($row) + ($direction_of($row) > 0 ? $pad_high : [tallest $row]) + 0.3}
+}]]
 rect nwell [expr {-$widest - 0.6}] $well_low [expr {$widest + 0.6}] $well_high
-set well_low [expr {$edge_of(1p) - [lindex [dict get $generator p] 2] - 0.3}]
+set well_low [tcl::mathfunc::min {*}[lmap row [array names edge_of 1p.*] {
+    expr {$edge_of($row) - ($direction_of($row) < 0 ? $pad_high : [tallest $row]) - 0.3}
+}] {*}[lmap entry $taps {
+    lassign $entry kind y
+    expr {$kind eq "p" && $y > $edge_of(1n.0) ? $y - 0.8 : [continue]}
+}]]
 set well_high [expr {[lindex $taps end 1] + 0.8}]
 rect nwell [expr {-$widest - 0.6}] $well_low [expr {$widest + 0.6}] $well_high
 
@@ -381,8 +564,14 @@ lassign $capacitor(CD1A) w l
 set cd_length $l
 set reach [expr {($w + 1.86) / 2.0}]
 set cd_cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l wmax $w lmax $l]
-set sd_y $sd_of(1n)
+set sd_y $sd_of(1n.0)
 set plate_y [expr {max($l / 2.0 + 0.5, min($stack_top / 2.0, $stack_top - $l / 2.0 - 0.5))}]
+# A smaller plate moves towards the stage 1 drain buses, which its contacts land on, and
+# the substrate tap beside them, which its straps run over.
+set contacts [lmap name {CD1A CD1B} {dict get $sd_y [lindex $capacitor($name) 3]}]
+lappend contacts [lindex [lsearch -inline -index 0 $taps n] 1]
+set plate_y [expr {max($plate_y, [tcl::mathfunc::max {*}$contacts] - $l / 2.0 + 1.0)}]
+set plate_y [expr {min($plate_y, [tcl::mathfunc::min {*}$contacts] + $l / 2.0 - 1.0)}]
 set plate_x [expr {$plate_gap / 2.0 + $reach}]
 place $cd_cell CD1A [expr {-$plate_x}] $plate_y
 place $cd_cell CD1B $plate_x $plate_y h
@@ -409,13 +598,31 @@ foreach side {left right} sign {-1 1} {
     }
 }
 
-# buses and tap rails to the trunks
+# Buses and tap rails to the trunks. The buses of internal nets span their own stubs.
+foreach net $equal_spans {
+    set span_of($net) {}
+}
+dict for {y xs} $bus_stubs {
+    set stub_x($y) $xs
+}
+foreach entry $channels {
+    foreach {net y} [lindex $entry 0] {
+        if {[info exists span_of($net)]} {
+            lappend span_of($net) {*}$stub_x([format %.3f $y])
+        }
+    }
+}
 foreach entry $channels {
     lassign $entry buses span
     foreach {net y} $buses {
-        set ends [list [expr {-$span}] $span]
+        if {![dict exists $side_of $net]} {
+            set ends [expr {[info exists span_of($net)] ? $span_of($net) : $stub_x([format %.3f $y])}]
+            set ends [list [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {[tcl::mathfunc::max {*}$ends] + 0.2}]]
+        } else {
+            set ends [list [expr {-$span}] $span]
+        }
         foreach side {left right} {
-            if {[dict get $side_of $net] in [list $side both]} {
+            if {[dict exists $side_of $net] && [dict get $side_of $net] in [list $side both]} {
                 lappend ends $trunk_x($side,$net)
                 via $trunk_x($side,$net) $y 2 3
                 if {$net in $balanced} {
@@ -434,13 +641,24 @@ foreach entry $taps {
     via $trunk_x(right,$net) $y 1 3
 }
 
-# Cd1 top plates to the trunks
+# Cd1 top plates to the trunks, over the tap nearest the middle of the plate. Each strap
+# runs over one side only, so over a channel it would couple its output to one input alone.
+set tap_y {}
+foreach entry $taps {
+    set y [lindex $entry 1]
+    if {$tap_y eq "" || abs($y - $plate_y) < abs($tap_y - $plate_y)} {
+        set tap_y $y
+    }
+}
+if {abs($tap_y - $plate_y) > $cd_length / 2.0 - 0.5} {
+    error "no tap lies under Cd1 for its top-plate straps"
+}
 foreach name {CD1A CD1B} side {left right} sign {-1 1} {
     lassign $capacitor($name) w l top bottom
     set inner [expr {$sign * ($plate_x + $reach - 0.6)}]
     set x $trunk_x($side,$top)
-    rect metal4 $inner [expr {$plate_y - 0.5}] $x [expr {$plate_y + 0.5}]
-    via $x $plate_y 3 4
+    rect metal4 $inner [expr {$tap_y - 0.5}] $x [expr {$tap_y + 0.5}]
+    via $x $tap_y 3 4
 }
 
 # Cx1 above Cd1, Cx2 below
@@ -479,7 +697,7 @@ foreach side {left right} {
 
 # ports, in the order of the schematic
 set index 0
-foreach net {in1p in1n outp outn vcore vssa vss clamp vm} {
+foreach net {in1p in1n outp outn vcore vssa vss clamp vm vdda} {
     set side [expr {[dict get $side_of $net] eq "right" ? "right" : "left"}]
     set x $trunk_x($side,$net)
     box [um [expr {$x - $trunk_width / 2.0}]] [um [expr {$trunk_top - 1.0}]] [um [expr {$x + $trunk_width / 2.0}]] [um $trunk_top]
