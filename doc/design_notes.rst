@@ -346,3 +346,15 @@ Trip error at the boundary of regulation
 ----------------------------------------
 
 At ff, -40 C and 1.62 V the cascoded replica trips 1.6 mV above vmid at full vdda, so the header regulates with little loop gain, and over 30 draws vm lay 9.2 mV below vmid in the worst draw, against the 10 mV of trip_error. The spread is that of the error amplifier's input pair (nfet_01v8_lvt, 8 / 1 um in all). The pair is now 16 / 2 um in all, four times the area, and the worst draw at that point is 6.4 mV (quiet, 30 draws at ff, tt and fs at both temperatures and 1.62 V, schematics).
+
+Folded pfets and deep drain channels far from a tap
+---------------------------------------------------
+
+The first drawing of the cascoded core put the two folds of the stage 1 pfets back to back with no tap between them, and Magic found 131 LU.3 violations (p-diffusion more than 15 um from an n-well tap) in the first fold (`signoff run signoff/umbra_core.toml --only drc,lvs,pex`). An n-well tap now lies between the folds. Once the stage 1 nfet drain channel held ten buses, the same run found 67 LU.2 violations on the gate side of the stage 1 nfets, and a substrate tap now lies between the stage 1 gate channels. The first fold then had an n-well tap on its drain side only, and a scratch copy of the device table with stage 1 pfet diode loads of 9 um fingers gave 83 LU.3 violations there. An n-well tap now lies beside that substrate tap, so both stage 1 rows have a tap on either side. It also evened out the couplings of the inputs to vdda (11.5 and 12.6 fF before, 19.0 and 18.7 fF after), at the cost of a difference of 1.1 fF in their couplings to vss, and it added 507 um2.
+
+Unequal couplings in the first cascoded core
+--------------------------------------------
+
+The first drawing of the cascoded core kept the gate channels of the drawing before it, in which the nfet and pfet channels of each stage balanced each other, and gave the two pfet folds a pair of mirrored channels. That left the stage 1 nfet channel without a partner. The extraction of the run above gave 13.46 fF from in1p to o1p against 12.06 fF from in1n to o1n (couplings read from its netlist). vbn, the one new gate net, ran beside o1n nearest the stage 1 nfets and coupled 36.7 fF to o1n against 24.8 fF to o1p. The Cd1 top-plate straps ran over the stage 1 gate channels, each over the input buses of one side only. The stage 2 drain channels faced o1p across the substrate tap, and o1p coupled 33.1 fF to outn against 27.9 fF from o1n to outp.
+
+Each gate channel now holds its stage's outputs on one side of its inputs, so that it balances itself, and vbn runs between the two outputs. The Cd1 straps run over a tap, and every drain channel holds its outputs between two source buses. With the outputs nearest the row, the two sides of stage 1 differed by 0.15 and 0.22 fF and those of stage 2 by 1.2 and 1.3 fF. With the outputs farthest from the row they differed by 0.13 and 0.54 fF in stage 1 and by 0.09 and 0.18 fF in stage 2, so each stage keeps its better order. In the drawing as committed the sides differ by at most 0.36 fF in stage 1 and 0.25 fF in stage 2, and vbn couples 33.9 fF to o1n and 33.5 fF to o1p (`signoff run signoff/umbra_core.toml -v -j 2`).
