@@ -60,13 +60,13 @@ foreach {replica copy drain gate} $replica_of {
     lappend devices [list $replica $kind [expr {$w / 2.0}] $l [expr {$fingers / 2}] $drain $gate $source $bulk "replica, half of $copy"]
 }
 
-# The cascode bias column: a quarter of the signal pfet with its gate on vm feeds copies of
-# the signal nfet and its cascode, both diode-connected. They run at a quarter of the
-# stage's current density, so vbn sets each signal nfet's drain about 2 n Ut ln 4 below vm.
-# Where vcore leaves the pfet too little headroom, at the hot corners, vbn rises to near
-# vcore and the cascode still saturates.
+# The cascode bias column: a third of the signal pfet with its gate on vm feeds copies of
+# the signal nfet and its cascode, both diode-connected. They run at a third of the
+# stage's current density, so vbn sets each signal nfet's drain about 2 n Ut ln 3 below vm
+# in weak inversion. Where vcore leaves the pfet too little headroom, at the hot corners,
+# vbn rises to near vcore and the cascode still saturates.
 lappend devices \
-    {MBP p 15.48 1   6 vbn vm  vcore vdda "a quarter of the signal pfet, gate on vm, feeds the column"} \
+    {MBP p 20.64 1   8 vbn vm  vcore vdda "a third of the signal pfet, gate on vm, feeds the column"} \
     {MBK n 11.2  0.5 4 vbn vbn xb    vss  "copy of the cascode, diode-connected"} \
     {MBS n 11.2  1   4 xb  xb  vssa  vss  "copy of the signal nfet, diode-connected"}
 
@@ -74,10 +74,10 @@ set switch {MSH n 5 0.15 2 o1p clamp o1n vss "shorts stage 1 while clamped, so t
 
 # name W L top bottom reason
 set capacitors {
-    {CX1A 1.4  1.4  o1p  in1p "Cx1 starts at Cgd of the stage 1 inverter, 4.5 fF"}
-    {CX1B 1.4  1.4  o1n  in1n "Cx1 starts at Cgd of the stage 1 inverter, 4.5 fF"}
+    {CX1A 1.4  1.4  o1p  in1p "Cx1, 4.8 fF, the 3.6 fF of the uncascoded core scaled with the stage 1 inverter"}
+    {CX1B 1.4  1.4  o1n  in1n "Cx1, 4.8 fF, the 3.6 fF of the uncascoded core scaled with the stage 1 inverter"}
     {CX2A 2.6  2.6  outn o1n  "Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF"}
     {CX2B 2.6  2.6  outp o1p  "Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF"}
-    {CD1A 54   54   o1p  o1n  "Cd1 half, 5.9 pF, sets the dominant pole"}
-    {CD1B 54   54   o1n  o1p  "Cd1 half, plates swapped so each output sees both plates"}
+    {CD1A 57   57   o1p  o1n  "Cd1 half, 6.5 pF, sets the dominant pole for 48 degrees at ff and -40 C"}
+    {CD1B 57   57   o1n  o1p  "Cd1 half, plates swapped so each output sees both plates"}
 }

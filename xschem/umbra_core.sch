@@ -213,12 +213,12 @@ C {lab_pin.sym} 3660 30 0 0 {name=l140 lab=vm}
 C {lab_pin.sym} 3620 0 0 0 {name=l141 lab=vm}
 C {lab_pin.sym} 3660 0 0 0 {name=l142 lab=vdda}
 T {replica, half of MP1CA} 3600 50 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 0 0 0 {name=MBP L=1 W=2.58 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 0 0 0 {name=MBP L=1 W=2.58 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3920 -30 0 0 {name=l143 lab=vcore}
 C {lab_pin.sym} 3920 30 0 0 {name=l144 lab=vbn}
 C {lab_pin.sym} 3880 0 0 0 {name=l145 lab=vm}
 C {lab_pin.sym} 3920 0 0 0 {name=l146 lab=vdda}
-T {a quarter of the signal pfet, gate on vm, feeds the column} 3860 50 0 0 0.12 0.12 {}
+T {a third of the signal pfet, gate on vm, feeds the column} 3860 50 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4680 200 0 0 {name=MBK L=0.5 W=2.8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4700 170 0 0 {name=l147 lab=vbn}
 C {lab_pin.sym} 4700 230 0 0 {name=l148 lab=xb}
@@ -240,11 +240,11 @@ T {shorts stage 1 while clamped, so the clamps carry common mode only} 5160 250 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CX1A model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l159 lab=o1p}
 C {lab_pin.sym} 0 530 0 0 {name=l160 lab=in1p}
-T {Cx1 starts at Cgd of the stage 1 inverter, 4.5 fF} -40 550 0 0 0.12 0.12 {}
+T {Cx1, 4.8 fF, the 3.6 fF of the uncascoded core scaled with the stage 1 inverter} -40 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=CX1B model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l161 lab=o1n}
 C {lab_pin.sym} 300 530 0 0 {name=l162 lab=in1n}
-T {Cx1 starts at Cgd of the stage 1 inverter, 4.5 fF} 260 550 0 0 0.12 0.12 {}
+T {Cx1, 4.8 fF, the 3.6 fF of the uncascoded core scaled with the stage 1 inverter} 260 550 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 500 0 0 {name=CX2A model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l163 lab=outn}
 C {lab_pin.sym} 600 530 0 0 {name=l164 lab=o1n}
@@ -253,11 +253,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=CX2B model=cap_mim_m3_1 W=2.
 C {lab_pin.sym} 900 470 0 0 {name=l165 lab=outp}
 C {lab_pin.sym} 900 530 0 0 {name=l166 lab=o1p}
 T {Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF} 860 550 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CD1A model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CD1A model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l167 lab=o1p}
 C {lab_pin.sym} 1200 530 0 0 {name=l168 lab=o1n}
-T {Cd1 half, 5.9 pF, sets the dominant pole} 1160 550 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=CD1B model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
+T {Cd1 half, 6.5 pF, sets the dominant pole for 48 degrees at ff and -40 C} 1160 550 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=CD1B model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 0 {name=l169 lab=o1n}
 C {lab_pin.sym} 1500 530 0 0 {name=l170 lab=o1p}
 T {Cd1 half, plates swapped so each output sees both plates} 1460 550 0 0 0.12 0.12 {}
