@@ -229,3 +229,8 @@ CI over its half hour with the grid
 With the grid and the regulator added, the first run of `.ci/run` on a clean clone (commit 9d97310) took 31 minutes 27 s on 8 cores, against the 30 that CI aims at. The wake runs of signoff/umbra_drive.toml are the longest chain. signoff starts them only after the open-loop, latch and supply-rejection draws, 6.5 minutes in, and with the grid, the drawn core and the datasheet's benches running beside them at low priority, each took 22 minutes. The psrr deck now measures three ripple periods after 1 us with steps of at most 2 ns, and the stb, trip_stb and cm decks take coarser steps. With the other three configurations on 2, 3 and 2 jobs, the run of commit e36a93c took 29 minutes 39 s, and its wake runs still took 21 minutes. The wake deck's steps were bounded by its 1 ns print step between the clock edges, where the truncation-error tolerance does not need them, and it now takes steps of at most 2 ns there, and the typ deck of at most 4 ns. Each change was checked against the old deck (see the decks' comments). The run of commit 91abca4, with the grid on 4 jobs, took 22 minutes 56 s, with wake runs of 14 to 15.5 minutes.
 
 Gear's rule with the default truncation-error tolerance ran a wake run in about two thirds of the time of the trapezoidal rule at trtol = 1, and gave the same typ figures to five digits at the three corners. At fast it moved the first wake's ready 50 ns, half a clock period, earlier (wake_us 1.2455 against 1.2955 us), so the sequencer's flops switched differently, and the wake and typ decks keep the trapezoidal rule at trtol = 1. The trapezoidal rule at the default tolerance read 1.6955 us for the second wake at tt, the false wake sequence of the note above.
+
+Power-down operating point with the regulator's bias branch at hundreds of volts
+--------------------------------------------------------------------------------
+
+With the network of 2 and 12.25 units, the typ run at fast stopped at 3.5 ns with a timestep too small (``signoff sim signoff/umbra_drive.toml typ --corner tt,slow,fast --samples 0 -j 2``). Its power-down operating point had vdda at -0.76 V, vcore at -0.12 V, the bias node of umbra_trip at 19.9 V and the node rtop above its res_xhigh_po bias resistor at -1304 V, although the deck started vdda and vcore from 0.7 V. That resistor's model has a false solution of hundreds of volts, and the floating rails leave the solver free to reach it. The former network, with the same deck, found the physical point at vdda 0.70 V, so the fault depended on the path of the solver and not on the circuit. The typ and wake decks and the model's wake deck now also start rtop and bias from 0 V. Copies of the typ and wake decks cut to their operating point and run in ngspice alone, at tt, slow, fast and at fs and sf at both ends of temperature and supply, then found vdda between 0.70 and 0.98 V with both networks. The typ run at fast then completed with a gain of 3.775 (``signoff sim signoff/umbra_drive.toml typ --corner fast --samples 0``), and the model bench at fast completed too (``signoff sim signoff/umbra_drive.toml model --corner fast --samples 0``).
