@@ -358,3 +358,8 @@ Unequal couplings in the first cascoded core
 The first drawing of the cascoded core kept the gate channels of the drawing before it, in which the nfet and pfet channels of each stage balanced each other, and gave the two pfet folds a pair of mirrored channels. That left the stage 1 nfet channel without a partner. The extraction of the run above gave 13.46 fF from in1p to o1p against 12.06 fF from in1n to o1n (couplings read from its netlist). vbn, the one new gate net, ran beside o1n nearest the stage 1 nfets and coupled 36.7 fF to o1n against 24.8 fF to o1p. The Cd1 top-plate straps ran over the stage 1 gate channels, each over the input buses of one side only. The stage 2 drain channels faced o1p across the substrate tap, and o1p coupled 33.1 fF to outn against 27.9 fF from o1n to outp.
 
 Each gate channel now holds its stage's outputs on one side of its inputs, so that it balances itself, and vbn runs between the two outputs. The Cd1 straps run over a tap, and every drain channel holds its outputs between two source buses. With the outputs nearest the row, the two sides of stage 1 differed by 0.15 and 0.22 fF and those of stage 2 by 1.2 and 1.3 fF. With the outputs farthest from the row they differed by 0.13 and 0.54 fF in stage 1 and by 0.09 and 0.18 fF in stage 2, so each stage keeps its better order. In the drawing as committed the sides differ by at most 0.36 fF in stage 1 and 0.25 fF in stage 2, and vbn couples 33.9 fF to o1n and 33.5 fF to o1p (`signoff run signoff/umbra_core.toml -v -j 2`).
+
+Power-down operating point with the regulator's bias branch at hundreds of volts
+--------------------------------------------------------------------------------
+
+With the network of 2 and 12.25 units, the typ run at fast stopped at 3.5 ns with a timestep too small (``signoff sim signoff/umbra_drive.toml typ --corner tt,slow,fast --samples 0 -j 2``). Its power-down operating point had vdda at -0.76 V, vcore at -0.12 V, the bias node of umbra_trip at 19.9 V and the node rtop above its res_xhigh_po bias resistor at -1304 V, although the deck started vdda and vcore from 0.7 V. That resistor's model has a false solution of hundreds of volts, and the floating rails leave the solver free to reach it. The former network, with the same deck, found the physical point at vdda 0.70 V, so the fault depended on the path of the solver and not on the circuit. The typ and wake decks and the model's wake deck now also start rtop and bias from 0 V. Copies of the typ and wake decks cut to their operating point and run in ngspice alone, at tt, slow, fast and at fs and sf at both ends of temperature and supply, then found vdda between 0.70 and 0.98 V with both networks. The typ run at fast then completed with a gain of 3.775 (``signoff sim signoff/umbra_drive.toml typ --corner fast --samples 0``), and the model bench at fast completed too (``signoff sim signoff/umbra_drive.toml model --corner fast --samples 0``).
