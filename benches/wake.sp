@@ -27,10 +27,8 @@ xloadp outp adc_load
 xloadn outn adc_load
 
 * The rails float in power-down, and the kit's models hold no n-well diode that would keep
-* them above vss, so the operating point can land on vdda near -1 V. It starts from 0.7 V,
-* with the regulator's res_xhigh_po bias branch at 0 V, away from that model's false
-* solution of hundreds of volts.
-.nodeset v(xdut.xanalog.vdda)=0.7 v(xdut.xanalog.vcore)=0.7 v(xdut.xanalog.xtrip.rtop)=0 v(xdut.xanalog.xtrip.bias)=0
+* them above vss, so the operating point can land on vdda near -1 V. It starts from 0.7 V.
+.nodeset v(xdut.xanalog.vdda)=0.7 v(xdut.xanalog.vcore)=0.7
 
 * the kit cells' flops flip falsely on a clock edge at the default truncation-error
 * tolerance, so it is tightened here

@@ -362,4 +362,4 @@ Each gate channel now holds its stage's outputs on one side of its inputs, so th
 Power-down operating point with the regulator's bias branch at hundreds of volts
 --------------------------------------------------------------------------------
 
-With the network of 2 and 12.25 units, the typ run at fast stopped at 3.5 ns with a timestep too small (``signoff sim signoff/umbra_drive.toml typ --corner tt,slow,fast --samples 0 -j 2``). Its power-down operating point had vdda at -0.76 V, vcore at -0.12 V, the bias node of umbra_trip at 19.9 V and the node rtop above its res_xhigh_po bias resistor at -1304 V, although the deck started vdda and vcore from 0.7 V. That resistor's model has a false solution of hundreds of volts, and the floating rails leave the solver free to reach it. The former network, with the same deck, found the physical point at vdda 0.70 V, so the fault depended on the path of the solver and not on the circuit. The typ and wake decks and the model's wake deck now also start rtop and bias from 0 V. Copies of the typ and wake decks cut to their operating point and run in ngspice alone, at tt, slow, fast and at fs and sf at both ends of temperature and supply, then found vdda between 0.70 and 0.98 V with both networks. The typ run at fast then completed with a gain of 3.775 (``signoff sim signoff/umbra_drive.toml typ --corner fast --samples 0``), and the model bench at fast completed too (``signoff sim signoff/umbra_drive.toml model --corner fast --samples 0``).
+With the network of 2 and 12.25 units, the typ run at fast stopped at 3.5 ns with a timestep too small (``signoff sim signoff/umbra_drive.toml typ --corner tt,slow,fast --samples 0 -j 2``). Its power-down operating point had vdda at -0.76 V, vcore at -0.12 V, the bias node of umbra_trip at 19.9 V and the node rtop above its res_xhigh_po bias resistor at -1304 V, although the deck started vdda and vcore from 0.7 V. That resistor's model has a false solution of hundreds of volts, and the floating rails leave the solver free to reach it. The former network, with the same deck, found the physical point at vdda 0.70 V, so the fault depended on the path of the solver and not on the circuit. Starting rtop and bias from 0 V in the typ and wake decks and in the model's wake deck let those runs find the physical point, and the typ run at fast then completed with a gain of 3.775 (``signoff sim signoff/umbra_drive.toml typ --corner fast --samples 0``). The same false solution appeared in trip_stb with the cascoded core ("Trip-point bias at 44 V" above), and the bias resistor was replaced by res_high_po units. The starting values were then taken out again: a copy of the typ deck cut to its operating point found vdda between 0.70 and 0.97 V and rtop at 0 V at all 20 points of the grid without them (``signoff sim`` of the copy over the grid, core extracted).

@@ -186,10 +186,8 @@ rsn srcn inn 1k
 $amplifier
 
 * The rails float in power-down, and the kit's models hold no n-well diode that would keep
-* them above vss, so the operating point can land on vdda near -1 V. It starts from 0.7 V,
-* with the regulator's res_xhigh_po bias branch at 0 V, away from that model's false
-* solution of hundreds of volts.
-.nodeset v(xdut.vdda)=0.7 v(xdut.vcore)=0.7 v(xdut.xtrip.rtop)=0 v(xdut.xtrip.bias)=0
+* them above vss, so the operating point can land on vdda near -1 V. It starts from 0.7 V.
+.nodeset v(xdut.vdda)=0.7 v(xdut.vcore)=0.7
 .control
 set num_threads=1
 save outp outn xdut.vdda
