@@ -324,3 +324,10 @@ Over the grid the stretch THD row misses at 6 of its 20 points, at fs and ff at 
      - 20.6
 
 The row stands in signoff/pending until the cascoded first stage and a more linear stage 2 are built. Its key is the project's own (thd_stretch), because signoff reports a stretch row as a note and not as an item, so a pending row under umbra_crossings:spec:thd covers nothing and fails the run with "nothing fails under the pending row".
+
+Rail fit without a stable pole pair on the cascoded core
+--------------------------------------------------------
+
+On the cascoded core, with every pfet n-well on vdda, the larger Cd1 and the regulator's bias on res_high_po, the model bench stopped at slow with "the fitted poles are not a stable pair (a1 0.317, a2 -0.00088)", and at tt its fit of vdda over vdd missed the data by 14.6 % (``signoff sim signoff/umbra_drive.toml model --schematic --corner tt,slow,fast -j 2``). The LDO's transfer no longer peaks near 6 MHz. It rises from a zero between 100 and 160 kHz towards about 0.2 V/V, and its poles lie near or above the top of the 3 MHz window. At slow a second pole and a second zero lie close together near 10 MHz, so the fit of one zero and a pair put one pole in the right half-plane. At tt a second zero near 1.3 MHz lies inside the window. A copy of the model_ac deck with the supply swept to 1 GHz, fitted with one zero and a pair over windows from 10 kHz up to 1.5, 2, 3, 5 and 10 MHz, missed by at least 3.5 %, against 0.1 to 1 % for two zeros and a pair up to 1.5 to 3 MHz. The rail fit had no bound on its error, so the 14.6 % at tt had passed unnoticed.
+
+The fit now tries one zero and one pole, one zero and a pair, then two zeros and a pair, and keeps the first that is stable, has real zeros and follows every point within 2 %. The model's rail transfer has a second zero (ldo_zero2_hz), and a pole or zero that the data do not need is cancelled or placed 1000 times above the window. The same run now keeps two zeros and a pair at tt (0.99 %), one zero and one pole at slow (0.34 %) and one zero and a pair at fast (0.84 %), and the model's bandwidth lies within 0.4 % of the transistors' at the three corners.

@@ -20,7 +20,7 @@ module umbra_drive_model #(
 );
 
   localparam real PI = 3.14159265358979;
-  localparam int COUNT = 18;
+  localparam int COUNT = 19;
   localparam int AMPLIFIER = 0;
   localparam int RIPPLE = 1;
 
@@ -29,7 +29,7 @@ module umbra_drive_model #(
     "vdd_nominal", "vref_nominal", "vdda_active", "vdda_sleep",
     "ldo_delay_ns", "ldo_tau_ns", "drain_tau_ns",
     "gain", "pole_hz", "damping", "zero_hz",
-    "ldo_gain", "ldo_pole_hz", "ldo_damping", "ldo_zero_hz",
+    "ldo_gain", "ldo_pole_hz", "ldo_damping", "ldo_zero_hz", "ldo_zero2_hz",
     "rail_cm_gain", "rail_dm_gain", "out_cm_offset"
   };
   real values[COUNT];
@@ -37,7 +37,7 @@ module umbra_drive_model #(
   real vdd_nominal, vref_nominal, vdda_active, vdda_sleep;
   real ldo_delay_ns, ldo_tau_ns, drain_tau_ns;
   real gain, pole_hz, damping, zero_hz;
-  real ldo_gain, ldo_pole_hz, ldo_damping, ldo_zero_hz;
+  real ldo_gain, ldo_pole_hz, ldo_damping, ldo_zero_hz, ldo_zero2_hz;
   real rail_cm_gain, rail_dm_gain, out_cm_offset;
 
   // two sections, y[n] a0 = b0 x[n] + b1 x[n-1] + b2 x[n-2] - a1 y[n-1] - a2 y[n-2]
@@ -100,30 +100,28 @@ module umbra_drive_model #(
     ldo_pole_hz   = values[12];
     ldo_damping   = values[13];
     ldo_zero_hz   = values[14];
-    rail_cm_gain  = values[15];
-    rail_dm_gain  = values[16];
-    out_cm_offset = values[17];
+    ldo_zero2_hz  = values[15];
+    rail_cm_gain  = values[16];
+    rail_dm_gain  = values[17];
+    out_cm_offset = values[18];
 
     if (!(gain > 0 && pole_hz > 0 && damping > 0 && zero_hz != 0 && ldo_pole_hz > 0 && ldo_damping > 0 &&
-          ldo_zero_hz != 0 && ldo_tau_ns > 0 && drain_tau_ns > 0 && ldo_delay_ns >= 0 && vref_nominal > 0 &&
-          vdda_active > vdda_sleep))
+          ldo_zero_hz != 0 && ldo_zero2_hz != 0 && ldo_tau_ns > 0 && drain_tau_ns > 0 && ldo_delay_ns >= 0 &&
+          vref_nominal > 0 && vdda_active > vdda_sleep))
       $fatal(1, "umbra_drive_model: %s holds a parameter out of its range", PARAMS);
   endtask
 
-  // bilinear transform of k (1 + s/wz) / (1 + 2 zeta s/wn + s^2/wn^2)
-  task automatic bilinear(input int section, input real k, input real zero, input real pole, input real zeta);
+  // bilinear transform of (n0 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2)
+  task automatic bilinear(input int section, input real n0, input real n1, input real n2, input real d1,
+                          input real d2);
     real c;
-    real wz;
-    real wn;
     c = 2.0 / (STEP_NS * 1e-9);
-    wz = 2.0 * PI * zero;
-    wn = 2.0 * PI * pole;
-    b0[section] = k * (1.0 + c / wz);
-    b1[section] = k * 2.0;
-    b2[section] = k * (1.0 - c / wz);
-    a0[section] = 1.0 + 2.0 * zeta * c / wn + c * c / (wn * wn);
-    a1[section] = 2.0 - 2.0 * c * c / (wn * wn);
-    a2[section] = 1.0 - 2.0 * zeta * c / wn + c * c / (wn * wn);
+    b0[section] = n0 + n1 * c + n2 * c * c;
+    b1[section] = 2.0 * (n0 - n2 * c * c);
+    b2[section] = n0 - n1 * c + n2 * c * c;
+    a0[section] = 1.0 + d1 * c + d2 * c * c;
+    a1[section] = 2.0 * (1.0 - d2 * c * c);
+    a2[section] = 1.0 - d1 * c + d2 * c * c;
     clear(section);
   endtask
 
@@ -146,9 +144,22 @@ module umbra_drive_model #(
   endfunction
 
   initial begin
+    real wz, wn, wz1, wz2, wnl;
+
     read_params();
-    bilinear(AMPLIFIER, gain, zero_hz, pole_hz, damping);
-    bilinear(RIPPLE, ldo_gain, ldo_zero_hz, ldo_pole_hz, ldo_damping);
+
+    // G (1 + s/wz) / (1 + 2 zeta s/wn + s^2/wn^2)
+    wz = 2.0 * PI * zero_hz;
+    wn = 2.0 * PI * pole_hz;
+    bilinear(AMPLIFIER, gain, gain / wz, 0.0, 2.0 * damping / wn, 1.0 / (wn * wn));
+
+    // L (1 + s/wz1)(1 + s/wz2) / (1 + 2 zetaL s/wnL + s^2/wnL^2)
+    wz1 = 2.0 * PI * ldo_zero_hz;
+    wz2 = 2.0 * PI * ldo_zero2_hz;
+    wnl = 2.0 * PI * ldo_pole_hz;
+    bilinear(RIPPLE, ldo_gain, ldo_gain * (1.0 / wz1 + 1.0 / wz2), ldo_gain / (wz1 * wz2), 2.0 * ldo_damping / wnl,
+             1.0 / (wnl * wnl));
+
     rail = vdda_sleep;
     rail_ripple = 0.0;
     differential = 0.0;

@@ -5,6 +5,13 @@ namespace eval model_fit {
 
     # sweeps of the rational fit, a fixed count so that every run does the same work
     variable sweeps 40
+
+    # worst error of an accepted rail fit, 0.17 dB
+    variable rail_tolerance 0.02
+
+    # A second rail zero that the data do not show is placed this many times above the
+    # window's top, where it moves the transfer by 0.1 % at the top.
+    variable far_zero_ratio 1000.0
 }
 
 proc model_fit::read_file {path} {
@@ -198,39 +205,142 @@ proc model_fit::real_poles {pole_hz damping} {
     return [list [expr {$pole_hz * ($damping - $root)}] [expr {$pole_hz * ($damping + $root)}]]
 }
 
-# magnitude of the model's differential transfer at one frequency
-proc model_fit::closed_loop_magnitude {parameters frequency} {
-    set s [list 0.0 [expr {$frequency / [dict get $parameters pole_hz]}]]
-    set numerator {1.0 0.0}
-    if {[dict exists $parameters zero_hz]} {
-        set numerator [list 1.0 [expr {$frequency / [dict get $parameters zero_hz]}]]
+# value of a fitted section gain (1 + s/wz)(1 + s/wz2) / (1 + 2 zeta s/wn + s^2/wn^2)
+# at one frequency, either zero left out when its key is absent
+proc model_fit::section_value {parameters frequency} {
+    set value [list [dict get $parameters gain] 0.0]
+    foreach name {zero_hz zero2_hz} {
+        if {[dict exists $parameters $name]} {
+            set value [multiply $value [list 1.0 [expr {$frequency / [dict get $parameters $name]}]]]
+        }
     }
-    set damping [dict get $parameters damping]
-    set denominator [list [expr {1.0 - [lindex $s 1] ** 2}] [expr {2.0 * $damping * [lindex $s 1]}]]
-    lassign [divide $numerator $denominator] re im
-    return [expr {[dict get $parameters gain] * hypot($re, $im)}]
+    set x [expr {$frequency / [dict get $parameters pole_hz]}]
+    return [divide $value [list [expr {1.0 - $x * $x}] [expr {2.0 * [dict get $parameters damping] * $x}]]]
+}
+
+proc model_fit::section_magnitude {parameters frequency} {
+    lassign [section_value $parameters $frequency] re im
+    return [expr {hypot($re, $im)}]
+}
+
+# worst relative error of a section over the points
+proc model_fit::section_error {points parameters} {
+    set worst 0.0
+    foreach point $points {
+        lassign $point frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude == 0} {
+            error "the response is zero at $frequency Hz"
+        }
+        lassign [section_value $parameters $frequency] fr fi
+        set worst [expr {max($worst, hypot($fr - $real, $fi - $imaginary) / $magnitude)}]
+    }
+    return $worst
+}
+
+# gain, zeros and pole pair of a rail fit with one or two zeros and one or two poles.
+# A single pole becomes a double pole with the second zero on it, so that the two
+# cancel exactly. A single zero gets its partner far above the window.
+proc model_fit::rail_section {numerator denominator scale_hz top_hz} {
+    variable far_zero_ratio
+    set gain [lindex $numerator 0]
+    if {$gain <= 0} {
+        error "gain $gain is not positive"
+    }
+    set section [dict create gain $gain]
+
+    # zeros, the lower first, negative in the right half-plane
+    if {[llength $numerator] == 2} {
+        set b1 [lindex $numerator 1]
+        if {$b1 == 0} {
+            error "the zero is at infinity"
+        }
+        dict set section zero_hz [expr {$scale_hz * $gain / $b1}]
+    } else {
+        lassign $numerator b0 b1 b2
+        set discriminant [expr {$b1 * $b1 - 4.0 * $b0 * $b2}]
+        if {$b2 == 0 || $discriminant < 0} {
+            error "the zeros are not a real pair"
+        }
+        set q [expr {-0.5 * ($b1 + ($b1 < 0 ? -1.0 : 1.0) * sqrt($discriminant))}]
+        set low [expr {-$scale_hz * $q / $b2}]
+        set high [expr {-$scale_hz * $b0 / $q}]
+        if {abs($low) > abs($high)} {
+            lassign [list $high $low] low high
+        }
+        dict set section zero_hz $low
+        dict set section zero2_hz $high
+    }
+
+    # poles
+    if {[llength $denominator] == 2} {
+        set a1 [lindex $denominator 1]
+        if {$a1 <= 0} {
+            error "the pole is not stable (a1 $a1)"
+        }
+        dict set section pole_hz [expr {$scale_hz / $a1}]
+        dict set section damping 1.0
+        if {![dict exists $section zero2_hz]} {
+            dict set section zero2_hz [dict get $section pole_hz]
+        }
+    } else {
+        lassign $denominator one a1 a2
+        if {$a1 <= 0 || $a2 <= 0} {
+            error "the poles are not a stable pair (a1 $a1, a2 $a2)"
+        }
+        dict set section pole_hz [expr {$scale_hz / sqrt($a2)}]
+        dict set section damping [expr {$a1 / (2.0 * sqrt($a2))}]
+    }
+    if {![dict exists $section zero2_hz]} {
+        dict set section zero2_hz [expr {$far_zero_ratio * $top_hz}]
+    }
+    return $section
+}
+
+# The rail is fitted with one zero and one pole, then one zero and two poles, then two
+# of each, and the first fit that is stable, has real zeros and follows the points within
+# the tolerance is kept, so that no pole or zero is fitted that the data do not show.
+proc model_fit::rail_fit {points scale_hz top_hz} {
+    variable rail_tolerance
+    set tried {}
+    foreach {zeros poles} {1 1 1 2 2 2} {
+        set order "$zeros zero[expr {$zeros > 1 ? "s" : ""}] and $poles pole[expr {$poles > 1 ? "s" : ""}]"
+        if {[catch {
+            lassign [rational_fit $points $zeros $poles $scale_hz] numerator denominator
+            set section [rail_section $numerator $denominator $scale_hz $top_hz]
+            set deviation [section_error $points $section]
+        } message]} {
+            lappend tried "$order: $message"
+            continue
+        }
+        if {$deviation <= $rail_tolerance} {
+            return [dict merge $section [dict create zeros $zeros poles $poles error $deviation]]
+        }
+        lappend tried [format "%s: %.1f %%" $order [expr {100.0 * $deviation}]]
+    }
+    error "the rail transfer follows no fit within [expr {100.0 * $rail_tolerance}] % ([join $tried {; }])"
 }
 
 # -3 dB frequency of the fitted transfer against its gain at reference_hz, by
 # a fixed count of bisections between reference_hz and 100 times the pole
 proc model_fit::fitted_bandwidth {parameters reference_hz} {
-    set target [expr {[closed_loop_magnitude $parameters $reference_hz] / sqrt(2.0)}]
+    set target [expr {[section_magnitude $parameters $reference_hz] / sqrt(2.0)}]
     set low $reference_hz
     set high [expr {100.0 * [dict get $parameters pole_hz]}]
-    if {[closed_loop_magnitude $parameters $high] >= $target} {
+    if {[section_magnitude $parameters $high] >= $target} {
         error "the fitted transfer does not fall 3 dB below [format %.3g $high] Hz"
     }
     # the first fall: step up in tenths of a decade to the first point below
     set step [expr {10 ** 0.1}]
     set frequency $low
-    while {[closed_loop_magnitude $parameters $frequency] >= $target} {
+    while {[section_magnitude $parameters $frequency] >= $target} {
         set low $frequency
         set frequency [expr {$frequency * $step}]
     }
     set high $frequency
     for {set bisection 0} {$bisection < 40} {incr bisection} {
         set middle [expr {sqrt($low * $high)}]
-        if {[closed_loop_magnitude $parameters $middle] >= $target} {
+        if {[section_magnitude $parameters $middle] >= $target} {
             set low $middle
         } else {
             set high $middle
@@ -321,11 +431,11 @@ proc model_fit::fit_folder {folder timing} {
     }
 
     # LDO from the supply pin to vdda, 10 kHz to 3 MHz around the ripple
+    set rail_top_hz 3e6
     set rail_rows [read_columns $folder/rail.txt 6]
-    set points [response $rail_rows 10e3 3e6]
-    lassign [rational_fit $points 1 2 $ripple_hz] numerator denominator
-    set ldo [second_order $numerator $denominator $ripple_hz]
-    set ldo_error [worst_error $points $numerator $denominator $ripple_hz]
+    set points [response $rail_rows 10e3 $rail_top_hz]
+    set ldo [rail_fit $points $ripple_hz $rail_top_hz]
+    set ldo_error [dict get $ldo error]
     set rail_cm [signed_magnitude [response [lmap row $rail_rows {lrange $row 3 5}]] $ripple_hz]
 
     # conversion of a vdda ripple to a differential output, on the mismatch draw
@@ -367,6 +477,7 @@ proc model_fit::fit_folder {folder timing} {
         damping [dict get $closed_loop damping] zero_hz [dict get $closed_loop zero_hz] \
         ldo_gain [dict get $ldo gain] ldo_pole_hz [dict get $ldo pole_hz] \
         ldo_damping [dict get $ldo damping] ldo_zero_hz [dict get $ldo zero_hz] \
+        ldo_zero2_hz [dict get $ldo zero2_hz] \
         rail_cm_gain $rail_cm rail_dm_gain $rail_dm out_cm_offset [dict get $figures out_cm_v]]
     set shown [dict create \
         transistor_gain_db [dict get $figures gain_db] \
@@ -380,8 +491,11 @@ proc model_fit::fit_folder {folder timing} {
         fit_zero_mhz [expr {[dict get $closed_loop zero_hz] / 1e6}] \
         fit_error_pct [expr {100.0 * $closed_loop_error}] \
         fit_bw_mhz [expr {[fitted_bandwidth $closed_loop $reference_hz] / 1e6}] \
+        fit_ldo_zeros [dict get $ldo zeros] \
+        fit_ldo_poles [dict get $ldo poles] \
         fit_ldo_gain [dict get $ldo gain] \
         fit_ldo_zero_khz [expr {[dict get $ldo zero_hz] / 1e3}] \
+        fit_ldo_zero2_mhz [expr {[dict get $ldo zero2_hz] / 1e6}] \
         fit_ldo_pole_mhz [expr {[dict get $ldo pole_hz] / 1e6}] \
         fit_ldo_damping [dict get $ldo damping] \
         fit_ldo_error_pct [expr {100.0 * $ldo_error}] \

@@ -28,14 +28,14 @@ proc must_fail {script what} {
     check [catch {uplevel 1 $script}] "$what must fail"
 }
 
-# gain (1 + s/wz) / product of (1 + s/wp) over the given poles, or over a pair
-# of natural frequency and damping
-proc synthetic {gain zero_hz poles frequencies} {
+# gain times the product of (1 + s/wz) over the given zeros, over the product of
+# (1 + s/wp) over the given poles, or over a pair of natural frequency and damping
+proc synthetic {gain zeros poles frequencies} {
     set points {}
     foreach frequency $frequencies {
         set value [list $gain 0.0]
-        if {$zero_hz ne ""} {
-            set value [model_fit::multiply $value [list 1.0 [expr {$frequency / $zero_hz}]]]
+        foreach zero $zeros {
+            set value [model_fit::multiply $value [list 1.0 [expr {$frequency / $zero}]]]
         }
         foreach pole $poles {
             if {[llength $pole] == 2} {
@@ -95,6 +95,59 @@ check [near [dict get $fit gain] 0.0093 1e-4] "rail: gain [dict get $fit gain], 
 check [near [dict get $fit zero_hz] 121e3 1e-4] "rail: zero [dict get $fit zero_hz], not 121 kHz"
 check [near [dict get $fit pole_hz] 24e6 1e-2] "rail: natural frequency [dict get $fit pole_hz], not 24 MHz"
 
+# rail fit: the fewest zeros and poles that follow the points within 2 %
+proc rail_case {name points expected tolerance} {
+    if {[catch {model_fit::rail_fit $points 1e6 3e6} fit]} {
+        check 0 "$name: $fit"
+        return {}
+    }
+    foreach {key value} $expected {
+        set fitted [dict get $fit $key]
+        if {$key in {zeros poles}} {
+            check [expr {$fitted == $value}] "$name: $key $fitted, not $value"
+        } else {
+            check [near $fitted $value $tolerance] "$name: $key $fitted, not $value"
+        }
+    }
+    return $fit
+}
+set grid [decades 10e3 3e6 50]
+set fit [rail_case "rail, one zero and one pole" [synthetic 0.0124 160e3 {3.2e6} $grid] \
+    {zeros 1 poles 1 gain 0.0124 zero_hz 160e3 pole_hz 3.2e6 damping 1.0 zero2_hz 3.2e6} 1e-4]
+check [expr {$fit ne "" && [dict get $fit error] < 1e-4}] "rail, one zero and one pole: error not under 0.01 %"
+
+# the slow corner's shape, where a zero and a pole above the window nearly cancel and the
+# pair fit finds no stable pair
+set points [synthetic 0.012353 {157.1e3 10.31e6} {3.107e6 10.787e6} $grid]
+must_fail {fit_pair $points 1e6} "a pair fit of the slow corner's rail"
+set fit [rail_case "rail, the slow corner's shape" $points {zeros 1 poles 1 gain 0.012353 zero_hz 157.1e3 pole_hz 3.107e6} 3e-2]
+check [expr {$fit ne "" && [dict get $fit error] < 0.005}] "rail, the slow corner's shape: error not under 0.5 %"
+
+set points [synthetic 0.0100 120e3 {{7e6 0.63}} $grid]
+rail_case "rail, one zero and a pair" $points {zeros 1 poles 2 gain 0.0100 zero_hz 120e3 pole_hz 7e6 damping 0.63} 1e-3
+set fit [rail_case "rail, one zero and a pair" $points {zero2_hz 3e9} 1e-9]
+check [expr {$fit ne "" && [dict get $fit error] <= 0.0011}] "rail, one zero and a pair: the far zero adds more than 0.1 %"
+
+foreach order {rising falling} {
+    set frequencies [expr {$order eq "rising" ? $grid : [lreverse $grid]}]
+    rail_case "rail, two zeros and a pair, points $order" [synthetic 0.0094 {1.33e6 123e3} {{2e6 0.87}} $frequencies] \
+        {zeros 2 poles 2 gain 0.0094 zero_hz 123e3 zero2_hz 1.33e6 pole_hz 2e6 damping 0.87} 1e-3
+}
+rail_case "rail, a right-half-plane zero" [synthetic 0.0094 {123e3 -5e6} {{2e6 0.87}} $grid] \
+    {zeros 2 poles 2 zero_hz 123e3 zero2_hz -5e6 pole_hz 2e6} 1e-3
+
+# rail transfers that no fit of the model's shape follows
+must_fail {model_fit::rail_fit [synthetic 0.0094 123e3 {{300e3 0.05} {2e6 0.05}} $grid] 1e6 3e6} \
+    "a rail with two sharp resonances"
+must_fail {model_fit::rail_fit [synthetic -0.0094 {123e3 1.33e6} {{2e6 0.87}} $grid] 1e6 3e6} \
+    "a rail of the opposite sign"
+must_fail {model_fit::rail_fit [lmap point [synthetic 0.0094 123e3 {3e6} $grid] {lreplace $point 1 2 0.0 0.0}] 1e6 3e6} \
+    "a rail with no response"
+set index 0
+must_fail {model_fit::rail_fit [lmap point [synthetic 0.0094 123e3 {3e6} $grid] {
+    lreplace $point 1 1 [expr {([incr index] % 2 ? -1.0 : 1.0) * [lindex $point 1]}]
+}] 1e6 3e6} "a rail whose real part flips sign at every point"
+
 # -3 dB point of a known transfer: a pair at damping 1/sqrt(2) falls 3 dB at its natural frequency
 set bandwidth [model_fit::fitted_bandwidth [dict create gain 4.0 pole_hz 10e6 damping [expr {sqrt(0.5)}]] 10e3]
 check [near $bandwidth 10e6 1e-4] "fitted bandwidth [format %.6g $bandwidth], not 10 MHz"
@@ -102,6 +155,7 @@ check [near $bandwidth 10e6 1e-4] "fitted bandwidth [format %.6g $bandwidth], no
 # a run folder of known waveforms
 set timing [dict create vdd 1.8 vref 0.9 vmid 0.7 ldo_on_ns 200.0 release_ns 800.0 sleep_ns 1700.0 \
     footer_off_ns 1800.0 stop_ns 2000.0 reference_hz 10e3 ripple_hz 1e6]
+set rail [dict create gain 0.0094 zero_hz 123e3 zero2_hz 1.33e6 pole_hz 2e6 damping 0.87]
 
 proc write_columns {path points} {
     set text ""
@@ -120,13 +174,13 @@ proc make_folder {folder} {
     write_columns $folder/closed_loop.txt [synthetic 4.03 -100e6 {{18.5e6 0.486}} $grid]
 
     set grid [decades 10e3 10e6 50]
-    set ldo [synthetic 0.0093 121e3 {{24e6 3.6}} $grid]
+    set ldo [synthetic 0.0094 {123e3 1.33e6} {{2e6 0.87}} $grid]
     set rail_cm [synthetic -0.13 "" {} $grid]
     write_columns $folder/rail.txt [lmap a $ldo b $rail_cm {concat $a $b}]
 
     set grid [decades 100e3 10e6 50]
     set rail_dm [synthetic 0.0027 "" {} $grid]
-    set supply_dm [lmap point [synthetic 0.0027 "" {} $grid] ldo_point [synthetic 0.0093 121e3 {{24e6 3.6}} $grid] {
+    set supply_dm [lmap point [synthetic 0.0027 "" {} $grid] ldo_point [synthetic 0.0094 {123e3 1.33e6} {{2e6 0.87}} $grid] {
         list [lindex $point 0] {*}[model_fit::multiply [lrange $point 1 2] [lrange $ldo_point 1 2]]
     }]
     write_columns $folder/draw_rail.txt [lmap a $rail_dm b $supply_dm {concat $a $b}]
@@ -162,7 +216,8 @@ if {[catch {model_fit::fit_folder $folder $timing} fit]} {
     set figures [dict get $fit figures]
     foreach {name expected tolerance} {
         gain 4.03 1e-4 pole_hz 18.5e6 1e-4 damping 0.486 1e-4 zero_hz -100e6 1e-3
-        ldo_gain 0.0093 1e-3 ldo_zero_hz 121e3 1e-3 rail_cm_gain -0.13 1e-6 rail_dm_gain 0.0027 1e-6
+        ldo_gain 0.0094 1e-3 ldo_zero_hz 123e3 1e-3 ldo_zero2_hz 1.33e6 1e-3 ldo_pole_hz 2e6 1e-3
+        ldo_damping 0.87 1e-3 rail_cm_gain -0.13 1e-6 rail_dm_gain 0.0027 1e-6
         out_cm_offset -0.007 1e-6 vdda_sleep 0.70 1e-4 vdda_active 1.39 1e-4
         ldo_delay_ns 250.0 4e-3 ldo_tau_ns 20.0 1e-2 drain_tau_ns 15.0 1e-2
     } {
@@ -171,7 +226,7 @@ if {[catch {model_fit::fit_folder $folder $timing} fit]} {
     set settle [expr {10.0 * log(200.0)}]
     check [near [dict get $figures transistor_settle_ns] $settle 0.01] \
         "known folder: settling [dict get $figures transistor_settle_ns] ns, not [format %.2f $settle]"
-    check [near [dict get $figures transistor_draw_psrr_db] [expr {20.0 * log10(4.03 / 0.0027 / [model_fit::closed_loop_magnitude [dict create gain 0.0093 zero_hz 121e3 pole_hz 24e6 damping 3.6] 1e6])}] 1e-4] \
+    check [near [dict get $figures transistor_draw_psrr_db] [expr {20.0 * log10(4.03 / 0.0027 / [model_fit::section_magnitude $rail 1e6])}] 1e-4] \
         "known folder: draw rejection [dict get $figures transistor_draw_psrr_db] dB"
     check [near [dict get $figures transistor_bw_mhz] 24.0 1e-6] "known folder: transistor bandwidth [dict get $figures transistor_bw_mhz] MHz, not 24"
 }
@@ -208,6 +263,12 @@ set folder $out_dir/columns
 make_folder $folder
 write_text $folder/rail.txt [string map {"\n" " 0\n"} [read_text $folder/rail.txt]]
 must_fail {model_fit::fit_folder $folder $timing} "a rail file with a column too many"
+set folder $out_dir/resonant
+make_folder $folder
+set grid [decades 10e3 10e6 50]
+write_columns $folder/rail.txt [lmap a [synthetic 0.0094 123e3 {{300e3 0.05} {2e6 0.05}} $grid] \
+    b [synthetic -0.13 "" {} $grid] {concat $a $b}]
+must_fail {model_fit::fit_folder $folder $timing} "a rail file with two sharp resonances"
 
 # the bench exits non-zero when its simulation fails
 set folder [file normalize $out_dir/bench]
@@ -228,7 +289,7 @@ check [expr {$status != 0}] "the bench without SIGNOFF_HEADER must exit non-zero
 # the model in Icarus: known transfer, then missing and garbled parameter files
 set params [dict create vdd_nominal 1.8 vref_nominal 0.9 vdda_active 1.39 vdda_sleep 0.70 \
     ldo_delay_ns 250 ldo_tau_ns 20 drain_tau_ns 15 gain 4.0 pole_hz 20e6 damping [expr {sqrt(0.5)}] zero_hz 1e15 \
-    ldo_gain 0.0093 ldo_pole_hz 24e6 ldo_damping 3.6 ldo_zero_hz 121e3 rail_cm_gain -0.13 rail_dm_gain 0.0027 \
+    ldo_gain 0.0094 ldo_pole_hz 2e6 ldo_damping 0.87 ldo_zero_hz 123e3 ldo_zero2_hz 1.33e6 rail_cm_gain -0.13 rail_dm_gain 0.0027 \
     out_cm_offset -0.007]
 set folder [file normalize $out_dir/model]
 file mkdir $folder
@@ -239,14 +300,15 @@ if {[catch {model_fit::run_model $root $folder $folder/known.params $timing} mod
     check [near [dict get $model model_bw_hz] 20e6 5e-3] "known model: bandwidth [dict get $model model_bw_hz], not 20 MHz"
     check [near [dict get $model model_gain_db] [expr {20.0 * log10(4.0)}] 1e-4] "known model: gain [dict get $model model_gain_db] dB, not 12.04"
     check [near [dict get $model model_final_v] 0.4 1e-4] "known model: final value [dict get $model model_final_v], not 0.4 V"
-    set expected [expr {20.0 * log10([model_fit::closed_loop_magnitude $params 1e6] / 0.0027 /
-        [model_fit::closed_loop_magnitude [dict create gain 0.0093 zero_hz 121e3 pole_hz 24e6 damping 3.6] 1e6])}]
+    set expected [expr {20.0 * log10([model_fit::section_magnitude $params 1e6] / 0.0027 /
+        [model_fit::section_magnitude $rail 1e6])}]
     check [expr {abs([dict get $model model_psrr_db] - $expected) < 0.1}] "known model: rejection [dict get $model model_psrr_db] dB, not [format %.2f $expected]"
 }
 must_fail {model_fit::run_model $root $folder $folder/absent.params $timing} "the model without its parameter file"
 set text [read_text $folder/known.params]
 foreach {name garbled} [list "a garbled number" [string map {"damping        0.7" "damping        0,7"} $text] \
         "a missing parameter" [regsub -line {^ldo_tau_ns .*$} $text ""] \
+        "no second rail zero, as in the former format" [regsub -line {^ldo_zero2_hz .*$} $text ""] \
         "an unknown parameter" "${text}gain_trim 1.0\n" \
         "a parameter given twice" "${text}gain 4.0\n"] {
     write_text $folder/garbled.params $garbled
