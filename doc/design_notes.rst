@@ -363,3 +363,10 @@ Power-down operating point with the regulator's bias branch at hundreds of volts
 --------------------------------------------------------------------------------
 
 With the network of 2 and 12.25 units, the typ run at fast stopped at 3.5 ns with a timestep too small (``signoff sim signoff/umbra_drive.toml typ --corner tt,slow,fast --samples 0 -j 2``). Its power-down operating point had vdda at -0.76 V, vcore at -0.12 V, the bias node of umbra_trip at 19.9 V and the node rtop above its res_xhigh_po bias resistor at -1304 V, although the deck started vdda and vcore from 0.7 V. That resistor's model has a false solution of hundreds of volts, and the floating rails leave the solver free to reach it. The former network, with the same deck, found the physical point at vdda 0.70 V, so the fault depended on the path of the solver and not on the circuit. Starting rtop and bias from 0 V in the typ and wake decks and in the model's wake deck let those runs find the physical point, and the typ run at fast then completed with a gain of 3.775 (``signoff sim signoff/umbra_drive.toml typ --corner fast --samples 0``). The same false solution appeared in trip_stb with the cascoded core ("Trip-point bias at 44 V" above), and the bias resistor was replaced by res_high_po units. The starting values were then taken out again: a copy of the typ deck cut to its operating point found vdda between 0.70 and 0.97 V and rtop at 0 V at all 20 points of the grid without them (``signoff sim`` of the copy over the grid, core extracted).
+
+Rail fit without a stable pole pair on the cascoded core
+--------------------------------------------------------
+
+On the cascoded core, with every pfet n-well on vdda, the larger Cd1 and the regulator's bias on res_high_po, the model bench stopped at slow with "the fitted poles are not a stable pair (a1 0.317, a2 -0.00088)", and at tt its fit of vdda over vdd missed the data by 14.6 % (``signoff sim signoff/umbra_drive.toml model --schematic --corner tt,slow,fast -j 2``). The LDO's transfer no longer peaks near 6 MHz. It rises from a zero between 100 and 160 kHz towards about 0.2 V/V, and its poles lie near or above the top of the 3 MHz window. At slow a second pole and a second zero lie close together near 10 MHz, so the fit of one zero and a pair put one pole in the right half-plane. At tt a second zero near 1.3 MHz lies inside the window. A copy of the model_ac deck with the supply swept to 1 GHz, fitted with one zero and a pair over windows from 10 kHz up to 1.5, 2, 3, 5 and 10 MHz, missed by at least 3.5 %, against 0.1 to 1 % for two zeros and a pair up to 1.5 to 3 MHz. The rail fit had no bound on its error, so the 14.6 % at tt had passed unnoticed.
+
+The fit now tries one zero and one pole, one zero and a pair, then two zeros and a pair, and keeps the first that is stable, has real zeros and follows every point within 2 %. The model's rail transfer has a second zero (ldo_zero2_hz), and a pole or zero that the data do not need is cancelled or placed 1000 times above the window. The same run now keeps two zeros and a pair at tt (0.99 %), one zero and one pole at slow (0.34 %) and one zero and a pair at fast (0.84 %), and the model's bandwidth lies within 0.4 % of the transistors' at the three corners.
