@@ -78,6 +78,6 @@ set capacitors {
     {CX1B 1.4  1.4  o1n  in1n "Cx1, 4.8 fF, the 3.6 fF of the uncascoded core scaled with the stage 1 inverter"}
     {CX2A 2.6  2.6  outn o1n  "Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF"}
     {CX2B 2.6  2.6  outp o1p  "Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF"}
-    {CD1A 57   57   o1p  o1n  "Cd1 half, 6.5 pF, sets the dominant pole for 48 degrees at ff and -40 C"}
-    {CD1B 57   57   o1n  o1p  "Cd1 half, plates swapped so each output sees both plates"}
+    {CD1A 51   51   o1p  o1n  "Cd1 half, 5.2 pF, sets the dominant pole for 49 degrees at ff and -40 C"}
+    {CD1B 51   51   o1n  o1p  "Cd1 half, plates swapped so each output sees both plates"}
 }

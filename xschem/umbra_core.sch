@@ -253,11 +253,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=CX2B model=cap_mim_m3_1 W=2.
 C {lab_pin.sym} 900 470 0 0 {name=l165 lab=outp}
 C {lab_pin.sym} 900 530 0 0 {name=l166 lab=o1p}
 T {Cx2 starts at Cgd of the stage 2 inverter, 13.4 fF} 860 550 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CD1A model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CD1A model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l167 lab=o1p}
 C {lab_pin.sym} 1200 530 0 0 {name=l168 lab=o1n}
-T {Cd1 half, 6.5 pF, sets the dominant pole for 48 degrees at ff and -40 C} 1160 550 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=CD1B model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
+T {Cd1 half, 5.2 pF, sets the dominant pole for 49 degrees at ff and -40 C} 1160 550 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=CD1B model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 0 {name=l169 lab=o1n}
 C {lab_pin.sym} 1500 530 0 0 {name=l170 lab=o1p}
 T {Cd1 half, plates swapped so each output sees both plates} 1460 550 0 0 0.12 0.12 {}

@@ -299,6 +299,38 @@ mult=1}
 C {lab_pin.sym} 1760 930 0 1 {name=l106 sig_type=std_logic lab=rfp_12}
 C {lab_pin.sym} 1760 990 0 1 {name=l107 sig_type=std_logic lab=in1n}
 C {lab_pin.sym} 1740 960 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 1120 0 0 {name=Rfn13e
+L=3.135
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 1090 0 1 {name=l900 sig_type=std_logic lab=rfn_12}
+C {lab_pin.sym} 800 1150 0 1 {name=l901 sig_type=std_logic lab=in1p}
+C {lab_pin.sym} 780 1120 0 0 {name=l902 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 920 1120 0 0 {name=Rfn13f
+L=3.135
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 1090 0 1 {name=l903 sig_type=std_logic lab=rfn_12}
+C {lab_pin.sym} 920 1150 0 1 {name=l904 sig_type=std_logic lab=in1p}
+C {lab_pin.sym} 900 1120 0 0 {name=l905 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 1120 0 0 {name=Rfp13e
+L=3.135
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1400 1090 0 1 {name=l906 sig_type=std_logic lab=rfp_12}
+C {lab_pin.sym} 1400 1150 0 1 {name=l907 sig_type=std_logic lab=in1n}
+C {lab_pin.sym} 1380 1120 0 0 {name=l908 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1520 1120 0 0 {name=Rfp13f
+L=3.135
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1520 1090 0 1 {name=l909 sig_type=std_logic lab=rfp_12}
+C {lab_pin.sym} 1520 1150 0 1 {name=l910 sig_type=std_logic lab=in1n}
+C {lab_pin.sym} 1500 1120 0 0 {name=l911 sig_type=std_logic lab=vss}
 C {capa.sym} 200 260 0 0 {name=C1
 m=1
 value=5f}
@@ -313,10 +345,10 @@ T {estimated wire loads} 160 340 0 0 0.2 0.2 {}
 T {Rin, 2 units (2 kohm), so that Rs + Rin is 3 kohm with the 1 kohm source
 and the network's noise stays near 11 nV/rtHz} 160 -300 0 0 0.2 0.2 {}
 T {Rin, as Rinp} 480 -80 0 0 0.2 0.2 {}
-T {Rf, 12 units and a quarter for a gain of four over Rs + Rin.
+T {Rf, 12 units and a sixth for a gain of four over Rs + Rin.
 One unit more or less moves Rf and the gain by 8 %} 760 -200 0 0 0.2 0.2 {}
 T {Rf, as Rfn} 1380 -80 0 0 0.2 0.2 {}
 T {unit 1 kohm at tt, W 1.41 for matching, L 3.135 sets the value} -200 -380 0 0 0.2 0.2 {}
 T {srcp drives in1p, the node that outn feeds back to, so outp follows srcp} -200 -420 0 0 0.2 0.2 {}
-T {four units in parallel add the quarter unit that centres the gain at 4.00
-for the loop gain of about 50 at tt, by the rule in doc/umbra_rnet.rst} 760 1020 0 0 0.2 0.2 {}
+T {six units in parallel add the sixth of a unit that centres the gain at 4.00
+for the loop gain of the cascoded core at tt, by the rule in doc/umbra_rnet.rst} 760 1020 0 0 0.2 0.2 {}
