@@ -5,9 +5,15 @@ umbra_core is the amplifier: two pseudo-differential Nauta transconductor stages
 
 Each stage has, per side, a signal inverter, a diode-connected inverter on its output and one inverter of a cross-coupled pair. The diode inverters load each output with about 1/gm for common mode and difference alike, so the common-mode gain of a stage stays near -1. The cross pair adds a negative conductance for the difference only. It is sized weaker than the diode pair (2 % in stage 1, 9 % in stage 2), so the net differential conductance at the output is small but positive, and it sets the gain together with the output conductance of the devices. A cross pair stronger than the diode pair latches the stage.
 
-Neutralization capacitors run from each stage output to the opposite stage input (Cx1 from o1p to in1p, Cx2 from outn to o1n) and cancel the gate-drain capacitance of the signal inverter. They start at that capacitance. The dominant pole is set by Cd1, a MIM capacitor across the stage-1 outputs, which loads the difference only and is no Miller capacitor. A large Cx1 is avoided because above the stage-1 pole it shows the inputs a negative conductance. While clamp is high, an lvt switch shorts o1p to o1n, so that the output clamps of umbra_pd carry only common-mode current.
+Stage 1 carries the loop gain. Its signal nfets are cascoded, and its diode and cross loads run at L = 2 um, so that the output conductance of its devices falls to a few per cent of its transconductance and the 2 % cross-pair residual sets most of its gain. The signal pfets are not cascoded. In a Nauta stage the input and output sit at the same trip point, so every device's drain-source voltage equals its gate-source voltage and its saturation margin is its own threshold. For the lvt pfet at fs and 85 C that is about 0.15 V, which one device can use and two stacked devices cannot share (doc/design_notes.rst). The nfet's threshold there is 0.47 V.
 
-The core also holds a replica of one stage-1 half at half its size, a signal, a diode and a cross inverter with every gate and drain on vm. vm therefore sits at the trip point of the stage-1 inverters at the present vcore. umbra_trip (doc/umbra_trip.rst) compares vm with vmid and drives a PMOS header from vdda to vcore, so that the trip point equals vmid wherever the header can lower vcore. The stage-1 inverters then run at their trip point with their inputs at vmid, and the stage-1 outputs sit at vmid as well. Where vm lies below vmid even with vcore at vdda, as at the slow corner, the header is fully on and vcore equals vdda. The replica draws half the current of a stage-1 half and carries no signal.
+The cascode gates share the bias vbn, which a column of three devices makes from vm. A pfet with its gate on vm, a third of the signal pfet, feeds copies of the cascode and the signal nfet, both diode-connected. Running at a third of the stage's current density, they set each signal nfet's drain some tens of millivolts below vm, so that the cascode takes little of the stack and the signal nfet keeps its current at the slow corner. Where vcore leaves the column's pfet too little headroom, at the hot corners, vbn rises towards vcore and the cascode takes more of the stack, which the nfet's margin there allows.
+
+Every inverter pfet of both stages, of the replica and of the bias column has its n-well on vdda rather than on vcore. Where the header of umbra_trip regulates, the wells are reverse biased by vdda less vcore, up to 0.22 V at fs and 85 C, which raises the pfets' threshold and lets the regulator keep vcore higher. Where the header is fully on the bias is zero. The bias is the same on every inverter, so the trip points of the stages and the replica move together.
+
+Neutralization capacitors run from each stage output to the opposite stage input (Cx1 from o1p to in1p, Cx2 from outn to o1n). The dominant pole is set by Cd1, a MIM capacitor across the stage-1 outputs, which loads the difference only and is no Miller capacitor. A large Cx1 is avoided because above the stage-1 pole it shows the inputs a negative conductance. While clamp is high, an lvt switch shorts o1p to o1n, so that the output clamps of umbra_pd carry only common-mode current.
+
+The core also holds a replica of one stage-1 half at half its size, cascoded like the stage, with every gate and drain on vm and its cascode gate on vbn. vm therefore sits at the trip point of the stage-1 inverters at the present vcore, with the replica's signal nfet at the stage's own drain voltage. umbra_trip (doc/umbra_trip.rst) compares vm with vmid and drives a PMOS header from vdda to vcore, so that the trip point equals vmid wherever the header can lower vcore. The stage-1 inverters then run at their trip point with their inputs at vmid, and the stage-1 outputs sit at vmid as well. Where vm lies below vmid even with vcore at vdda, as at the slow corner, the header is fully on and vcore equals vdda. The replica draws half the current of a stage-1 half and carries no signal.
 
 The schematic xschem/umbra_core.sch is written by scripts/umbra_core_sch.tcl from the device table in scripts/umbra_core_table.tcl, which the layout script reads too and which also holds the reason for each size. The leaf holds kit devices only and carries no wire loads, because every sign-off configuration simulates the core from its extraction, which carries its own wiring. A simulation of the schematic (``signoff sim ... --schematic``) leaves the wiring out.
 
@@ -28,7 +34,7 @@ Ports
      - Amplifier outputs, 1 pF each
    * - vcore
      - inout
-     - Supply of the inverters and the replica, from the header of umbra_trip, 1.1 to 1.4 V
+     - Supply of the inverters and the replica, from the header of umbra_trip, 1.17 to 1.39 V
    * - vssa
      - inout
      - Core ground, through the footer of umbra_pd
@@ -41,8 +47,11 @@ Ports
    * - vm
      - output
      - Trip point of the replica, to umbra_trip
+   * - vdda
+     - inout
+     - The LDO's rail, the n-well of every pfet. It carries no current in operation.
 
-The body of the nfets is the substrate, so the core needs the vss port beside its own ground vssa. The footer drop between them is a few millivolts. The pfets have their bodies on vcore.
+The body of the nfets is the substrate, so the core needs the vss port beside its own ground vssa. The footer drop between them is a few millivolts.
 
 Devices
 -------
@@ -55,47 +64,55 @@ Devices
      - pfet W / L (um), fingers
      - Reason
    * - Stage 1 signal
-     - 8 / 1, 4
-     - 44.2 / 1, 16
-     - L = 1 um for gm/gds near 70, pfet 5.5 times the nfet, gm1 0.84 mS at tt (see Operating point)
+     - 11.2 / 1, 4
+     - 61.92 / 1, 24
+     - 1.4 times the uncascoded core, for noise at the hot corners. gm1 1.25 mS at tt
+   * - Stage 1 cascode
+     - 11.2 / 0.5, 4
+     -
+     - On the signal nfet's drain, gate on vbn. The pfet is not cascoded
    * - Stage 1 diode
-     - 4.12 / 1, 4
-     - 22.32 / 1, 8
-     - nfet 0.515 of the signal nfet, and the two load pfets together equal the signal pfet
+     - 11.52 / 2, 8
+     - 62.4 / 2, 24
+     - L = 2 um for gm/gds near 100 and four times the area of the uncascoded core's loads for the latch margin
    * - Stage 1 cross
-     - 4.04 / 1, 4
-     - 21.88 / 1, 8
+     - 11.28 / 2, 8
+     - 61.2 / 2, 24
      - 2 % weaker than the diode pair
    * - Stage 2 signal
-     - 40.32 / 1, 16
+     - 46.4 / 1, 16
      - 268 / 1, 40
-     - nfet fingers in the model bin of stage 1's, pfet 6.6 times the nfet to lift the trip point to stage 1's
+     - nfets 1.15 times the uncascoded core's, which centres the output common mode with the L = 2 um stage-1 loads
    * - Stage 2 diode
-     - 21.12 / 1, 16
+     - 24.32 / 1, 16
      - 140.88 / 1, 24
-     - the two loads together equal the signal inverter, nfet fingers in the bin of stage 1's loads
+     - the two loads together equal the signal inverter
    * - Stage 2 cross
-     - 19.2 / 1, 16
+     - 22.08 / 1, 16
      - 126.96 / 1, 24
      - 9 % weaker than the diode pair, which keeps the output pole above the crossover
-   * - Replica signal
-     - 4 / 1, 2
-     - 22.1 / 1, 8
-     - half of the stage 1 signal inverter
+   * - Replica signal and cascode
+     - 5.6 / 1, 2 and 5.6 / 0.5, 2
+     - 30.96 / 1, 12
+     - half of the stage 1 signal inverter and its cascode
    * - Replica diode
-     - 2.06 / 1, 2
-     - 11.16 / 1, 4
+     - 5.76 / 2, 4
+     - 31.2 / 2, 12
      - half of the stage 1 diode inverter
    * - Replica cross
-     - 2.02 / 1, 2
-     - 10.94 / 1, 4
+     - 5.64 / 2, 4
+     - 30.6 / 2, 12
      - half of the stage 1 cross inverter
+   * - Bias column
+     - MBK 11.2 / 0.5, 4 and MBS 11.2 / 1, 4
+     - MBP 20.64 / 1, 8
+     - copies of the cascode and the signal nfet fed by a third of the signal pfet
    * - Stage 1 short
      - 5 / 0.15, 2
      -
      - on only while clamped
 
-Every replica device has its gate and drain on vm and its source on the rail of the device that it copies.
+The replica's signal nfet has its drain on x1r, its cascode's source, and every other replica device has its gate and drain on vm and its source on the rail of the device that it copies.
 
 .. list-table::
    :header-rows: 1
@@ -104,25 +121,23 @@ Every replica device has its gate and drain on vm and its source on the rail of 
      - MIM W x L (um)
      - Value
    * - Cx1, per side
-     - 1.2 x 1.2
-     - 3.6 fF, against 3.2 fF of Cgd1
+     - 1.4 x 1.4
+     - 4.8 fF, the 3.6 fF of the uncascoded core scaled with the stage 1 inverter
    * - Cx2, per side
      - 2.6 x 2.6
-     - 15.1 fF, against 13.4 fF of Cgd2
+     - 15.1 fF, against 13.4 fF of Cgd2 on an earlier sizing
    * - Cd1
-     - two of 48 x 48, plates swapped
-     - 9.3 pF
+     - two of 51 x 51, plates swapped
+     - 10.5 pF
 
-Every inverter is drawn at L = 1 um. The trip point of an inverter moves over the corners by an amount that depends on its length (Kit table of the lvt inverter) and on the model bins of its fingers, and each stage has a common-mode gain near -1, so two stages that trip at different levels move the output common mode by about twice the difference. Both stages are therefore sized to trip at one level. In each stage the diode and cross loads together equal the signal inverter, nfet and pfet alike, so the loads keep the ratio of their signal inverter, 5.5 in stage 1 and 6.6 in stage 2. The stage-2 nfets are split into fingers that fall in the model bins of the stage-1 nfets (2.52 um beside 2.00 um for the signal devices, 1.32 and 1.20 um beside 1.03 and 1.01 um for the loads). The stage-2 pfet fingers (5.29 to 6.70 um) lie in the kit's 5 to 7 um bin, which would leave stage 2 tripping below stage 1 at the stage-1 ratio, so its pfets are 6.6 times its nfets instead. The gate-drain capacitances of the capacitor table were measured from an AC current at the trip point at tt on an earlier sizing, with a narrower stage 2.
+Both stages are sized to trip at one level. The trip point of an inverter moves over the corners by an amount that depends on its length and on the model bins of its fingers (Kit table of the lvt inverter), and each stage has a common-mode gain near -1, so two stages that trip at different levels move the output common mode by about twice the difference. Stage 1 mixes inverters of L = 1 um (signal) and L = 2 um (loads), and stage 2 runs at L = 1 um throughout, because loads longer than 1 um on the outputs would add capacitance there that the phase margin cannot afford. At 1.25 V an inverter near L = 2 um trips 11 to 27 mV below an L = 1 um inverter of the same ratio over the corners, and an L = 4 um inverter 35 to 53 mV below it. The first cascoded core used L = 4 um loads, and no stage-2 sizing brought its quiet output common mode within 15 mV of vmid at every point (doc/design_notes.rst). The stage-2 nfets are 1.15 times wider than in the uncascoded core, which lowers stage 2's trip point to stage 1's.
 
 The kit's models are binned by finger width, and each bin has its own threshold. The finger count of every device is therefore part of its size. The layout draws exactly that count, and the schematic is netlisted as one finger multiplied by it, so that both simulate the same bins. The diode and cross fingers of a pair stay inside one bin, because their strengths differ by only 2 % or 9 %. Each replica device has half the fingers of the device that it copies at the same finger width, so that it falls in the same bin.
 
 Operating point
 ---------------
 
-The ac_ol bench prints the common mode of the stage-1 outputs (stage1_cm_v), which sits at 0.699 V at tt, 0.612 V at slow and 0.701 V at fast (`signoff sim signoff/umbra_drive.toml ac_ol --samples 0`). At tt and fast the header regulates, so the stage-1 inverters run at their trip point and their outputs sit within 2 mV of vmid. At slow vm reaches only 0.657 V with the header fully on (table below), so the trip points lie 43 mV below the input common mode. Each stage has a common-mode gain near -1, and the stage-1 outputs fall by about twice that amount. The inverters therefore run unbalanced at slow only. The mismatch draws of the same bench (`signoff sim signoff/umbra_drive.toml ac_ol`, 30 draws a corner) spread stage1_cm_v by a sigma of 8.0 mV at tt, 11.8 mV at slow and 7.7 mV at fast.
-
-The operating point of every device was read at the three corners from the schematic netlist, which bins as the layout does, with a copy of the ac_ol deck that prints vdda, vcore and vm and the vgs, vth, vds, vdsat, gm and gds of each device (`signoff sim` of the copy with `--schematic --samples 0`). The copy is not kept, because the extracted netlist renames the devices.
+The operating point of every device was read at tt, slow and fast from the schematic netlist, which bins as the layout does, with a copy of the ac_ol deck that prints the rails and the vgs, vth, vds, gm, gds and current of each device (`signoff sim` of the copy with ``--schematic --samples 0`` at commit 864d646, slow as ss at 1.62 V and -40 C and fast as ff at 1.98 V and 85 C). The copy is not kept, because the extracted netlist renames the devices. The stage gains and the stage-1 common mode come from the extracted core, from ``signoff sim signoff/umbra_crossings.toml ac_ol --samples 0`` at the same points and commit.
 
 .. list-table::
    :header-rows: 1
@@ -131,44 +146,40 @@ The operating point of every device was read at the three corners from the schem
      - tt
      - slow
      - fast
-   * - vdda (V)
-     - 1.394
-     - 1.392
-     - 1.393
    * - vcore (V)
-     - 1.333
-     - 1.391
-     - 1.209
+     - 1.360
+     - 1.390
+     - 1.257
    * - vm (V)
      - 0.699
-     - 0.657
+     - 0.648
      - 0.701
+   * - vbn (V)
+     - 1.232
+     - 1.256
+     - 1.139
+   * - Signal nfet drain x1n (V)
+     - 0.487
+     - 0.486
+     - 0.425
    * - gm1, signal nfet and pfet (mS)
-     - 0.84
-     - 0.51
-     - 0.89
+     - 1.25
+     - 0.73
+     - 1.31
+   * - Cascode gm/gds
+     - 17
+     - 6
+     - 21
+   * - Stage 1 and stage 2 gain (dB), extracted
+     - 31.2, 20.4
+     - 32.4, 20.2
+     - 28.6, 19.7
+   * - Stage-1 common mode (V), extracted
+     - 0.697
+     - 0.598
+     - 0.701
 
-Every device is in saturation at every corner, the replica included. At tt every overdrive lies between 164 and 209 mV and every vds exceeds vdsat by at least 443 mV. At slow four devices run near threshold, with an overdrive of 12 to 43 mV: the stage-1 signal pfet (8.0 uA against 30.5 uA in its nfet), the stage-1 load nfets, the stage-2 signal nfet and the stage-2 load pfets. The other device of each of those inverters carries the current. At fast the header lowers vcore to 1.209 V, and every pfet keeps only 0.51 V of source-drain voltage. The stage-1 pfets' vds exceeds their vdsat by 246 mV, the least margin of any device at any corner, and their gm/gds falls to 32 against 64 at tt. This limits the open-loop gain at fast to 45.1 dB, against 49.2 dB at tt and 50.6 dB at slow (ac_ol, the run above).
-
-The cost of the unbalanced inverters at slow was measured by moving vmid, and with it the input and output common mode, to 0.64 V, below the trip point at slow. The header then regulates at slow as well. It lowers vcore to 1.352 V and holds vm and the stage-1 outputs at 0.638 V (the copy above with `--corner slow --at vmid=0.64`), so every inverter runs balanced, but every overdrive falls to between 26 and 69 mV.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (slow)
-     - vmid 0.7 V
-     - vmid 0.64 V
-     - Run
-   * - THD, 0.8 Vpp at 100 kHz
-     - -48.3 dBc
-     - -43.2 dBc
-     - `signoff sim signoff/umbra_drive.toml wake typ --samples 0`, and `signoff sim signoff/umbra_drive.toml typ --corner slow --samples 0 --at vmid=0.64`
-   * - Supply rejection at 1 MHz, worst of 20 draws
-     - 52.9 dB
-     - 60.1 dB
-     - `signoff sim signoff/umbra_drive.toml psrr --corner slow --at vmid=0.7,0.64`
-
-Balancing the inverters at slow therefore gains 7.2 dB of supply rejection in the worst draw and costs 5.0 dB of THD, because the lower vcore takes overdrive from every device. The THD at vmid 0.7 V is -57.6 dBc at tt, -48.3 dBc at slow and -48.0 dBc at fast (typ, the first run of the table), so slow and fast both miss the stretch goal of -50 dBc.
+At tt the cascode takes 0.21 V of the 0.69 V stack and the signal nfet keeps 0.48 V. At slow the header is fully on, the trip points lie 52 mV below the input common mode, and the stage-1 outputs fall by about twice that. The cascode there keeps 0.11 V, enough for a gain of about 6 with its signal nfet near threshold, and the signal pfet carries only 11 uA against 44 uA in its nfet, as in the uncascoded core. At fast the header lowers vcore to 1.257 V, the wells sit 0.14 V above it, and every pfet keeps 0.55 V. Stage 1 loses 2.6 dB of gain there, mostly to its signal pfet, whose gm/gds falls from 65 at tt to 37. Over the grid the least stage-1 gain is 27.6 dB and the least open-loop gain 46.9 dB, both at fs, 85 C and 1.62 V, where vcore is 1.167 V (``signoff sim signoff/umbra_crossings.toml ac_ol --samples 0 --at temp=-40,85 --at vdd=1.62,1.98``).
 
 Common mode
 -----------
@@ -181,32 +192,34 @@ Common mode
      - tt
      - slow
      - fast
+     - Over the grid
    * - No input
-     - ac_ol, out_cm_mv
-     - -1.2 mV
-     - -1.4 mV
-     - 2.8 mV
+     - quiet, out_cm_mv
+     - 4.8 mV
+     - -0.4 mV
+     - 4.2 mV
+     - -5.6 to 6.5 mV
    * - 100 mV DC at the input, 0.4 V at the output
-     - cm, out_cm_pos_mv
-     - 22.7 mV
-     - -3.5 mV
-     - 15.5 mV
+     - cm, out_cm_max_mv
+     - 23.2 mV
+     - 12.7 mV
+     - 16.9 mV
+     - up to 39.3 mV
    * - 0.8 Vpp sine at the output
-     - typ, out_cm_mv
-     - 11.6 mV
-     - -4.1 mV
-     - 10.1 mV
+     - thd, out_cm_mv
+     - 14.6 mV
+     - -9.1 mV
+     - 11.3 mV
+     -
 
-The figures are the output common mode less vmid on the extracted core. The ac_ol figures come from `signoff sim signoff/umbra_drive.toml ac_ol --samples 0` and the typ figures from `signoff sim signoff/umbra_drive.toml wake typ --samples 0`. The cm figures come from `signoff sim signoff/umbra_crossings.toml cm --corner tt --samples 0 --at vdd=1.8 --at temp=27` at tt, and at slow and fast from the points ss at 1.62 V and -40 C and ff at 1.98 V and 85 C of `signoff sim signoff/umbra_crossings.toml cm --corner tt,ss,ff --samples 0`, whose ss and ff corners take the resistors and capacitors of slow and fast.
+The figures are the output common mode less vmid on the extracted core, from ``signoff sim signoff/umbra_crossings.toml quiet cm thd --samples 0`` at commit 864d646, over the grid and at tt at 1.8 V and 27 C, with slow and fast as above. With no input the output common mode stays within 7 mV of vmid at every point of the grid. Where the header regulates, both stages run at their trip point, which is vmid. Where it is fully on, both stages trip below vmid, and stage 2 moves its output back by as much as stage 1 moved its own, because the two trip at one level.
 
-With no input the output common mode stays within 3 mV of vmid at every corner. Where the header regulates, both stages run at their trip point, which is vmid. At slow both stages trip 43 mV low, and stage 2 moves its output back by as much as stage 1 moved its own, because the two trip at one level. The mismatch draws of ac_ol (`signoff sim signoff/umbra_drive.toml ac_ol`) spread the no-input figure by a sigma of 1.6 mV at tt, 1.9 mV at slow and 1.6 mV at fast (30 draws a corner).
-
-The signal moves the common mode because the stage-2 diode and cross inverters see the whole output swing away from their own trip point, where the transconductances of their nfet and pfet differ. With the 100 mV input the shift is 23.9 mV at tt, -2.1 mV at slow and 12.6 mV at fast. The shift would be least with stage-2 loads of equal nfet and pfet transconductance factors, near a ratio of 3.6, but the loads keep the ratio of 6.6 of their signal inverter so that both stages trip together. The tt and fast figures exceed the 15 mV of the out_cm_signal row of signoff/umbra_crossings.toml, and doc/design_notes.rst records the sizings tried.
+The signal moves the common mode because the stage-2 diode and cross inverters see the whole output swing away from their own trip point, where the transconductances of their nfet and pfet differ. The shift with the 100 mV input reaches 39.3 mV at sf, -40 C and 1.62 V, against the 15 mV of the out_cm_signal row of signoff/umbra_crossings.toml, which stands unmet with its attempts in doc/attempts.
 
 Neutralization on the extraction
 --------------------------------
 
-Cx1 and Cx2 were swept on the extracted core at the three corners (doc/cx_sweep.rst, written by ``make cx-sweep``), on an earlier sizing that ran the inverters from vdda and had no replica. The sweep has not been repeated on the present sizing. The wiring already couples each stage input to both of its outputs by more than the drawn capacitors, and Cd1 sets the dominant pole, so neither capacitor does much. Cx1 from 1.0 to 6.0 um a side lowers the phase margin from 50.9 to 49.4 degrees at tt and from 54.9 to 53.4 degrees at fast, because it adds to the capacitance of the stage-1 inputs more than it cancels. Cx2 from 1.2 to 4.0 um a side raises the bandwidth at slow from 10.7 to 10.9 MHz and the peaking at fast from 1.0 to 1.1 dB. Cx1 stays at 1.2 um a side and Cx2 at 2.6 um.
+Cx1 and Cx2 were swept on the extracted core at the three corners (doc/cx_sweep.rst, written by ``make cx-sweep``) on an earlier sizing that ran the inverters from vdda and had no replica. The sweep has not been repeated on the cascoded core. Then the wiring already coupled each stage input to both of its outputs by more than the drawn capacitors, and Cd1 set the dominant pole, so neither capacitor did much. Cx1 from 1.0 to 6.0 um a side lowered the phase margin by 1.5 degrees, because it adds to the capacitance of the stage-1 inputs more than it cancels, and Cx2 from 1.2 to 4.0 um a side raised the bandwidth at slow by 0.2 MHz. In the cascoded core the signal nfet's drain is the cascode node, so Cx1 faces the gate-drain capacitance of the signal pfet alone, and it was scaled with the stage-1 inverter rather than swept again.
 
 Layout
 ------
