@@ -1,7 +1,7 @@
 umbra_trip
 ==========
 
-umbra_trip holds the core at its trip point. The core's inverters run from a local rail, vcore, which a PMOS header takes from vdda. A replica of one stage-1 half, drawn among the core's devices with every input tied to its output, gives vm, the trip point of the core's inverters at the present vcore. The error amplifier compares vm with vmid and drives the header's gate, so that vm equals vmid wherever the header can lower vcore. Where vm lies below vmid even at full vdda (the cold corners and sf), the amplifier runs to its low rail and the header is fully on. The regulator can only lower vcore, never raise it above vdda.
+umbra_trip holds the core at its trip point. The core's inverters run from a local rail, vcore, which a PMOS header takes from vdda. A replica of one stage-1 half, cascoded like the stage and drawn among the core's devices with every input tied to its output, gives vm, the trip point of the core's inverters at the present vcore. The error amplifier compares vm with vmid and drives the header's gate, so that vm equals vmid wherever the header can lower vcore. Where vm lies below vmid even at full vdda (the cold corners and sf), the amplifier runs to its low rail and the header is fully on. The regulator can only lower vcore, never raise it above vdda.
 
 The replica belongs to umbra_core (doc/umbra_core.rst), so that its fingers sit among the core's and share their model bins. This leaf holds the header, the error amplifier, its bias and the gate's compensation.
 
@@ -56,9 +56,9 @@ Devices
      - 1.25 pF from the header's gate to vdda
    * - Mpair_vm, Mpair_ref
      - nfet_01v8_lvt
-     - 4 / 1
+     - 8 / 2
      - 1 x 2
-     - Input pair, vm and vmid
+     - Input pair, vm and vmid, its area set by the trip error over mismatch
    * - Mload_vm, Mload_ref
      - pfet_01v8_lvt
      - 4 / 2
@@ -84,11 +84,11 @@ Devices
      - 2 / 2
      - 1
      - Diode of the tail mirror
-   * - Rbias
-     - res_xhigh_po_0p35
-     - 0.35 / 28
-     - 1
-     - Bias resistor from vdda, about 230 kohm
+   * - Rbias1 to Rbias5
+     - res_high_po_0p35
+     - 0.35 / 40
+     - 1 each, in series
+     - Bias resistor from vdda, about 190 kohm
    * - Mbias_sw
      - pfet_01v8
      - 1 / 0.5
@@ -119,7 +119,7 @@ The amplifier is a symmetrical OTA. An nfet pair takes vm and vmid, because a pf
 
 The pfet loads are lvt at L = 2 um. At standard threshold they needed 1.2 V of gate drive at -40 C, which left the pair in triode. The length halves the error that the amplifier's finite gain leaves at vm when the gate sits away from its balance point (3.2 to 1.7 mV at ff and -40 C, where the gate is at 0.44 V).
 
-The bias is a resistor from vdda into an nfet diode, about 3 uA at typical, and the tail takes twice that. The whole leaf draws 20 to 31 uA over the grid, within its budget of 50 uA.
+The bias is a resistor from vdda into an nfet diode, about 3.3 uA at typical, and the tail takes twice that. The resistor is five res_high_po units, because ngspice's model of res_xhigh_po, which it was first, let the operating point put the bias node at tens of volts (doc/design_notes.rst). The input pair is 16 / 2 um in all, four times the area of its first sizing, because the trip error over mismatch is the pair's offset, and it reached 9.2 mV of its 10 mV with the cascoded replica at ff and -40 C. The whole leaf draws 20 to 31 uA over the grid, within its budget of 50 uA.
 
 Header and compensation
 -----------------------
