@@ -135,3 +135,46 @@ Run over the kit's five process corners at both ends of supply and temperature, 
      - stretch row
      - The current that the header saves at hot corners goes back into the stage-1 signal inverter, or the stretch row is recorded as missed.
      - The stretch row is missed: noise 21.3 nV/rtHz at fast (``signoff sim signoff/umbra_drive.toml noise --corner tt,slow,fast --samples 0``, 19.8 at tt and 19.5 at slow). The wider stage-1 inverter has not been tried, and the miss stands in signoff/pending.
+
+
+Review of the revision for headroom and loop gain
+-------------------------------------------------
+
+Over the grid the design of the first revision met every binding row, but at fs and 85 C, where the regulator takes vcore to 1.10 V, its distortion at 0.8 Vpp was -39.4 dBc and its noise 23.2 nV/rtHz. The plan was revised for loop gain at the hot corners: a cascoded first stage, a more linear stage 2, body bias only where it serves, and the feedback network at a lower impedance. A fifth reading, of that revision against the specification and the core as built, by hand calculation and with nothing simulated, found five cases, each accepted and the plan changed. The runs named below are ``signoff sim`` of the named benches with the core extracted and the other blocks from their schematics, at commit 864d646, unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - More stage-1 gain leaves less differential conductance, while the cascode leaves the loads' mismatch as it was. With 90 % of the output conductance removed the nominal margin falls to about 1.3 sigma, and the worst of 30 draws at ss and sf, -40 C latches.
+     - blocks latch_margin
+     - The stage-1 load pairs are scaled in W and L by 2 (four times the area), not by the 3 to 4.6 of the plan, because L = 4 um loads moved their trip points away from stage 2's by 35 to 53 mV over the corners and no stage-2 sizing centred the output common mode (doc/design_notes.rst). The replica copies them. Stage 2's loads stay at L = 1 um, where longer loads would take the phase margin.
+     - latch over 30 draws at ss and sf, -40 C, at both supplies: stage-1 differential conductance 12.9 to 23.4 uS at ss and 16.2 to 25.0 uS at sf, 17.3 uS nominal at ss (``latch --corner ss,sf --at temp=-40 --at vdd=1.62,1.98 --samples 30``). The row latch_margin over the grid and over 30 draws at tt, slow and fast in the sign-off runs.
+   * - DR20
+     - The revision's loop-gain figures did not add up: with stage 1 at +13 dB the loop gain at 100 kHz is about 88, not 150, and 72 at the worst draw with the lower-impedance network.
+     - blocks the loop-gain, gain and THD budgets
+     - stb prints the loop gain at 100 kHz and the return difference at 300 kHz. The budget of 70 and 40 at every point is not met at the hot points and at ss and -40 C, and is recorded as missed.
+     - stb over the grid: loop gain at 100 kHz 42.2 (fs, 85 C, 1.62 V) to 81.0, return difference at 300 kHz 27.6 (ss, -40 C, 1.62 V) to 58.2. At tt, 27 C and 1.8 V they are 70.5 and 45.6. Stage-1 gain 27.6 to 32.4 dB over the grid against the 35.5 dB of the plan, because the signal pfet is not cascoded (doc/umbra_core.rst).
+   * - DR21
+     - The third harmonic sees the loop gain at 300 kHz, which the DC gain barely raises, so the cascode alone takes THD at fs and 85 C only to about -45 dBc.
+     - stretch row thd
+     - The loop gain at 300 kHz is budgeted, Cd1 is set for the crossover that the phase margin allows, and the distortion is judged over the grid by the thd bench. The pfets' wells on vdda raise vcore where the header regulates, which gives the stage-2 pfets more headroom. No separate change to stage 2's linearity was found that kept both stages at one trip point.
+     - thd over the grid: -45.9 dBc at fs, 85 C, 1.62 V (-39.4 before), -49.9 dBc at ss, -40 C, 1.62 V, and -50.2 dBc or better at the other 17 points. The misses stand in signoff/pending.
+   * - DR22
+     - Body bias on some devices splits the trip points, and forward bias on all of them raises the current at tt by 1.45 to 1.65 times.
+     - blocks the output common mode or idd_active
+     - No forward bias. Every inverter pfet, in both stages, the replica and the bias column, has its n-well on vdda, so all of them take the same reverse bias, vdda less vcore, which is zero where the header is fully on and at most 0.22 V at fs and 85 C. The pfet cascode that the bias was to serve is not built.
+     - quiet over the grid: -5.6 to 6.5 mV nominally, -10.2 to 9.3 mV over 30 draws on the schematics (doc/design_notes.rst). cm_loop at most 0.21 over the grid. Active current 2.06 mA at tt (idd, ``signoff sim ... idd --corner tt``), and idd_active in the sign-off runs.
+   * - DR23
+     - A cascode bias set for fs and 85 C leaves each signal device about 0.2 V at slow, where it loses 9 to 12 % of its current and the bandwidth falls to 10.5 to 11.2 MHz.
+     - costs bw at ss, -40 C
+     - The cascode gate comes from a bias column on vm at a third of the stage's current density, so the signal nfet keeps its stack less 0.11 V at ss and -40 C. Where the column's pfet runs out of headroom at the hot corners, vbn rises towards vcore.
+     - ac_cl over the grid: 13.0 MHz at ss, -40 C, 1.62 V (11.9 MHz before), with 49.4 degrees of phase margin or more at every point (stb). The operating point of each device at tt, slow and fast in doc/umbra_core.rst.
+
+The reviewer also found the phase margin thin at sf and 85 C with a pfet cascode, and the start-up thin with the cascode bias lines. Without the pfet cascode the least margin lies at ff and -40 C, 49.4 degrees. trip_start reads at most 769 ns at ss, 85 C and 1.62 V against the clamped wait of 800 ns (trip_stb over the grid), 60 ns later than before the cascode. The plan's closed-loop gain of 3.9 to 4.1 over the grid cannot hold with the lower-impedance network: the 1 kohm source does not follow the poly resistors and is now a third of Rs + Rin, so the ideal ratio alone runs from 3.92 at fast to 4.21 at slow (doc/umbra_rnet.rst). The gain over the grid is 3.77 to 4.19, within the 3.7 to 4.3 of the gain row.
