@@ -23,15 +23,15 @@ Ports
 Network
 -------
 
-Each side has an input resistor Rin of 2 units and a feedback resistor Rf of 12.25 units, which is 12 units in series followed by four units in parallel. With the source resistance Rs, the ideal gain is Rf / (Rs + Rin) = 12.25 / 3 = 4.08, which the finite loop gain of the amplifier brings to 4.00 at tt.
+Each side has an input resistor Rin of 2 units and a feedback resistor Rf of 12 1/6 units, which is 12 units in series followed by six units in parallel. With the source resistance Rs, the ideal gain is Rf / (Rs + Rin) = 12.17 / 3 = 4.06, which the finite loop gain of the amplifier brings to 4.00 at tt.
 
 The core does not invert from in1p to outp, so Rf runs from outp to in1n and from outn to in1p. The input string from srcp lands on in1p, the node that outn feeds back to, and the one from srcn lands on in1n. outp then follows srcp. Note that swapping the two input strings keeps the feedback negative but inverts the macro, which then shows a gain of -4.
 
-The feedback strings also close the positive common-mode loop through both stages, with a feedback factor of (Rs + Rin) / (Rs + Rin + Rf) = 0.197.
+The feedback strings also close the positive common-mode loop through both stages, with a feedback factor of (Rs + Rin) / (Rs + Rin + Rf) = 0.198.
 
 The schematic carries estimated wire loads of 5 fF on in1p and on in1n.
 
-The network is kept low in impedance for noise. Referred to the differential source, its own noise is the square root of 8kT ((Rs + Rin) + (Rs + Rin)\ :sup:`2` / Rf), which is 11.1 nV/√Hz at 27 C. The former network, with Rin of 4 units and Rf of 20.5, gave 14.4 nV/√Hz. The price is load. Each output drives Rf and Rs + Rin in series to the virtual ground, 15.25 kohm against 25.5 kohm before, which takes 0.7 dB of stage-2 gain at tt and 1.0 dB at slow.
+The network is kept low in impedance for noise. Referred to the differential source, its own noise is the square root of 8kT ((Rs + Rin) + (Rs + Rin)\ :sup:`2` / Rf), which is 11.1 nV/√Hz at 27 C. The former network, with Rin of 4 units and Rf of 20.5, gave 14.4 nV/√Hz. The price is load. Each output drives Rf and Rs + Rin in series to the virtual ground, 15.17 kohm against 25.5 kohm before, which takes 0.7 dB of stage-2 gain at tt and 1.0 dB at slow.
 
 Centring the gain
 -----------------
@@ -43,14 +43,14 @@ A finite loop gain T lowers the closed-loop gain by a factor T / (1 + T). Becaus
 3. The missing fraction is f = 12 (4.00 / G\ :sub:`12` - 1) units, close to 12 / T.
 4. Add k units in parallel at the in1p and in1n ends of the strings, where 1 / k is the nearest to f of the whole-number reciprocals, and repeat the run to check the gain.
 
-With the present core, G\ :sub:`12` is 3.925 (gain_db 11.878), so f is 0.229 units. Four units in parallel give 4.006 (12.055 dB), and five give 3.990 (12.020 dB), so there are four. A core with more loop gain needs a smaller fraction. For a loop gain above about 120 at 10 kHz, f is under 0.1 unit, and leaving the fraction out costs less than 0.8 % of gain. One whole unit more or less in Rf moves the gain by 8 %, and one unit in Rin moves Rs + Rin by a third.
+With the uncascoded core, G\ :sub:`12` was 3.925 (gain_db 11.878), so f was 0.229 units, and four units in parallel gave 4.006 (12.055 dB). With the cascoded core and four units, ac_cl read 4.028 (12.105 dB), so G\ :sub:`12` is about 3.946 and f about 0.16 units. Six units in parallel give 4.002 (12.046 dB, ``signoff sim signoff/umbra_crossings.toml ac_cl --corner tt --at temp=27 --at vdd=1.8 --samples 0`` at commit 864d646), so there are six. A core with more loop gain needs a smaller fraction. For a loop gain above about 120 at 10 kHz, f is under 0.1 unit, and leaving the fraction out costs less than 0.8 % of gain. One whole unit more or less in Rf moves the gain by 8 %, and one unit in Rin moves Rs + Rin by a third.
 
-The gain moves over the corners because the 1 kohm source does not track the poly. The unit is 1102 ohm at slow (resistors high, -40 C) and 886 ohm at fast (resistors low, 85 C), so the ideal ratio 12.25 u / (1 + 2 u) (u the unit in kohm) is 4.21 at slow and 3.92 at fast. The source is a third of Rs + Rin here, against a fifth in the former network, whose ratio ran from 4.00 to 4.18, so the spread is wider. Even with an unlimited loop gain, the closed-loop gain at slow therefore lies above 4.1.
+The gain moves over the corners because the 1 kohm source does not track the poly. The unit is 1102 ohm at slow (resistors high, -40 C) and 886 ohm at fast (resistors low, 85 C), so the ideal ratio 12.17 u / (1 + 2 u) (u the unit in kohm) is 4.19 at slow and 3.89 at fast. The source is a third of Rs + Rin here, against a fifth in the former network, whose ratio ran from 4.00 to 4.18, so the spread is wider. Even with an unlimited loop gain, the closed-loop gain at slow therefore lies above 4.1.
 
 Results
 -------
 
-The figures below come from the extracted core (capacitance only) with the other blocks from their schematics. The network of this page is that of commit 22f72f1. The former network (Rin 4 units, Rf 20.5) was netlisted from its schematic at commit 6f44dcd in its place, and both ran with the benches of commit 22f72f1. Each bench ran without mismatch, at the three corners of the sign-off with
+The figures below compare the two networks on the uncascoded core, the core of commit 6f44dcd extracted (capacitance only), with the other blocks from their schematics. The network measured here is that of commit 22f72f1, with four units in parallel in each Rf, before the cascoded core and its centring. The present figures are in the datasheet. The former network (Rin 4 units, Rf 20.5) was netlisted from its schematic at commit 6f44dcd in its place, and both ran with the benches of commit 22f72f1. Each bench ran without mismatch, at the three corners of the sign-off with
 
 ``signoff sim signoff/umbra_drive.toml BENCH --corner tt,slow,fast --samples 0 -j 2``
 
