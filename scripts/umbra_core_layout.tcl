@@ -10,6 +10,7 @@ set trunk_pitch 1.0
 set island_gap 1.2
 set strip_break 0.69
 set plate_gap 3.0
+set plate_clearance 1.0
 
 # The kit generator draws the diffusion centre below the cell origin by the first offset,
 # and the gate pads between the other two beyond the gate side of the diffusion.
@@ -143,8 +144,8 @@ set row_groups {
     1n {{MN1A MN1B MN1RS MBS} {MN1DA MN1DB MN1RD} {MN1CA MN1CB MN1RC}}
     1p {{MP1A MP1B MP1RS MBP} {MP1DA MP1DB MP1RD} {MP1CA MP1CB MP1RC}}
 }
-# The stage-1 pfets at L 4 would make one row nearly twice as long as the others, so they
-# are folded into two rows back to back, each with half of every device.
+# The stage-1 pfets would make one row far longer than the others, so they are folded into
+# two rows back to back, each with half of every device.
 set folds {2p 1 2n 1 1n 1 1p 2}
 set stack_of {MN1A MN1KA MN1B MN1KB MN1RS MN1RK MBS MBK}
 set switch_row 1n.0
@@ -157,9 +158,10 @@ set switch_row 1n.0
 set gate_nets {1 {o1n o1p shield in1p vm in1n shield} 2 {shield o1p o1n shield outn outp}}
 set outputs {1 {o1p o1n} 2 {outp outn}}
 set exchanged {in1p in1n in1n in1p o1p o1n o1n o1p outp outn outn outp}
-# drain and source channels, outward to inward, with the internal nets of the stacks and the
-# bias column nearest the row
-set drain_nets {1 {o1p vm o1n} 2 {outn outp}}
+# Drain and source channels, outward to inward, with the internal nets of the stacks and the
+# bias column nearest the row. Successive rows take the orders of their stage in turn. Stage 1
+# exchanges its outputs from row to row, because the stubs of the outer one cross vm.
+set drain_nets {1 {{o1p vm o1n} {o1n vm o1p}} 2 {{outn outp}}}
 set inner_nets {vbn xb x1r x1p x1n}
 set supply {n vssa p vcore}
 set tap_net {n vss p vdda}
@@ -322,8 +324,10 @@ foreach row $rows {
     # The outputs lie between two source buses, so that both see the supplies alike and the
     # drain channels of the two stages, which face each other across the substrate tap, are
     # shielded from one another.
+    set position [incr rows_of_stage($stage)]
+    set orders [dict get $drain_nets $stage]
     set sd [list $source]
-    foreach net [dict get $drain_nets $stage] {
+    foreach net [lindex $orders [expr {($position - 1) % [llength $orders]}]] {
         if {$net in $strip_nets} {
             lappend sd $net
         }
@@ -337,7 +341,7 @@ foreach row $rows {
     set sd_nets($row) $sd
 
     set channel [lmap net [dict get $gate_nets $stage] {expr {$net eq "shield" ? $source : $net}}]
-    if {[incr rows_of_stage($stage)] % 2 == 0} {
+    if {$position % 2 == 0} {
         set channel [lmap net $channel {expr {[dict exists $exchanged $net] ? [dict get $exchanged $net] : $net}}]
     }
     # clamp sits between two vm buses, which keep it off the inputs
@@ -345,10 +349,15 @@ foreach row $rows {
         set middle [lsearch $channel vm]
         set channel [lreplace $channel $middle $middle vm clamp vm]
     }
-    # any other gate net goes between the two outputs, which it then couples to alike
+    # Any other gate net (vbn of the cascodes) goes on the row side of the outputs behind a
+    # source shield. The stubs of both outputs then cross it alike and neither output runs
+    # beside it, where the inner one would take more of it than the outer.
     set extra [lmap net $gates {expr {$net in $channel ? [continue] : $net}}]
-    set at [tcl::mathfunc::min {*}[lmap net [dict get $outputs $stage] {lsearch $channel $net}]]
-    set gate_list($row) [linsert $channel [expr {$at + 1}] {*}$extra]
+    if {$extra ne ""} {
+        set at [tcl::mathfunc::min {*}[lmap net [dict get $outputs $stage] {lsearch $channel $net}]]
+        set channel [linsert $channel $at {*}$extra $source]
+    }
+    set gate_list($row) $channel
 }
 
 # one transistor row, edge being the gate side of its diffusion
@@ -556,6 +565,26 @@ set well_low [tcl::mathfunc::min {*}[lmap row [array names edge_of 1p.*] {
 set well_high [expr {[lindex $taps end 1] + 0.8}]
 rect nwell [expr {-$widest - 0.6}] $well_low [expr {$widest + 0.6}] $well_high
 
+# Nearest distance from the edges of a Cd1 half's bottom plate, which reaches 0.2 um beyond
+# its top plate, to a bus of either other pair.
+proc clearance {y name} {
+    global capacitor channels exchanged bus_width
+    lassign $capacitor($name) w l top bottom
+    set own [list $bottom [dict get $exchanged $bottom]]
+    set nearest 1e9
+    foreach entry $channels {
+        foreach {net bus} [lindex $entry 0] {
+            if {![dict exists $exchanged $net] || $net in $own} {
+                continue
+            }
+            foreach edge [list [expr {$y - $l / 2.0 - 0.2}] [expr {$y + $l / 2.0 + 0.2}]] {
+                set nearest [expr {min($nearest, abs($bus - $edge) - $bus_width / 2.0)}]
+            }
+        }
+    }
+    return $nearest
+}
+
 # Cd1 halves, mirrored about the axis
 # The generator clamps a MIM side to 2 to 30 um, so each call sets those limits to the
 # table's size. The kit's rules allow both (capm.1 is 1 um, with no maximum).
@@ -570,8 +599,26 @@ set plate_y [expr {max($l / 2.0 + 0.5, min($stack_top / 2.0, $stack_top - $l / 2
 # the substrate tap beside them, which its straps run over.
 set contacts [lmap name {CD1A CD1B} {dict get $sd_y [lindex $capacitor($name) 3]}]
 lappend contacts [lindex [lsearch -inline -index 0 $taps n] 1]
-set plate_y [expr {max($plate_y, [tcl::mathfunc::max {*}$contacts] - $l / 2.0 + 1.0)}]
-set plate_y [expr {min($plate_y, [tcl::mathfunc::min {*}$contacts] + $l / 2.0 - 1.0)}]
+set lowest [expr {max($l / 2.0 + 0.5, [tcl::mathfunc::max {*}$contacts] - $l / 2.0 + 1.0)}]
+set highest [expr {[tcl::mathfunc::min {*}$contacts] + $l / 2.0 - 1.0}]
+set plate_y [expr {min(max($plate_y, $lowest), $highest)}]
+
+# The plates then move to the nearest position where neither edge lies within
+# plate_clearance of an input or output bus. An edge between the two buses of a pair
+# would couple both halves of Cd1 to one side of that pair only.
+set start $plate_y
+set plate_y ""
+for {set step 0} {$plate_y eq "" && $step * 0.05 <= $highest - $lowest} {incr step} {
+    foreach y [list [expr {$start + $step * 0.05}] [expr {$start - $step * 0.05}]] {
+        if {$y >= $lowest && $y <= $highest && [clearance $y CD1A] >= $plate_clearance} {
+            set plate_y $y
+            break
+        }
+    }
+}
+if {$plate_y eq ""} {
+    error "no position of Cd1 keeps its edges $plate_clearance um from the input and output buses"
+}
 set plate_x [expr {$plate_gap / 2.0 + $reach}]
 place $cd_cell CD1A [expr {-$plate_x}] $plate_y
 place $cd_cell CD1B $plate_x $plate_y h
