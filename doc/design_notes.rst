@@ -370,3 +370,10 @@ Rail fit without a stable pole pair on the cascoded core
 On the cascoded core, with every pfet n-well on vdda, the larger Cd1 and the regulator's bias on res_high_po, the model bench stopped at slow with "the fitted poles are not a stable pair (a1 0.317, a2 -0.00088)", and at tt its fit of vdda over vdd missed the data by 14.6 % (``signoff sim signoff/umbra_drive.toml model --schematic --corner tt,slow,fast -j 2``). The LDO's transfer no longer peaks near 6 MHz. It rises from a zero between 100 and 160 kHz towards about 0.2 V/V, and its poles lie near or above the top of the 3 MHz window. At slow a second pole and a second zero lie close together near 10 MHz, so the fit of one zero and a pair put one pole in the right half-plane. At tt a second zero near 1.3 MHz lies inside the window. A copy of the model_ac deck with the supply swept to 1 GHz, fitted with one zero and a pair over windows from 10 kHz up to 1.5, 2, 3, 5 and 10 MHz, missed by at least 3.5 %, against 0.1 to 1 % for two zeros and a pair up to 1.5 to 3 MHz. The rail fit had no bound on its error, so the 14.6 % at tt had passed unnoticed.
 
 The fit now tries one zero and one pole, one zero and a pair, then two zeros and a pair, and keeps the first that is stable, has real zeros and follows every point within 2 %. The model's rail transfer has a second zero (ldo_zero2_hz), and a pole or zero that the data do not need is cancelled or placed 1000 times above the window. The same run now keeps two zeros and a pair at tt (0.99 %), one zero and one pole at slow (0.34 %) and one zero and a pair at fast (0.84 %), and the model's bandwidth lies within 0.4 % of the transistors' at the three corners.
+
+Unequal couplings on the stage-1 loads at L 2
+---------------------------------------------
+
+The drawing of commit 864d646, with the stage-1 loads at L 2 and Cd1 at 51 um a side, passed DRC and LVS, but its extraction no longer balanced the two sides (`signoff run signoff/umbra_core.toml -v -j 2`, couplings read from its netlist). The stage 2 inputs coupled 32.80 and 30.86 fF to their own outputs and 16.19 and 14.41 fF to the opposite ones, because the lower edge of the larger Cd1 lay over the outp bus of the stage 2 nfet gate channel and left the outn bus beside it uncovered. vbn coupled 37.79 fF to o1n against 36.72 fF to o1p, and vm 71.45 fF to o1n against 72.41 fF to o1p.
+
+The halves of Cd1 now move from the centre of the stack to the nearest position where neither edge lies within 1 um of an input or output bus. That moved them 0.85 um up and brought the stage 2 differences to 0.09 and 0.12 fF. A rule that also kept Cx1 and Cx2 clear of those buses moved them 5.8 um down, over both stage 2 gate channels, and left 0.18 and 0.35 fF, so it covers Cd1 alone. The stage 1 drain channels now exchange their outputs from row to row, because the stubs of the outer output cross vm, and the vm difference fell to 0.39 fF. vbn ran between the outputs in the stage 1 nfet gate channel, where the output nearest the row took 1.1 fF more of it, and exchanging that channel's outputs only moved the difference to the other output (1.2 fF). With vbn beside one output only, that output took 10.4 fF more of it (9.3 fF with vbn beside the other). vbn now runs nearest the row with a vssa shield between it and the outputs, which leaves 26.95 and 27.01 fF to o1n and o1p and costs one bus pitch (22879 to 23107 um2). The intermediate figures come from `make layout` and `signoff run signoff/umbra_core.toml --only drc,lvs,pex -j 2` on each version of the script.

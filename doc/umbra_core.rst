@@ -213,7 +213,7 @@ Layout
 
 .. image:: umbra_core_layout.png
 
-The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length, finger count and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 253.3 by 103.5 um (26205 um2, `signoff run signoff/umbra_core.toml -v -j 2`). Before stage 1 was cascoded it measured 249.9 by 60.0 um (14989 um2). The stage-1 loads at L = 4 um account for most of the growth. In one row the stage-1 pfets would make the core 466.2 by 81.8 um (`make layout` with their fold count set to 1 in the script), so they are folded into two rows, each with half the units of every device. The two folds (235.7 and 233.1 um) are as long as the stage-2 pfet row (235.3 um), which sets the width with the trunks.
+The layout is drawn in Magic by scripts/umbra_core_layout.tcl (`make layout`), which reads every width, length, finger count and capacitor size from the device table and writes build/layout/umbra_core.mag and umbra_core.gds. Transistors and MIM capacitors are the kit's own generated cells. The core measures 252.9 by 91.4 um (23107 um2, `signoff run signoff/umbra_core.toml -v -j 2`, the run of the Checks table). Before stage 1 was cascoded it measured 249.9 by 60.0 um (14989 um2). In one row the stage-1 pfets would make the core 392.3 by 74.9 um (29374 um2, `make layout` with their fold count set to 1 in the script), so they are folded into two rows, each with half the units of every device. The stage-2 pfet row (235.3 um) sets the width with the trunks. The two folds measure 193.5 um each, the stage-1 nfet row 137.1 um (140.9 um with MSH) and the stage-2 nfet row 132.1 um.
 
 The transistor rows run across the middle, from the bottom: stage 2 pfets, stage 2 nfets, stage 1 nfets and the two folds of the stage 1 pfets. The stage 2 rows face each other across their gate channels, as do the stage 1 nfets and the first fold. The second fold lies back to back with the first. The drain and source channel of each row lies on its outer side. Wiring in the rows stays on metal 1 (strips and gate stubs) and metal 2 (buses). The halves of Cd1 cover the middle of the stack, Cx1 sits above them and Cx2 below. Every bus of a net with a trunk runs out to a vertical metal 3 trunk at the side of its net, and the capacitor plates reach the trunks on metal 4.
 
@@ -242,16 +242,16 @@ The ports are labelled on metal 3 at the top of their trunks, in the order of th
      - vssa, o1n, o1p, vssa, outp, outn
      - vssa, outn, outp, vssa
    * - Stage 1 nfets
-     - o1n, vbn, o1p, vssa, in1p, vm, clamp, vm, in1n, vssa
+     - vbn, vssa, o1n, o1p, vssa, in1p, vm, clamp, vm, in1n, vssa
      - vssa, o1p, vm, o1n, vssa, vbn, xb, x1r, x1p, x1n
    * - Stage 1 pfets, first fold
      - o1p, o1n, vcore, in1n, vm, in1p, vcore
-     - vcore, o1p, vm, o1n, vcore, vbn
+     - vcore, o1n, vm, o1p, vcore, vbn
    * - Stage 1 pfets, second fold
      - o1n, o1p, vcore, in1p, vm, in1n, vcore
      - vcore, o1p, vm, o1n, vcore, vbn
 
-Each gate channel holds its stage's inputs between two shield buses on the row's source net, with both outputs on one side of them. The stubs of both inputs then cross both outputs, no output stub crosses an input, and each channel couples both inputs to both outputs alike. Successive rows of a stage read with p and n exchanged, which evens out the stubs that cross the middle of a channel. Stage 1 has its outputs nearest the row and stage 2 farthest from it, the two orders whose extractions gave the smallest differences (doc/design_notes.rst). vbn, the gate of the cascodes, runs between the two outputs in the stage 1 nfet channel, so that it couples to both alike and the stubs of both inputs cross it. clamp lies between two vm buses. Every drain channel holds its outputs between two source buses, so that both outputs see the supplies alike and the drain channels of the two stages are shielded from each other across the substrate tap. The internal nets of the cascodes and the bias column lie nearest the stage 1 nfets. The clamp, vm and vbn buses have a trunk on one side only, and each runs as far beyond the other side's trunks as well, because the inputs run beside them and would otherwise see more of them on one side. The buses of x1n, x1p, x1r and xb have no trunk and span their own stubs only, with x1p drawn as long as x1n.
+Each gate channel holds its stage's inputs between two shield buses on the row's source net, with both outputs on one side of them. The stubs of both inputs then cross both outputs, no output stub crosses an input, and each channel couples both inputs to both outputs alike. Successive rows of a stage read with p and n exchanged, which evens out the stubs that cross the middle of a channel. Stage 1 has its outputs nearest the row (behind vbn in the nfet channel) and stage 2 farthest from it, the two orders whose extractions gave the smallest differences (design notes, Unequal couplings in the first cascoded core). vbn, the gate of the cascodes, runs nearest the stage 1 nfets with a vssa shield between it and the outputs. The stubs of both outputs and both inputs cross it, and neither output runs beside it, because an output beside it takes more of it than the other (design notes, Unequal couplings on the stage-1 loads at L 2). clamp lies between two vm buses. Every drain channel holds its outputs between two source buses, so that both outputs see the supplies alike and the drain channels of the two stages are shielded from each other across the substrate tap. The stage 1 drain channels exchange o1p and o1n from row to row, because the stubs of the outer output cross the vm bus between them. The internal nets of the cascodes and the bias column lie nearest the stage 1 nfets. The clamp, vm and vbn buses have a trunk on one side only, and each runs as far beyond the other side's trunks as well, because the inputs run beside them and would otherwise see more of them on one side. The buses of x1n, x1p, x1r and xb have no trunk and span their own stubs only, with x1p drawn as long as x1n.
 
 Matching
 ~~~~~~~~
@@ -272,17 +272,17 @@ Each unit of a stage-1 signal nfet is drawn with its drain on the outer strips a
      - 24 x 5.87
      - 24 x 5.29
    * - Stage 2 nfets
-     - 16 x 2.52
-     - 16 x 1.32
-     - 16 x 1.20
+     - 16 x 2.90
+     - 16 x 1.52
+     - 16 x 1.38
    * - Stage 1 nfets
      - 4 x 2.80, each with 4 x 2.80 of cascode
-     - 4 x 5.76
-     - 4 x 5.64
+     - 8 x 1.44
+     - 8 x 1.41
    * - Stage 1 pfets, each fold
      - 12 x 2.58
-     - 8 x 7.80
-     - 8 x 7.64
+     - 12 x 2.60
+     - 12 x 2.55
 
 Entries are fingers times finger width (um) for each device of the pair. The stage 1 short MSH is drawn as two single fingers of 2.5 um, one beyond each end of the stage 1 nfet row.
 
@@ -301,12 +301,12 @@ The replica devices are drawn among the units of the device that each one copies
      - one stack on the axis
    * - MN1RD
      - MN1DA
-     - 2 x 5.76
-     - one unit at the left diode-cross boundary, 38.8 um from the axis
+     - 4 x 1.44
+     - one unit in the middle of each side of the diode group, 28.8 um from the axis
    * - MN1RC
      - MN1CA
-     - 2 x 5.64
-     - one unit at the right diode-cross boundary, 39.5 um from the axis
+     - 4 x 1.41
+     - one unit in the middle of each side of the cross group, 52.4 um from the axis
    * - MBS, MBK
      - MN1A, MN1KA
      - 4 x 2.80 each
@@ -314,33 +314,35 @@ The replica devices are drawn among the units of the device that each one copies
    * - MP1RS
      - MP1A
      - 12 x 2.58
-     - in each fold, one unit in the middle of each half of the signal group and one at the centre
+     - in each fold, one unit in the middle of each half of the signal group, 12.9 um from the axis, and one on the axis
    * - MBP
-     - a quarter of MP1A
-     - 6 x 2.58
-     - two units on either side of the centre unit of MP1RS in the first fold, one beside it in the second
+     - a third of MP1A
+     - 8 x 2.58
+     - in each fold, one unit on either side of the MP1RS unit on the axis, 2.6 um from it
    * - MP1RD
      - MP1DA
-     - 8 x 7.80
-     - in each fold, one unit in the middle of each side of the diode group
+     - 12 x 2.60
+     - in each fold, one unit in the middle of each side of the diode group, 38.7 um from the axis, and one at the left diode-cross boundary, 57.0 um from the axis
    * - MP1RC
      - MP1CA
-     - 8 x 7.64
-     - in each fold, one unit in the middle of each side of the cross group
+     - 12 x 2.55
+     - in each fold, one unit in the middle of each side of the cross group, 76.0 um from the axis, and one at the right diode-cross boundary, 57.7 um from the axis
 
-MN1RD lies 38.8 um left of the axis and MN1RC 39.5 um right of it, because the diffusion break lies outside MN1RD and inside MN1RC. Both have gate and drain on vm and source on vssa, so they act as one device of two units, mirrored to within 0.7 um. MBS has its gate on xb, which its outer strip carries at the diffusion break beside it, so its gate is tied to that strip at the edge of the row, as the dummies' gates are, and xb needs no gate bus.
+Each fold holds three units of MP1RD and three of MP1RC, so each has an odd unit at a diode-cross boundary. That of MP1RD lies 57.0 um left of the axis and that of MP1RC 57.7 um right of it, because the diffusion break lies outside MP1RD and inside MP1RC. Both have gate and drain on vm and source on vcore, so they act as one device of two units, mirrored to within 0.7 um. MBS has its gate on xb, which its outer strip carries at the diffusion break beside it, so its gate is tied to that strip at the edge of the row, as the dummies' gates are, and xb needs no gate bus.
 
 Capacitors and taps
 ~~~~~~~~~~~~~~~~~~~
 
-CD1A lies left of the axis and CD1B right of it, drawn mirrored, so that their bottom-plate contacts face each other at the axis. The plate swap is kept: CD1A has its top plate on o1p and its bottom plate on o1n, and CD1B the reverse. Each bottom plate drops by via 2 onto the stage 1 nfet drain bus of its net. Each top plate runs on metal 4 to the o1p or o1n trunk of its own side over the tap nearest the middle of the plate, at present the substrate tap between the stage 1 gate channels. A strap over a channel would couple its output to the buses under one side only. The plates are centred on the stack, and a plate too small to reach the stage 1 drain buses moves towards them and the substrate tap beside them. CX1A and CX2B sit on the left, CX1B and CX2A mirrored on the right. The MIM generator limits a side to 2 to 30 um, so the script sets its limits to the table's sizes, which the kit's rules allow.
+CD1A lies left of the axis and CD1B right of it, drawn mirrored, so that their bottom-plate contacts face each other at the axis. The plate swap is kept: CD1A has its top plate on o1p and its bottom plate on o1n, and CD1B the reverse. Each bottom plate drops by via 2 onto the stage 1 nfet drain bus of its net. Each top plate runs on metal 4 to the o1p or o1n trunk of its own side over the tap nearest the middle of the plate, at present the substrate tap between the stage 1 gate channels. A strap over a channel would couple its output to the buses under one side only. CX1A and CX2B sit on the left, CX1B and CX2A mirrored on the right. The MIM generator limits a side to 2 to 30 um, so the script sets its limits to the table's sizes, which the kit's rules allow.
+
+The halves of Cd1 start centred on the stack, and a plate too small to reach the stage 1 drain buses moves towards them and the substrate tap beside them. They then move to the nearest position, in steps of 0.05 um, where neither edge of their bottom plates (metal 3, 0.2 um beyond the top plate) lies within 1 um of an input or output bus. An edge that covers one bus of a pair and not the other couples both halves to one side of that pair only, which the stage 1 outputs escape because they are the plates' own nets. With the present table the plates lie 0.85 um above the centre of the stack. Their lower edge lies over the vssa shield between the outputs and the o1 buses of the stage 2 nfet gate channel, 1.03 um from the outp bus, and their upper edge over the o1n bus of the first fold's drain channel. The script stops with an error where no such position exists.
 
 The substrate taps tie to vss only, never to vssa, because two grounds that tap the substrate would be shorted. vssa reaches the nfets only through their sources. The n-well taps tie to vdda, the bulk of every pfet, and vcore reaches only the pfet sources.
 
 Checks
 ~~~~~~
 
-The figures are from `signoff run signoff/umbra_core.toml -v -j 2` (sign-off 1.6c) on the present device table, which ended SIGNOFF PASS. The couplings were read from the extracted netlist that it wrote (netlists/umbra_core.spice in its run folder, C only).
+The figures are from `make layout` and `signoff run signoff/umbra_core.toml -v -j 2` (sign-off 1.6c) at commit 1a62710, on the device table as committed (unchanged since commit 864d646), a run that ended SIGNOFF PASS. The couplings were read from the extracted netlist that it wrote (netlists/umbra_core.spice in its run folder, C only), as the sum of the wiring capacitors between each pair of nets.
 
 .. list-table::
    :header-rows: 1
@@ -352,11 +354,11 @@ The figures are from `signoff run signoff/umbra_core.toml -v -j 2` (sign-off 1.6
    * - LVS, Magic and netgen
      - match, 43 devices and 10 ports
    * - Area, umbra_core.area_um2
-     - 26205 um2
+     - 23107 um2
    * - Wiring capacitance, umbra_core.wiring_fF (C only)
-     - 4735 fF
+     - 4453 fF
    * - Open-loop gain, core_ol.ol_gain_db, 30 mismatch draws a corner
-     - 54.8 to 55.7 dB at tt, 55.2 to 57.4 dB at slow, 51.8 to 52.4 dB at fast
+     - 52.3 to 54.1 dB at tt, 53.0 to 57.4 dB at slow, 49.4 to 50.5 dB at fast
    * - Planted fault cd1_half_not_mirrored
      - caught by lvs
 
@@ -369,44 +371,58 @@ The core_ol bench loads each output with 1 pF and feeds vcore from an ideal beha
      - A side
      - B side
    * - Stage 1 input to own output (in1p to o1n, in1n to o1p)
-     - 15.32
-     - 14.96
+     - 15.30
+     - 15.13
    * - Stage 1 input to opposite output (in1p to o1p, in1n to o1n)
-     - 12.35
-     - 12.48
+     - 12.68
+     - 12.55
    * - Stage 2 input to own output (o1n to outp, o1p to outn)
-     - 25.72
-     - 25.83
+     - 30.02
+     - 29.93
    * - Stage 2 input to opposite output (o1p to outp, o1n to outn)
-     - 9.44
-     - 9.69
+     - 13.69
+     - 13.81
    * - Stage 1 input to vm
-     - 45.02
-     - 45.65
+     - 42.42
+     - 42.85
    * - Stage 1 input to vbn
-     - 0.82
-     - 0.89
+     - 1.41
+     - 1.46
    * - Stage 1 input to clamp
      - 0.21
      - 0.21
    * - Stage 1 input to vdda
-     - 18.99
-     - 18.74
+     - 18.47
+     - 18.25
    * - Stage 1 input to vss
-     - 16.96
-     - 18.09
+     - 15.76
+     - 16.95
    * - vbn to stage 1 output (o1n, o1p)
-     - 33.93
-     - 33.53
+     - 26.95
+     - 27.01
+   * - vm to stage 1 output (o1n, o1p)
+     - 72.03
+     - 72.22
    * - Cascode node to its own output (x1n to o1n, x1p to o1p)
-     - 4.50
-     - 3.82
+     - 3.41
+     - 2.98
+   * - Cascode node to the other output (x1n to o1p, x1p to o1n)
+     - 2.11
+     - 1.44
    * - Cascode node, all wiring (x1n, x1p)
-     - 16.57
-     - 15.31
+     - 14.03
+     - 12.73
+   * - Stage 1 output, all wiring (o1n, o1p)
+     - 1150.50
+     - 1153.08
+   * - Output, all wiring (outp, outn)
+     - 336.41
+     - 345.29
 
-The largest wiring capacitance between two signal nets lies between o1n and o1p (541 fF), in parallel with the 9.3 pF of Cd1. The wiring couples each stage input to its own side's output with more than the drawn Cx1 (4.5 fF) and Cx2 (15.1 fF), as it did before, and the sweep of both capacitors (doc/cx_sweep.rst) shows that they hardly matter beside the wiring and Cd1. The input-to-output couplings of the two sides differ by at most 0.36 fF in stage 1 and 0.25 fF in stage 2, against 0.5 and 5.8 fF in the drawing before the cascode. vbn couples 0.8 and 0.9 fF to the inputs, whose stubs cross its bus. vm couples to both inputs within 0.6 fF. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do. The largest difference at the inputs is that of their couplings to vss (1.1 fF). In the stage 1 nfet gate channel in1n runs nearer the substrate tap than in1p, and the n-well tap on the other side of that tap lies nearer in1p in the first fold, which evens out the couplings to vdda instead. The wiring loads o1p with 14 fF more than o1n (1105.7 against 1091.5 fF in all, vssa and vdda mostly), against the 9.3 pF of Cd1.
+The largest wiring capacitance between two signal nets lies between o1n and o1p (593.5 fF), in parallel with the 10.4 pF of Cd1. The wiring couples each stage input to its own side's output with more than the drawn Cx1 (4.8 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (Neutralization capacitor sweep) shows that they hardly matter beside the wiring and Cd1. The input-to-output couplings of the two sides differ by at most 0.17 fF in stage 1 and 0.12 fF in stage 2. vbn couples 1.4 and 1.5 fF to the inputs, whose stubs cross its bus, and to the two stage 1 outputs within 0.06 fF. vm couples to both inputs within 0.43 fF and to both stage 1 outputs within 0.19 fF. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do.
+
+The largest difference at the inputs is that of their couplings to vss (1.2 fF). In the stage 1 nfet gate channel in1n runs nearer the substrate tap than in1p, and the n-well tap on the other side of that tap lies nearer in1p in the first fold, which evens out the couplings to vdda instead. x1n, whose stacks lie at the ends of the signal group and whose bus lies nearest the row, carries 1.3 fF more wiring than x1p, most of it to o1p, vssa, vbn and o1n. x1p takes 1.0 fF more of xb, whose strips in the bias column lie beside the x1p stacks. The wiring loads outn with 8.9 fF more than outp, against the 1 pF load of each. In the stage 2 pfet gate channel outn runs beside a vcore shield, and in the stage 2 nfet gate channel outp runs beside a vssa shield, so outn takes 14.8 fF more of vcore and outp 10.0 fF more of vssa. The stage 1 outputs differ by 2.6 fF, against the 10.4 pF of Cd1.
 
 Antenna and density rules were not run, and the extraction has no wire resistance.
 
-The core is 2.4 times as wide as it is high. The stage-1 pfet folds and the stage-2 pfet row set its width, and the stage-1 nfet row (143 um with MSH) and the stage-2 nfet row (132 um) leave room at their ends that no other device uses. The block that places the core must take its present outline.
+The core is 2.8 times as wide as it is high. The stage-2 pfet row sets its width, and the stage-1 pfet folds (193.5 um), the stage-1 nfet row (140.9 um with MSH) and the stage-2 nfet row (132.1 um) leave room at their ends that no other device uses. The block that places the core must take its present outline.
