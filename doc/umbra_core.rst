@@ -432,7 +432,7 @@ The core_ol bench loads each output with 1 pF and feeds vcore from an ideal beha
      - 336.41
      - 345.29
 
-The largest wiring capacitance between two signal nets lies between o1n and o1p (593.5 fF), in parallel with the 10.4 pF of Cd1. The wiring couples each stage input to its own side's output with more than the drawn Cx1 (4.8 fF) and Cx2 (15.1 fF), and the sweep of both capacitors (Neutralization capacitor sweep) shows that they hardly matter beside the wiring and Cd1. The input-to-output couplings of the two sides differ by at most 0.17 fF in stage 1 and 0.12 fF in stage 2. vbn couples 1.4 and 1.5 fF to the inputs, whose stubs cross its bus, and to the two stage 1 outputs within 0.06 fF. vm couples to both inputs within 0.43 fF and to both stage 1 outputs within 0.19 fF. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do.
+The largest wiring capacitance between two signal nets lies between o1n and o1p (593.5 fF), in parallel with the 10.4 pF of Cd1. The wiring couples each stage input to its own side's output with more than the drawn Cx1 (4.8 fF) and Cx2 (15.1 fF), and the sweep of both capacitors on an earlier sizing (Neutralization on the extraction) found that they hardly mattered beside the wiring and Cd1. The input-to-output couplings of the two sides differ by at most 0.17 fF in stage 1 and 0.12 fF in stage 2. vbn couples 1.4 and 1.5 fF to the inputs, whose stubs cross its bus, and to the two stage 1 outputs within 0.06 fF. vm couples to both inputs within 0.43 fF and to both stage 1 outputs within 0.19 fF. It is held by the trip-point regulator, so this adds to the capacitance of each input much as the shields do.
 
 The largest difference at the inputs is that of their couplings to vss (1.2 fF). In the stage 1 nfet gate channel in1n runs nearer the substrate tap than in1p, and the n-well tap on the other side of that tap lies nearer in1p in the first fold, which evens out the couplings to vdda instead. x1n, whose stacks lie at the ends of the signal group and whose bus lies nearest the row, carries 1.3 fF more wiring than x1p, most of it to o1p, vssa, vbn and o1n. x1p takes 1.0 fF more of xb, whose strips in the bias column lie beside the x1p stacks. The wiring loads outn with 8.9 fF more than outp, against the 1 pF load of each. In the stage 2 pfet gate channel outn runs beside a vcore shield, and in the stage 2 nfet gate channel outp runs beside a vssa shield, so outn takes 14.8 fF more of vcore and outp 10.0 fF more of vssa. The stage 1 outputs differ by 2.6 fF, against the 10.4 pF of Cd1.
 
