@@ -138,11 +138,23 @@ The benches simulated umbra_core from its layout, extracted by Magic with capaci
      - -40, 85
      - 1.62, 1.98
      - none
+   * - thd
+     - thd.thd_dbc
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
+   * - noise
+     - noise.noise_nv
+     - all
+     - -40, 85
+     - 1.62, 1.98
+     - none
 
 Results
 -------
 
-scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signoff run signoff/umbra_crossings.toml`` in .ci/run on a clean clone of commit 91abca4. That run ended SIGNOFF OPEN. A row's worst figure is the one nearest its limit, or furthest beyond it, over every point and draw, and the row holds where that figure is within the limit.
+scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signoff run -j 4 signoff/umbra_crossings.toml`` in the run of .ci/run on a clean clone of commit 2cabb58. That run ended SIGNOFF OPEN. A row's worst figure is the one nearest its limit, or furthest beyond it, over every point and draw, and the row holds where that figure is within the limit.
 
 .. list-table::
    :header-rows: 1
@@ -157,39 +169,39 @@ scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signof
      - Holds
    * - ol_gain
      - at least 40
-     - 41.68
+     - 46.85
      - dB
-     - fs (draw 8)
+     - fs (draw 9)
      - 85
      - 1.62
      - yes
    * - gain
      - at least 11.364, at most 12.669
-     - 12.34
+     - 11.54
      - dB
-     - ss
-     - 85
-     - 1.62
-     - yes
-   * - pm
-     - at least 45
-     - 51.45
-     - deg
-     - sf
-     - 85
-     - 1.62
-     - yes
-   * - cm_loop
-     - at most 1
-     - 0.2265
-     - V/V
-     - sf
+     - ff
      - -40
      - 1.98
      - yes
+   * - pm
+     - at least 45
+     - 49.38
+     - deg
+     - ff
+     - -40
+     - 1.98
+     - yes
+   * - cm_loop
+     - at most 1
+     - 0.2138
+     - V/V
+     - ff
+     - -40
+     - 1.62
+     - yes
    * - bw
      - at least 10
-     - 11.93
+     - 13
      - MHz
      - ss
      - -40
@@ -197,7 +209,7 @@ scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signof
      - yes
    * - latch_margin
      - at least 0
-     - 17.59
+     - 17.32
      - uS
      - ss
      - -40
@@ -213,7 +225,7 @@ scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signof
      - yes
    * - ldo_pm
      - at least 45
-     - 67.55
+     - 64.76
      - deg
      - ff
      - 85
@@ -221,39 +233,39 @@ scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signof
      - yes
    * - out_cm_quiet
      - at least -15, at most 15
-     - -13.07
+     - -11.08
      - mV
-     - fs (draw 25)
+     - sf (draw 15)
      - -40
      - 1.62
      - yes
    * - out_cm_signal
      - at most 15
-     - 38.2
+     - 39.3
      - mV
      - sf
-     - 85
-     - 1.98
+     - -40
+     - 1.62
      - no, recorded as out of reach
    * - trip_pm
      - at least 45
-     - 53.72
+     - 50
      - deg
-     - ff
+     - fs
      - 85
      - 1.98
      - yes
    * - trip_error
      - at least -10, at most 10
-     - 7.505
+     - -5.719
      - mV
-     - tt (draw 3)
+     - tt (draw 1)
      - 85
-     - 1.98
+     - 1.62
      - yes
    * - trip_drop
      - at most 5
-     - 1.92
+     - 2.341
      - mV
      - ss
      - -40
@@ -261,7 +273,7 @@ scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signof
      - yes
    * - trip_current
      - at most 50
-     - 31.39
+     - 30.22
      - uA
      - ff
      - 85
@@ -269,8 +281,24 @@ scripts/crossings_table.tcl wrote this page from the spec/values.csv of ``signof
      - yes
    * - trip_start
      - at most 800
-     - 708.6
+     - 769.7
      - ns
+     - ss
+     - 85
+     - 1.62
+     - yes
+   * - thd
+     - at most -50 (stretch)
+     - -45.87
+     - dBc
+     - fs
+     - 85
+     - 1.62
+     - no
+   * - noise
+     - at most 20 (stretch)
+     - 18.42
+     - nV/rtHz
      - ss
      - 85
      - 1.62
@@ -292,30 +320,30 @@ Open-loop differential DC gain, loaded, every process corner at both ends of sup
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 47.94
-     - 47.93
-     - 46.52
-     - 46.52
+     - 52.16
+     - 52.15
+     - 50.08
+     - 50.09
    * - ss
-     - 47.77
-     - 47.78
-     - 47.78
-     - 47.78
+     - 51.65
+     - 51.66
+     - 51.15
+     - 51.15
    * - ff
-     - 47.64
-     - 47.64
-     - 44.25
-     - 44.25
+     - 51.69
+     - 51.69
+     - 48.16
+     - 48.18
    * - sf
-     - 48.63
-     - 48.63
-     - 48.31
-     - 48.28
+     - 51.84
+     - 51.93
+     - 51.74
+     - 51.72
    * - fs
-     - 46.49
-     - 46.49
-     - 41.68
-     - 41.68
+     - 50.75
+     - 50.76
+     - 46.85
+     - 46.87
 
 Closed-loop gain at 10 kHz, the every-corner gain row's 3.7 to 4.3 V/V in dB.
 
@@ -328,30 +356,30 @@ Closed-loop gain at 10 kHz, the every-corner gain row's 3.7 to 4.3 V/V in dB.
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 12.08
-     - 12.08
-     - 12.12
-     - 12.12
+     - 12
+     - 12
+     - 12.1
+     - 12.1
    * - ss
-     - 12.29
-     - 12.29
-     - 12.34
-     - 12.34
+     - 12.33
+     - 12.33
+     - 12.44
+     - 12.44
    * - ff
-     - 11.8
-     - 11.8
-     - 11.8
-     - 11.8
+     - 11.54
+     - 11.54
+     - 11.63
+     - 11.63
    * - sf
-     - 12.09
-     - 12.09
-     - 12.15
-     - 12.15
+     - 12
+     - 12
+     - 12.12
+     - 12.12
    * - fs
-     - 12.06
-     - 12.06
-     - 11.97
-     - 11.97
+     - 11.98
+     - 11.98
+     - 12.04
+     - 12.04
 
 Differential loop-gain phase margin at a closed-loop gain of four.
 
@@ -364,30 +392,30 @@ Differential loop-gain phase margin at a closed-loop gain of four.
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 54.8
-     - 54.73
-     - 55.54
-     - 55.53
+     - 54.25
+     - 54.09
+     - 53.86
+     - 53.84
    * - ss
-     - 59.56
-     - 59.37
-     - 55.8
-     - 55.79
+     - 61.12
+     - 60.88
+     - 54.74
+     - 54.72
    * - ff
-     - 51.81
-     - 51.8
-     - 56.61
-     - 56.61
+     - 49.44
+     - 49.38
+     - 53.77
+     - 53.73
    * - sf
-     - 58.56
-     - 58.35
-     - 51.45
-     - 51.45
+     - 59.88
+     - 59.66
+     - 51.17
+     - 51.11
    * - fs
-     - 58.3
-     - 58.29
-     - 63.86
-     - 63.86
+     - 56.43
+     - 56.41
+     - 59.3
+     - 59.26
 
 Largest magnitude over frequency of the positive common-mode loop gain through the feedback resistors.
 
@@ -400,30 +428,30 @@ Largest magnitude over frequency of the positive common-mode loop gain through t
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 0.2032
-     - 0.2028
-     - 0.1858
-     - 0.1858
+     - 0.2021
+     - 0.2021
+     - 0.1956
+     - 0.1956
    * - ss
-     - 0.2234
-     - 0.2228
-     - 0.1877
-     - 0.1877
+     - 0.1907
+     - 0.1906
+     - 0.1897
+     - 0.1897
    * - ff
-     - 0.1987
-     - 0.1987
-     - 0.1841
-     - 0.1841
+     - 0.2138
+     - 0.2138
+     - 0.2017
+     - 0.2017
    * - sf
-     - 0.2249
-     - 0.2265
-     - 0.1889
-     - 0.1887
+     - 0.2013
+     - 0.2013
+     - 0.1946
+     - 0.1947
    * - fs
-     - 0.2043
-     - 0.2043
-     - 0.182
-     - 0.182
+     - 0.2021
+     - 0.2021
+     - 0.1925
+     - 0.1926
 
 Closed-loop -3 dB bandwidth, 1 kohm source, 1 pF MIM load per output.
 
@@ -436,30 +464,30 @@ Closed-loop -3 dB bandwidth, 1 kohm source, 1 pF MIM load per output.
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 20.39
-     - 20.6
-     - 18.98
-     - 18.99
+     - 23.08
+     - 23.36
+     - 22.76
+     - 22.8
    * - ss
-     - 11.93
-     - 12.1
-     - 15.72
-     - 15.74
+     - 13
+     - 13.21
+     - 18.8
+     - 18.83
    * - ff
-     - 28.21
-     - 28.24
-     - 22.33
-     - 22.34
+     - 33.78
+     - 33.91
+     - 27.06
+     - 27.11
    * - sf
-     - 16.54
-     - 16.7
-     - 22.12
-     - 22.27
+     - 17.49
+     - 17.68
+     - 24.59
+     - 24.78
    * - fs
-     - 15.8
-     - 15.81
-     - 13.92
-     - 13.93
+     - 20.21
+     - 20.24
+     - 18.18
+     - 18.22
 
 Smallest differential output conductance of either Nauta stage with its inputs held.
 
@@ -472,30 +500,30 @@ Smallest differential output conductance of either Nauta stage with its inputs h
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 28.12
-     - 28.46
-     - 35.61
-     - 35.65
+     - 27.5
+     - 27.93
+     - 37.14
+     - 37.17
    * - ss
-     - 17.59
-     - 17.8
-     - 27.66
-     - 27.69
+     - 17.32
+     - 17.6
+     - 30.27
+     - 30.31
    * - ff
-     - 38.5
-     - 38.54
-     - 49.19
-     - 49.24
+     - 39.43
+     - 39.65
+     - 48.33
+     - 48.3
    * - sf
-     - 22.13
-     - 22.27
-     - 34.07
-     - 34.39
+     - 20.31
+     - 20.47
+     - 33.57
+     - 33.93
    * - fs
-     - 25.03
-     - 25.05
-     - 45.21
-     - 45.26
+     - 27.95
+     - 27.97
+     - 41.89
+     - 41.86
 
 LDO dropout at the largest load current over the range.
 
@@ -545,29 +573,29 @@ LDO loop phase margin with the amplifier as its load.
      - 85 C, 1.98 V
    * - tt
      - 100.2
-     - 101.7
-     - 74.37
-     - 70.82
+     - 101.6
+     - 71.59
+     - 69.47
    * - ss
-     - 95.56
-     - 95.53
-     - 72.44
-     - 72.16
+     - 97.39
+     - 97.59
+     - 78.43
+     - 79.55
    * - ff
-     - 83.53
-     - 84.58
-     - 72.65
-     - 67.55
+     - 95.91
+     - 96.37
+     - 70.83
+     - 64.76
    * - sf
-     - 84.19
-     - 79.34
-     - 99.16
+     - 90.1
+     - 86.5
+     - 99.1
      - 100.6
    * - fs
-     - 73.53
-     - 71.96
-     - 74.15
-     - 70.01
+     - 69.81
+     - 67.24
+     - 72.27
+     - 66.35
 
 Output common mode less vmid with no input, every process corner at both ends of supply and temperature, with mismatch.
 
@@ -580,30 +608,30 @@ Output common mode less vmid with no input, every process corner at both ends of
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - -5.141
-     - -5.04
-     - 5.543
-     - 5.563
+     - 6.258
+     - 6.376
+     - 7.636
+     - 7.647
    * - ss
-     - -4.277
-     - -4.39
-     - 5.248
-     - 5.268
+     - -4.979
+     - -4.763
+     - 8.845
+     - 8.855
    * - ff
-     - 3.873
-     - 3.891
-     - 6.37
-     - 6.392
+     - 8.259
+     - 8.302
+     - 6.487
+     - 6.497
    * - sf
-     - 10.39
-     - 10.34
-     - 11.52
-     - 11.79
+     - -11.08
+     - -10.85
+     - 6.93
+     - 7.042
    * - fs
-     - -13.07
-     - -13.06
-     - -6.581
-     - -6.564
+     - 6.145
+     - 6.156
+     - 7.064
+     - 7.078
 
 Largest output common mode less vmid over a full-scale DC differential input of 100 mV.
 
@@ -616,30 +644,30 @@ Largest output common mode less vmid over a full-scale DC differential input of 
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 14.29
-     - 15.17
-     - 23.94
-     - 23.99
+     - 8.986
+     - 9.919
+     - 24.66
+     - 24.77
    * - ss
-     - 5.64
-     - 4.746
-     - 30.92
-     - 30.97
+     - 12.68
+     - 11.44
+     - 31.03
+     - 31.14
    * - ff
-     - 16.37
-     - 16.45
-     - 15.42
      - 15.47
+     - 15.82
+     - 16.8
+     - 16.94
    * - sf
-     - 24.69
-     - 22.89
-     - 37.67
-     - 38.2
+     - 39.3
+     - 37.41
+     - 28.45
+     - 28.9
    * - fs
-     - 9.809
-     - 9.802
-     - 5.38
-     - 5.324
+     - 7.445
+     - 7.556
+     - 9.189
+     - 9.299
 
 Phase margin of the trip-point regulator's loop by Tian probe where the header regulates; 180 where the amplifier sits at its low rail and the loop has no crossover.
 
@@ -654,28 +682,28 @@ Phase margin of the trip-point regulator's loop by Tian probe where the header r
    * - tt
      - 180
      - 180
-     - 59.19
-     - 56.64
+     - 58.28
+     - 55.88
    * - ss
      - 180
      - 180
-     - 61.56
-     - 60.15
+     - 67.85
+     - 67.08
    * - ff
-     - 75.54
-     - 73.89
-     - 56.95
-     - 53.72
+     - 121.5
+     - 99.94
+     - 54.31
+     - 50.48
    * - sf
      - 180
      - 180
      - 180
      - 180
    * - fs
-     - 59.31
-     - 57.89
-     - 58.2
-     - 55.98
+     - 53.66
+     - 51.98
+     - 52.43
+     - 50
 
 Replica trip point vm less vmid where the header regulates, less its value at full vdda where the header is fully on, with mismatch.
 
@@ -688,10 +716,10 @@ Replica trip point vm less vmid where the header regulates, less its value at fu
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - -1.938
-     - -2.579
-     - 7.479
-     - 7.505
+     - -2.139
+     - -2.19
+     - -5.719
+     - -5.688
 
 Header and footer drop together with the header fully on, at the slow corner and -40 C, where the closed-loop bandwidth is least.
 
@@ -702,8 +730,8 @@ Header and footer drop together with the header fully on, at the slow corner and
      - -40 C, 1.62 V
      - -40 C, 1.98 V
    * - ss
-     - 1.92
-     - 1.885
+     - 2.341
+     - 2.298
 
 Current of the trip-point regulator's bias and error amplifier.
 
@@ -716,30 +744,30 @@ Current of the trip-point regulator's bias and error amplifier.
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 23.56
-     - 23.7
-     - 26.59
-     - 26.72
+     - 24.65
+     - 24.79
+     - 26.37
+     - 26.51
    * - ss
-     - 19.69
-     - 19.8
-     - 22.88
-     - 22.97
+     - 21.55
+     - 21.66
+     - 23.53
+     - 23.63
    * - ff
-     - 28
-     - 28.18
-     - 31.2
-     - 31.39
+     - 28.44
+     - 28.61
+     - 30.04
+     - 30.22
    * - sf
-     - 24.03
-     - 24.19
-     - 27.8
-     - 27.96
+     - 25.1
+     - 25.28
+     - 27.47
+     - 27.62
    * - fs
-     - 22.22
-     - 22.32
-     - 25.36
-     - 25.49
+     - 23.58
+     - 23.69
+     - 25.3
+     - 25.43
 
 From ldo_en and core_en rising together to vm within 10 mV of its operating point for good, against the sequencer's clamped wait of 8 periods at 10 MHz.
 
@@ -752,33 +780,107 @@ From ldo_en and core_en rising together to vm within 10 mV of its operating poin
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 462.5
-     - 400.3
-     - 494.3
-     - 435.1
+     - 482.9
+     - 413.1
+     - 544.3
+     - 479.6
    * - ss
-     - 547.1
-     - 470.3
-     - 708.6
-     - 622.6
+     - 589.6
+     - 510.5
+     - 769.7
+     - 681.9
    * - ff
-     - 373.7
-     - 316.3
-     - 405.1
-     - 358.6
+     - 421.4
+     - 356.8
+     - 433.1
+     - 382.6
    * - sf
-     - 412.9
-     - 343.2
-     - 459.1
-     - 404.7
+     - 450.9
+     - 379.6
+     - 469.5
+     - 412.3
    * - fs
-     - 491.7
-     - 436.1
-     - 431.7
-     - 436.7
+     - 539.7
+     - 477.5
+     - 482.2
+     - 444.2
+
+THD from the second to the fifth harmonic at 0.8 Vpp differential output, 100 kHz, the analog part awake from its operating point.
+
+.. list-table:: thd (dBc)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - -58.67
+     - -58.93
+     - -56.02
+     - -56.08
+   * - ss
+     - -49.94
+     - -50.16
+     - -56.86
+     - -56.92
+   * - ff
+     - -65.79
+     - -65.92
+     - -53.94
+     - -54.02
+   * - sf
+     - -55.26
+     - -55.36
+     - -60.76
+     - -61.01
+   * - fs
+     - -55.67
+     - -55.71
+     - -45.87
+     - -45.93
+
+Input-referred noise at 1 MHz at the source, input resistors included, estimated from .noise, every process corner at both ends of supply and temperature.
+
+.. list-table:: noise (nV/rtHz)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 14.07
+     - 14.03
+     - 17.75
+     - 17.75
+   * - ss
+     - 15.86
+     - 15.82
+     - 18.42
+     - 18.41
+   * - ff
+     - 13
+     - 12.99
+     - 17.22
+     - 17.21
+   * - sf
+     - 15.49
+     - 15.45
+     - 17.87
+     - 17.82
+   * - fs
+     - 14.27
+     - 14.26
+     - 18.42
+     - 18.41
 
 Long benches at the skewed corners
 ----------------------------------
+
+These runs are of commit 3b046dc, on the core before stage 1 was cascoded. Its stage-1 signal nfets had no cascodes, its stage-1 loads ran at L = 1 um, its pfet n-wells were on vcore, Cd1 was 48 um a side, and each side of the network had Rin of 4 units and Rf of 20.5. They have not been repeated on the cascoded core, so their figures are not those of the present design. The thd and noise rows of the grid above give the present distortion and noise at every point.
 
 The long benches (wake, typ, psrr and noise) take too long for the whole grid, so they run at fs and sf alone, at supplies of 1.62 and 1.98 V and at -40 and 85 C, without mismatch. Without --schematic, signoff sim simulates a cell from its extracted layout where it has one, as signoff run does. The benches simulated umbra_core from its layout, extracted by Magic with capacitances only, and umbra_trip, umbra_rnet, umbra_pd and umbra_ldo from their schematics. scripts/crossings_table.tcl -long added this section from the run logs of ``signoff sim signoff/umbra_crossings.toml wake typ psrr noise --corner fs,sf --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 -j 6 --out build/signoff/umbra_long`` at commit 3b046dc. Each figure is judged against the row of signoff/umbra_drive.limits.toml that takes it, and rows held at the typical corner alone are left out. The sign-off draws mismatch for psrr (20 draws), and these runs draw none, so those figures are of a perfectly matched circuit.
 

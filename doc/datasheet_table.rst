@@ -1,4 +1,4 @@
-This table was written by scripts/datasheet_table.tcl from the figures of the run of .ci/run on a clean clone of commit 91abca4 (22 minutes 56 s on 8 cores), read from its spec/values.csv and spec/table.md. Min and max are the least and greatest figure over the corners and draws, with the place of each in parentheses. Typ is the figure at tt with no mismatch, or the mean of the draws at tt where the row has draws only. Where a bench simulated umbra_core from its layout (extracted with capacitance only), the netlist says so, and the other blocks of that bench are schematics. A row that the run left open says so in place of its figures, with the reason from signoff/pending.
+This table was written by scripts/datasheet_table.tcl from the figures of ``signoff run signoff/umbra_drive.toml`` in the run of .ci/run on a clean clone of commit 2cabb58, read from its spec/values.csv and spec/table.md. Min and max are the least and greatest figure over the corners and draws, with the place of each in parentheses. Typ is the figure at tt with no mismatch, or the mean of the draws at tt where the row has draws only. Where a bench simulated umbra_core from its layout (extracted with capacitance only), the netlist says so, and the other blocks of that bench are schematics. A row that the run left open says so in place of its figures, with the reason from signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,9 +15,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - Sign-off
    * - ol_gain
      - Open-loop differential DC gain, loaded, extracted core, every corner and mismatch
-     - 43.811 (fast, draw 19)
-     - 49.127 (mean)
-     - 56.232 (slow, draw 30)
+     - 47.498 (fast, draw 15)
+     - 51.668 (mean)
+     - 55.377 (slow, draw 14)
      - dB
      - at least 40
      - tt, slow, fast, 30 draws each
@@ -25,9 +25,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - pm
      - Differential loop-gain phase margin at a closed-loop gain of four, extracted core
-     - 54.267 (tt)
-     - 54.267
-     - 59.561 (slow)
+     - 52.564 (tt)
+     - 52.564
+     - 61.116 (slow)
      - deg
      - at least 45
      - tt, slow, fast
@@ -35,9 +35,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - bw
      - Closed-loop -3 dB bandwidth, 1 kohm source, 1 pF MIM load per output, extracted core
-     - 11.934 (slow)
-     - 20.451
-     - 22.343 (fast)
+     - 13.003 (slow)
+     - 24.609
+     - 27.106 (fast)
      - MHz
      - at least 10
      - tt, slow, fast
@@ -45,9 +45,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - cm_loop
      - Largest magnitude over frequency of the positive common-mode loop gain through the feedback resistors
-     - 0.18409 (fast)
-     - 0.1913
-     - 0.2234 (slow)
+     - 0.19067 (slow)
+     - 0.19985
+     - 0.2017 (fast)
      - V/V
      - at most 1
      - tt, slow, fast
@@ -55,9 +55,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - latch_margin
      - Smallest differential output conductance of either Nauta stage with its inputs held, every corner and mismatch
-     - 8.6372 (slow, draw 30)
-     - 32.552 (mean)
-     - 55.33 (fast, draw 19)
+     - 11.657 (slow, draw 14)
+     - 33.948 (mean)
+     - 52.214 (fast, draw 15)
      - uS
      - at least 0
      - tt, slow, fast, 30 draws each
@@ -65,9 +65,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - psrr
      - Input-referred rejection of a 1 MHz ripple on the 1.8 V pin while logic switches on it, with the LDO, every corner and mismatch
-     - 52.883 (slow, draw 3)
-     - 85.183 (mean)
-     - 116.96 (fast, draw 14)
+     - 58.004 (slow, draw 14)
+     - 76.647 (mean)
+     - 105.34 (fast, draw 2)
      - dB
      - at least 40
      - tt, slow, fast, 20 draws each
@@ -86,7 +86,7 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
    * - idd_active
      - Active current of the whole macro, typical
      - -
-     - 1.6942
+     - 2.067
      - -
      - mA
      - at most 2.5
@@ -95,9 +95,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - idd_sleep
      - Power-down current, I(vdd) plus the magnitudes of I(vmid) and I(vref), over whole periods of the running clock at the end of a sleep of at least 10 us
-     - 0.21309 (slow)
-     - 0.26685
-     - 0.54989 (fast)
+     - 0.21307 (slow)
+     - 0.27044
+     - 0.55138 (fast)
      - uA
      - at most 5
      - tt, slow, fast
@@ -115,9 +115,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - ldo_pm
      - LDO loop phase margin with the amplifier as its load
-     - 67.548 (fast)
-     - 75.595
-     - 95.555 (slow)
+     - 64.762 (fast)
+     - 85.658
+     - 97.393 (slow)
      - deg
      - at least 45
      - tt, slow, fast
@@ -126,7 +126,7 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
    * - gain_typ
      - Whole macro woken by its sequencer, 100 kHz differential sine through 1 kohm per side, typical
      - -
-     - 4.0205
+     - 3.9976
      - -
      - V/V
      - at least 3.9, at most 4.1
@@ -135,9 +135,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - gain
      - Whole macro woken by its sequencer, 100 kHz differential sine through 1 kohm per side, every corner
-     - 3.8581 (fast)
-     - 4.0205
-     - 4.0955 (slow)
+     - 3.8036 (fast)
+     - 3.9976
+     - 4.1214 (slow)
      - V/V
      - at least 3.7, at most 4.3
      - tt, slow, fast
@@ -145,9 +145,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - thd
      - THD at 0.8 Vpp differential output, 100 kHz, transistors
-     - -57.633 (tt)
-     - -57.633
-     - -47.975 (fast)
+     - -61.212 (tt)
+     - -61.212
+     - -49.941 (slow)
      - dBc
      - at most -50, stretch
      - tt, slow, fast
@@ -155,19 +155,19 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - missed on the schematic (stretch)
    * - noise
      - Input-referred noise at 1 MHz at the source, input resistors included, estimated from .noise
-     - 19.466 (slow)
-     - 19.837
-     - 21.309 (fast)
+     - 15.802 (tt)
+     - 15.802
+     - 17.211 (fast)
      - nV/rtHz
      - at most 20, stretch
      - tt, slow, fast
      - noise, umbra_core extracted
-     - missed on the schematic (stretch)
+     - met on the schematic (stretch)
    * - model_bw_error
      - Closed-loop bandwidth of the fitted real-number model against the transistors at the same corner
-     - 0.11958 (slow)
-     - 0.28077
-     - 0.28077 (tt)
+     - 0.10621 (slow)
+     - 0.30522
+     - 0.30522 (tt)
      - %
      - at most 15
      - tt, slow, fast
@@ -175,9 +175,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met on the schematic
    * - model_bw
      - The bandwidth row, on the fitted real-number model
-     - 11.948 (slow)
-     - 20.508
-     - 22.392 (fast)
+     - 13.017 (slow)
+     - 24.684
+     - 27.181 (fast)
      - MHz
      - at least 10
      - tt, slow, fast
@@ -235,9 +235,9 @@ This table was written by scripts/datasheet_table.tcl from the figures of the ru
      - met
    * - vmid_clamp_current
      - Peak current that vmid sources or sinks through the clamps in wake and power-down, every corner
-     - 0.52864 (slow)
-     - 0.56134
-     - 0.81321 (fast)
+     - 0.56371 (slow)
+     - 0.66034
+     - 0.93528 (fast)
      - mA
      - at most 1
      - tt, slow, fast

@@ -1,12 +1,12 @@
 # umbra_drive
 
-umbra_drive is a SKY130 hard macro that buffers a differential sensor signal into the sampling capacitors of an on-chip SAR ADC. It is a fully differential, inverter-based amplifier with a closed-loop gain of four: two Nauta transconductor stages with cross-coupled neutralization capacitors, res_high_po feedback and a MIM capacitor that sets the dominant pole. A capless LDO makes its 1.4 V rail from the shared 1.8 V supply, a PMOS header under a replica of the inverters lowers the core's own rail until their trip point equals the mid-rail level at every corner, power-down switches clamp both outputs to a mid-rail pin, and a SystemVerilog sequencer wakes it. Its headline figure is input-referred rejection of a 1 MHz ripple on the 1.8 V rail while logic switches on that rail.
+umbra_drive is a SKY130 hard macro that buffers a differential sensor signal into the sampling capacitors of an on-chip SAR ADC. It is a fully differential, inverter-based amplifier with a closed-loop gain of four: two Nauta transconductor stages with cross-coupled neutralization capacitors, res_high_po feedback and a MIM capacitor that sets the dominant pole. The signal nfets of the first stage are cascoded, and the n-wells of every pfet sit on the LDO's rail. A capless LDO makes its 1.4 V rail from the shared 1.8 V supply, a PMOS header under a replica of the inverters lowers the core's own rail until their trip point equals the mid-rail level at every corner, power-down switches clamp both outputs to a mid-rail pin, and a SystemVerilog sequencer wakes it. Its headline figure is input-referred rejection of a 1 MHz ripple on the 1.8 V rail while logic switches on that rail.
 
 ```
  vdd 1.8 V ───────┬─────────────────────────────────────────────── umbra_seq, logic on the rail
-                  │
-             ┌────┴──────┐ vdda 1.4 V ┌────────────┐ vcore ┌────────────────────┐
- vref ───────┤ umbra_ldo ├──────┬─────┤ umbra_trip ├───────┤ umbra_core         ├── outp ──── 1 pF
+                  │             ┌─── vdda 1.4 V, pfet n-wells ────────┐
+             ┌────┴──────┐      │     ┌────────────┐ vcore ┌──────────┴─────────┐
+ vref ───────┤ umbra_ldo ├──────┼─────┤ umbra_trip ├───────┤ umbra_core         ├── outp ──── 1 pF
              └────┬──────┘ sense┘     │ header,    │  vm   │ stage 1 ── stage 2 │
                   │ ldo_en    vmid ───┤ error amp  │<──────┤ replica   Cx1 Cd1  ├── outn ──── 1 pF
                   │                   └────────────┘       └───┬────────────┬───┘
@@ -20,59 +20,63 @@ umbra_drive is a SKY130 hard macro that buffers a differential sensor signal int
 
 ## Results
 
-Figures from the netlists at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). umbra_core is simulated from its layout, extracted with capacitance only. umbra_trip, umbra_rnet, umbra_pd and umbra_ldo stay schematic and the sequencer is simulated from its routed netlist, so signoff labels every analog row "met on the schematic". The figures are the values that `signoff run signoff/umbra_drive.toml` wrote to its `spec/values.csv`, in the run of `.ci/run` on a clean clone of commit 91abca4 (22 minutes 56 s on 8 cores). Rows with draws include the fixed-seed mismatch samples.
+Figures from the netlists at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). umbra_core is simulated from its layout, extracted with capacitance only. umbra_trip, umbra_rnet, umbra_pd and umbra_ldo stay schematic and the sequencer is simulated from its routed netlist, so signoff labels every analog row "met on the schematic". The figures are the values that `signoff run signoff/umbra_drive.toml` wrote to its `spec/values.csv`, in the run of `.ci/run` on a clean clone of commit 2cabb58. Rows with draws include the fixed-seed mismatch samples.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Closed-loop gain, 100 kHz, woken by the sequencer | 3.86 (fast) | 4.02 | 4.10 (slow) | V/V | 3.7 to 4.3, 3.9 to 4.1 at tt | typ |
-| Open-loop differential gain, 30 draws a corner | 43.8 (fast) | 49.2 | 56.2 (slow) | dB | at least 40 | ac_ol |
-| Loop-gain phase margin | 54.3 (tt) | 54.3 | 59.6 (slow) | deg | at least 45 | stb |
-| Common-mode loop gain, peak | 0.18 (fast) | 0.19 | 0.22 (slow) | V/V | at most 1 | stb |
-| Closed-loop bandwidth | 11.9 (slow) | 20.5 | 22.3 (fast) | MHz | at least 10 | ac_cl |
-| Latch margin, 30 draws a corner | 8.6 (slow) | 32.3 | 55.3 (fast) | uS | above 0 | latch |
-| Supply rejection at 1 MHz, 20 draws a corner | 52.9 (slow) | | 117.0 (fast) | dB | at least 40 | psrr |
-| Wake from en to ready and 0.5 % | 1.2955 (fast) | 1.2965 | 1.2965 (slow) | us | at most 2 | wake |
-| Active current | 0.96 (slow) | 1.69 | 2.02 (fast) | mA | at most 2.5 at tt | wake |
+| Closed-loop gain, 100 kHz, woken by the sequencer | 3.80 (fast) | 4.00 | 4.12 (slow) | V/V | 3.7 to 4.3, 3.9 to 4.1 at tt | typ |
+| Open-loop differential gain, 30 draws a corner | 47.5 (fast) | not given | 55.4 (slow) | dB | at least 40 | ac_ol |
+| Loop-gain phase margin | 52.6 (tt) | 52.6 | 61.1 (slow) | deg | at least 45 | stb |
+| Common-mode loop gain, peak | 0.191 (slow) | 0.200 | 0.202 (fast) | V/V | at most 1 | stb |
+| Closed-loop bandwidth | 13.0 (slow) | 24.6 | 27.1 (fast) | MHz | at least 10 | ac_cl |
+| Latch margin, 30 draws a corner | 11.7 (slow) | not given | 52.2 (fast) | uS | above 0 | latch |
+| Supply rejection at 1 MHz, 20 draws a corner | 58.0 (slow) | | 105.3 (fast) | dB | at least 40 | psrr |
+| Wake from en to ready and 0.5 % | 1.2955 (fast) | 1.2965 | 1.2965 (tt, slow) | us | at most 2 | wake |
+| Active current | 1.10 (slow) | 2.07 | 2.44 (fast) | mA | at most 2.5 at tt | wake |
 | Power-down current, routed sequencer | 0.21 (slow) | 0.27 | 0.55 (fast) | uA | at most 5 | wake |
-| Peak vmid current through the clamps | 0.53 (slow) | 0.56 | 0.81 (fast) | mA | at most 1 | wake |
+| Peak vmid current through the clamps | 0.56 (slow) | 0.66 | 0.94 (fast) | mA | at most 1 | wake |
 | LDO dropout at 4.5 mA | 76 (tt) | 76 | 121 (fast) | mV | at most 200 | ldo |
-| LDO phase margin, amplifier as load | 67.5 (fast) | 75.6 | 95.6 (slow) | deg | at least 45 | ldo_stb |
-| THD, 0.8 Vpp out, 100 kHz (stretch) | -57.6 (tt) | -57.6 | -48.0 (fast), missed | dBc | at most -50 | typ |
-| Noise at 1 MHz, input-referred (stretch) | 19.5 (slow) | 19.8 | 21.3 (fast), missed | nV/rtHz | at most 20 | noise |
-| Output common mode less vmid, no input | -1.4 (slow) | -1.2 | 2.8 (fast) | mV | within 15 over the whole range | ac_ol |
-| Output common mode less vmid, 100 mV DC input | -3.5 (slow) | 22.7 | 22.7 (tt) | mV | within 15 over the whole range, unmet | wake |
-| Closed-loop bandwidth of the fitted model | 11.95 (slow) | 20.51 | 22.39 (fast) | MHz | at least 10 | model |
-| Model bandwidth against the transistors | 0.12 (slow) | 0.28 | 0.28 (tt) | % | at most 15 | model |
+| LDO phase margin, amplifier as load | 64.8 (fast) | 85.7 | 97.4 (slow) | deg | at least 45 | ldo_stb |
+| THD, 0.8 Vpp out, 100 kHz (stretch) | -61.2 (tt) | -61.2 | -49.9 (slow), missed | dBc | at most -50 | typ |
+| Noise at 1 MHz, input-referred (stretch) | 15.8 (tt) | 15.8 | 17.2 (fast) | nV/rtHz | at most 20 | noise |
+| Output common mode less vmid, no input | -0.4 (slow) | 4.8 | 4.8 (tt) | mV | within 15 over the whole range | cm |
+| Output common mode less vmid, 100 mV DC input | -12.6 (slow) | 23.2 | 23.2 (tt) | mV | within 15 over the whole range, unmet | wake |
+| Closed-loop bandwidth of the fitted model | 13.02 (slow) | 24.68 | 27.18 (fast) | MHz | at least 10 | model |
+| Model bandwidth against the transistors | 0.11 (slow) | 0.31 | 0.31 (tt) | % | at most 15 | model |
 | Sequencer bench failures, unknown outputs after reset | | 0, 0 | | | 0 | logic |
 | Setup and hold slack of the routed sequencer | | 4.38, 0.12 | | ns | at least 0 | flow |
 | Violations left by the detailed router | | 0 | | | 0 | flow |
-| umbra_core area | | 14989 | | um2 | | layout |
+| umbra_core area | | 23107 | | um2 | | layout |
 
-Typ is tt with no mismatch draw, and the typical open-loop gain, latch margin and output common mode with no input are those of `signoff sim signoff/umbra_drive.toml ac_ol latch --samples 0` on the same commit. The supply rejection has no typical figure, because with no draw the two halves cancel the ripple. The active current is bounded at tt only, and the slow and fast figures are those that the wake bench printed in the same run. The output common mode with the 100 mV input is that of the wake bench once awake. The model's figures are those of the real-number model fitted in the same run to the extracted core, and the slack is the worst over the slow and fast libraries with a 5 % derate. The peak vmid current is held to the 1 mA that the pin is rated for by a row of the project's own (vmid_clamp_current). The datasheet (doc/datasheet.rst) gives the same figures with their conditions, and the settling, output common mode, supply current and rejection curves that a user of the driver needs.
+Typ is tt with no mismatch draw. CI runs the open-loop gain and the latch margin at tt with draws only, and no run without a draw was made on this commit, so their typical figures are not given here (the datasheet gives the mean of the tt draws). The supply rejection has no typical figure, because with no draw the two halves cancel the ripple. The active current is bounded at tt only, and the slow and fast figures are those that the wake bench printed in the same run. The output common mode with no input is the figure at 0 V of the datasheet's cm bench (out_cm_zero_mv, from `signoff run -j 2 signoff/umbra_datasheet.toml` in the same run of `.ci/run`), and that with the 100 mV input is that of the wake bench once awake. The model's figures are those of the real-number model fitted in the same run to the extracted core, and the slack is the worst over the slow and fast libraries with a 5 % derate. The peak vmid current is held to the 1 mA that the pin is rated for by a row of the project's own (vmid_clamp_current). The area is that of `signoff run -j 2 signoff/umbra_core.toml` in the same run. The datasheet (doc/datasheet.rst) gives the same figures with their conditions, and the settling, output common mode, supply current and rejection curves that a user of the driver needs.
 
 ### Over the whole range
 
-The rows below run over the five process corners (tt, ss, ff, sf and fs, with their resistor and capacitor corners), each at 1.62 and 1.98 V and at -40 and 85 C, with umbra_core extracted (`signoff run signoff/umbra_crossings.toml`, in the same run of `.ci/run`). doc/crossings.rst gives every point.
+The rows below run over the five process corners (tt, ss, ff, sf and fs, with their resistor and capacitor corners), each at 1.62 and 1.98 V and at -40 and 85 C, with umbra_core extracted (`signoff run -j 4 signoff/umbra_crossings.toml`, in the same run of `.ci/run`). doc/crossings.rst gives every point.
 
 | Row | Worst | Where | Limit | Unit |
 |---|---|---|---|---|
-| Open-loop differential gain, 10 draws a point | 41.7 | fs, 85 C, 1.62 V | at least 40 | dB |
-| Closed-loop gain at 10 kHz | 3.89 to 4.14 | ff at 85 C to ss at 85 C | 3.7 to 4.3 | V/V |
-| Loop-gain phase margin | 51.4 | sf, 85 C, 1.62 V | at least 45 | deg |
-| Common-mode loop gain, peak | 0.23 | sf, -40 C, 1.98 V | at most 1 | V/V |
-| Closed-loop bandwidth | 11.9 | ss, -40 C, 1.62 V | at least 10 | MHz |
-| Latch margin | 17.6 | ss, -40 C, 1.62 V | above 0 | uS |
-| LDO dropout at 4.5 mA | 164 | sf, -40 C, 1.98 V | at most 200 | mV |
-| LDO phase margin | 67.5 | ff, 85 C, 1.98 V | at least 45 | deg |
-| Output common mode less vmid, no input, 30 draws a point | -13.1 to 11.8 | fs, -40 C, 1.62 V | within 15 | mV |
-| Output common mode less vmid, 100 mV DC input | 38.2, unmet | sf, 85 C, 1.98 V | at most 15 | mV |
-| Trip-point regulator phase margin | 53.7 | ff, 85 C, 1.98 V | at least 45 | deg |
-| Replica trip point less vmid, 30 draws a point | 7.5 | tt, 85 C, 1.98 V | within 10 | mV |
-| Header and footer drop, ss and -40 C | 1.9 | ss, -40 C, 1.62 V | at most 5 | mV |
-| Trip-point regulator current | 31.4 | ff, 85 C, 1.98 V | at most 50 | uA |
-| Enable to vm settled | 709 | ss, 85 C, 1.62 V | at most 800, the clamped wait | ns |
+| Open-loop differential gain, 10 draws a point | 46.8 | fs, 85 C, 1.62 V | at least 40 | dB |
+| Closed-loop gain at 10 kHz | 11.54 to 12.44 (3.78 to 4.19 V/V) | ff, -40 C, 1.98 V to ss, 85 C, 1.98 V | 11.364 to 12.669 (3.7 to 4.3 V/V) | dB |
+| Loop-gain phase margin | 49.4 | ff, -40 C, 1.98 V | at least 45 | deg |
+| Common-mode loop gain, peak | 0.21 | ff, -40 C, 1.62 V | at most 1 | V/V |
+| Closed-loop bandwidth | 13.0 | ss, -40 C, 1.62 V | at least 10 | MHz |
+| Latch margin | 17.3 | ss, -40 C, 1.62 V | above 0 | uS |
+| LDO dropout at 4.5 mA | 164 | sf, -40 C, 1.62 V | at most 200 | mV |
+| LDO phase margin | 64.8 | ff, 85 C, 1.98 V | at least 45 | deg |
+| Output common mode less vmid, no input, 30 draws a point | -11.1 to 8.9 | sf, -40 C, 1.62 V | within 15 | mV |
+| Output common mode less vmid, 100 mV DC input | 39.3, unmet | sf, -40 C, 1.62 V | at most 15 | mV |
+| Trip-point regulator phase margin | 50.0 | fs, 85 C, 1.98 V | at least 45 | deg |
+| Replica trip point less vmid, 30 draws a point | -5.7 | tt, 85 C, 1.62 V | within 10 | mV |
+| Header and footer drop, ss and -40 C | 2.3 | ss, -40 C, 1.62 V | at most 5 | mV |
+| Trip-point regulator current | 30.2 | ff, 85 C, 1.98 V | at most 50 | uA |
+| Enable to vm settled | 770 | ss, 85 C, 1.62 V | at most 800, the clamped wait | ns |
+| THD, 0.8 Vpp out, 100 kHz (stretch) | -45.9, missed | fs, 85 C, 1.62 V | at most -50 | dBc |
+| Noise at 1 MHz, input-referred (stretch) | 18.4 | ss, 85 C, 1.62 V | at most 20 | nV/rtHz |
 
-The long benches ran at fs and sf alone, at both ends of supply and temperature, with no mismatch draw (`make long-crossings`, at commit 3b046dc): wake at most 1.296 us, power-down current at most 0.42 uA, closed-loop gain from 3.88 (fs, 85 C) and, for the stretch rows, THD up to -39.4 dBc and noise up to 23.2 nV/rtHz, both at fs and 85 C, where vcore sits at 1.10 V.
+The THD row runs the thd bench, the analog part awake from its operating point with a 0.8 Vpp sine, and misses at 3 of its 20 points (fs at 85 C at both supplies, and ss at -40 C and 1.62 V). The noise row is met at every point.
+
+The long benches (wake, typ, psrr and noise) have run at fs and sf alone, at both ends of supply and temperature, with no mismatch draw (`make long-crossings`), only at commit 3b046dc. That was the core before stage 1 was cascoded, with its pfet n-wells on vcore and the former network of Rin 4 units and Rf 20.5 units, and they have not been rerun on the cascoded core. On that core they gave a wake of at most 1.296 us, a power-down current of at most 0.42 uA, a closed-loop gain from 3.88 (fs, 85 C) and, for the stretch rows, THD up to -39.4 dBc and noise up to 23.2 nV/rtHz, both at fs and 85 C, where vcore sat at 1.10 V. For the cascoded core at fs, 85 C and 1.62 V the grid above gives -45.9 dBc and 18.4 nV/rtHz.
 
 ![umbra_core layout](doc/umbra_core_layout.png)
 
@@ -82,12 +86,14 @@ The long benches ran at fs and sf alone, at both ends of supply and temperature,
 |---|---|---|---|---|---|---|
 | Schematic | xschem, generated by script | xschem | xschem | xschem | xschem | SystemVerilog, synthesised to sky130_fd_sc_hd |
 | Schematic simulation | met at three corners and over the whole range, but for the output common mode with the 100 mV input | met over the whole range | met | met | met over the whole range | met (logic bench around the model, reset test) |
-| Layout | Magic, generated by script, with the trip-point replica among its inverters | stays schematic | stays schematic | stays schematic | stays schematic | placed and routed alone by the OpenROAD flow, not joined to the core |
+| Layout | Magic, generated by script and redrawn for the cascoded stage 1, 252.9 by 91.4 um, with the trip-point replica and the cascode bias column among its inverters | stays schematic | stays schematic | stays schematic | stays schematic | placed and routed alone by the OpenROAD flow, not joined to the core |
 | Extracted simulation | every amplifier row met, C only, but for the output common mode with the 100 mV input | | | | | routed netlist with the wiring capacitance of each net (wake, typ) |
-| LVS | match (netgen) | | | | | not run |
-| DRC | no errors (KLayout deck and Magic) | | | | | the detailed router's own check only |
+| LVS | match, 43 devices and 10 ports (netgen) | | | | | not run |
+| DRC | no errors (KLayout deck and Magic), antenna and density rules not run | | | | | the detailed router's own check only |
 
-In that run `signoff run` ended SIGNOFF PASS on signoff/umbra_core.toml, signoff/umbra_drive.toml and signoff/umbra_datasheet.toml, and SIGNOFF OPEN on signoff/umbra_crossings.toml, whose only failing item is the output common mode with the 100 mV input (out_cm_signal, 38.2 mV at sf, 85 C and 1.98 V against 15 mV). Three sizings, recorded in doc/attempts, did not meet it, so it stands in `signoff/pending` as out of reach. The list also holds the stretch noise figure at fast (21.3 nV/rtHz against 20), which no sign-off row fails.
+In the run of `.ci/run` on a clean clone of commit 2cabb58, `signoff run` ended SIGNOFF PASS on signoff/umbra_core.toml, signoff/umbra_drive.toml and signoff/umbra_datasheet.toml, and SIGNOFF OPEN on signoff/umbra_crossings.toml, whose only failing item is the output common mode with the 100 mV input (out_cm_signal, 39.3 mV at sf, -40 C and 1.62 V against 15 mV). Four sizings, recorded in doc/attempts, did not meet it, so it stands in `signoff/pending` as out of reach. The list also holds the stretch THD misses, which fail no sign-off item: -45.9 dBc at fs, 85 C and 1.62 V over the grid, and -49.94 dBc at slow in the typ bench, both against -50 dBc.
+
+A whole run of `.ci/run` on 8 cores took 38 minutes on commit 10caba6, whose circuits and benches are those of commit 2cabb58. About 31 minutes of it went to signoff/umbra_drive.toml, whose wake runs took 24 to 26 minutes each.
 
 ## Commands
 
