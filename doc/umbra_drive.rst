@@ -61,7 +61,7 @@ Operation
 
 In operation ldo_en and core_en are high, the core is supplied from vcore and grounded through the footer, and the clamps are open. umbra_trip makes vcore from vdda through a PMOS header. Its error amplifier compares vm, the output of a replica inverter among the core's with its input tied to its output, with vmid, and lowers vcore until the inverters' trip point equals vmid. Where the trip point lies below vmid even with vcore at vdda (tt and ss at -40 C, sf), the amplifier sits at its low rail and the header is fully on (doc/umbra_trip.rst). The gain is set by the resistor ratio of umbra_rnet, Rf / (Rs + Rin) with Rs the 1 kohm source, centred for the amplifier's finite loop gain.
 
-The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 8 clock periods for the LDO and the trip-point regulator to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 12.5 to 13.5 clock periods, by the phase of en against clk. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core with the routed sequencer, in the run of `.ci/run` on a clean clone of commit 91abca4, wake_us is 1.2965 us at tt and slow and 1.2955 us at fast, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
+The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 8 clock periods for the LDO and the trip-point regulator to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 12.5 to 13.5 clock periods, by the phase of en against clk. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core with the routed sequencer, in the run of `.ci/run` on a clean clone of commit 2cabb58, wake_us is 1.2965 us at tt and slow and 1.2955 us at fast, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
 
 The sequencer that the wake and typ benches simulate is the routed one. `make seq` takes the synthesised netlist through the stock OpenROAD flow and writes the final database as SPICE against the PDK's cells, with the wiring capacitance of each net from the flow's extraction lumped to ground (doc/umbra_seq.rst). The clock tree is built for the gated clock only, so clk reaches the clock gate and the two synchroniser flops with no buffer, and nothing ahead of the gate switches through the sleep but the wire. core_en and clamp are driven by buf_1 cells that the flow may not resize, because a stronger driver's edges coupled current into vmid through the clamps (see the design notes).
 
@@ -101,7 +101,7 @@ Blocks
      - hand-written SPICE
      - the top level, with umbra_analog (every analog block) beneath it
 
-The LDO has a sense port beside vdda, the top of its feedback divider, which the top level joins to vdda. It lets the stability bench open the loop at one point. The core has a vss port beside its ground vssa, because the body of its nfets is the substrate.
+The LDO has a sense port beside vdda, the top of its feedback divider, which the top level joins to vdda. It lets the stability bench open the loop at one point. The core has a vss port beside its ground vssa, because the body of its nfets is the substrate, and a vdda port, which carries the n-well of every inverter pfet and no current in operation (doc/umbra_core.rst).
 
 Benches
 -------
@@ -183,7 +183,7 @@ A gain outside 3.5 to 4.5 marks a macro that is not awake or does not amplify, a
 
 In a copy of the deck that ran 40 us and wrote vdda, vcore, vm and both outputs, at every corner at both supplies and temperatures but tt, and at tt, 85 C and 1.62 V, the rails and the loop had taken up the sine within 1 us. The one-period means of vdda, vcore and vm from 2 us on equal those from 30 us to within 10 uV, and the THD of the period from 1 us equals that of the period from 30 us to 0.001 dB. Against steps of 2 ns, steps of 10 ns move thd_dbc by 0.001 dB and the fundamental by at most 3 ppm (fs at 85 C and ss at -40 C, both at 1.62 V).
 
-thd agrees with typ at the three corners of the sign-off. The typ figures are those of ``signoff sim signoff/umbra_drive.toml typ --samples 0 -j 2``. The thd figures at slow and fast are the points ss at -40 C and 1.62 V and ff at 85 C and 1.98 V of ``signoff sim signoff/umbra_crossings.toml thd --samples 0 -j 2``, whose ss and ff corners take the resistors and capacitors of slow and fast, and at tt those of ``signoff sim signoff/umbra_crossings.toml thd --corner tt --at temp=27 --at vdd=1.8 --samples 0``.
+thd agrees with typ at the slow and fast corners of the sign-off. The figures come from the run of `.ci/run` on a clean clone of commit 2cabb58, with the cascoded core extracted: typ from ``signoff run signoff/umbra_drive.toml``, and thd from the points ss at -40 C and 1.62 V and ff at 85 C and 1.98 V of ``signoff run signoff/umbra_crossings.toml``, whose ss and ff corners take the resistors and capacitors of slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -195,31 +195,26 @@ thd agrees with typ at the three corners of the sign-off. The typ figures are th
      - thd_dbc, thd
      - out_cm_mv, typ
      - out_cm_mv, thd
-   * - tt
-     - 4.0205
-     - 4.0205
-     - -57.633
-     - -57.633
-     - 11.616
-     - 11.615
    * - slow
-     - 4.0955
-     - 4.0955
-     - -48.281
-     - -48.280
-     - -4.136
-     - -4.136
+     - 4.1214
+     - 4.1214
+     - -49.941
+     - -49.941
+     - -9.058
+     - -9.057
    * - fast
-     - 3.8581
-     - 3.8582
-     - -47.975
-     - -47.974
-     - 10.148
-     - 10.147
+     - 3.8036
+     - 3.8036
+     - -54.017
+     - -54.018
+     - 11.267
+     - 11.267
+
+The grid holds no point at tt. There the comparison was made on the core before stage 1 was cascoded, with the commit that added the thd bench (8788fa8), and typ (``signoff sim signoff/umbra_drive.toml typ --samples 0 -j 2``) and thd (``signoff sim signoff/umbra_crossings.toml thd --corner tt --at temp=27 --at vdd=1.8 --samples 0``) gave a gain of 4.0205 and a thd_dbc of -57.633 each, and an out_cm_mv of 11.616 and 11.615. It has not been repeated on the cascoded core, on which the typ run at tt in the run above gives a gain of 3.9976, a thd_dbc of -61.212 and an out_cm_mv of 14.596.
 
 Run times
 ---------
 
-In the run of `.ci/run` on a clean clone of commit 91abca4, with the core extracted, one psrr run took 16 to 30 s, one wake run 14 to 15.5 minutes and one typ run 6 to 8 minutes, while signoff/umbra_core.toml, signoff/umbra_crossings.toml and signoff/umbra_datasheet.toml ran beside them at low priority on 2, 4 and 2 jobs. The .ac benches take seconds each, a run of the model bench about 12 s and the logic and flow benches a second. signoff runs a configuration's benches in the order of its rows, which the locked limits file sets, so the wake runs start after the open-loop, latch and supply-rejection draws, 5.2 minutes in. The wake and typ runs have a time-out of 30 minutes. The spec checks of `signoff run signoff/umbra_drive.toml` took 1155 s and its planted faults 131 s, and the whole of `.ci/run` 22 minutes 56 s, within the 30 minutes that CI aims at. The grid ended 20 minutes in. Every run beside a wake run slows it, and with the other configurations on more jobs a wake run took up to 22 minutes (doc/design_notes.rst, CI over its half hour with the grid). The wake deck was 19.5 us long before, with 4 us awake in each wake, and ran with the default solver, and a wake run then took 25 minutes.
+In the run of `.ci/run` on a clean clone of commit 2cabb58, with the cascoded core extracted, one psrr run took 24 to 67 s, one wake run 25.7 to 27.1 minutes and one typ run 11 to 13 minutes, while signoff/umbra_core.toml, signoff/umbra_crossings.toml and signoff/umbra_datasheet.toml ran beside them at low priority on 2, 4 and 2 jobs. The time of a run is read from its folder, from the writing of its command file to the last write of its log. The .ac benches take seconds each, a run of the model bench 35 to 46 s and the logic and flow benches a second. signoff runs a configuration's benches in the order of its rows, which the locked limits file sets, so the wake runs start after the open-loop, latch and supply-rejection draws, 6.7 minutes in. The wake and typ runs have a time-out of 30 minutes, and the slowest wake run (tt) ended 2.9 minutes short of it. The spec checks of `signoff run signoff/umbra_drive.toml` took 2033 s and its planted faults 218 s, and the whole of `.ci/run` 39 minutes 39 s, beyond the 30 minutes that CI aims at. The grid ended 37 minutes in. Every run beside a wake run slows it (doc/design_notes.rst, CI over its half hour with the grid). In the run of commit 91abca4, before stage 1 was cascoded, a wake run took 14 to 15.5 minutes, a typ run 6 to 8 minutes and the whole of `.ci/run` 22 minutes 56 s. The wake deck was 19.5 us long before, with 4 us awake in each wake, and ran with the default solver, and a wake run then took 25 minutes.
 
-A run of the thd deck takes 4 to 6 s in ngspice at tt, with 4 to 5 other simulations on the 8 cores, and 7.5 to 9 s with signoff's preparation, and the 20 points of the grid took 48 to 54 s on 2 jobs (``signoff sim signoff/umbra_crossings.toml thd --samples 0 -j 2``). The typ runs of the comparison above took 5.3 minutes at tt, 6.9 at slow and 6.5 at fast.
+On the core before stage 1 was cascoded, a run of the thd deck took 4 to 6 s in ngspice at tt, with 4 to 5 other simulations on the 8 cores, and 7.5 to 9 s with signoff's preparation, and the 20 points of the grid took 48 to 54 s on 2 jobs (``signoff sim signoff/umbra_crossings.toml thd --samples 0 -j 2``). In the run of `.ci/run` above, a thd run on the cascoded core took 7 to 12 s with signoff's preparation, and the 20 points 55 s, on 4 jobs beside the other configurations.

@@ -433,7 +433,7 @@ The loop needs the amplifier as its load. With only the divider on vdda (ldo_en 
 With the regulator as built
 ---------------------------
 
-The tables come from the ldo_stb runs of ``signoff run signoff/umbra_crossings.toml`` in the run of .ci/run on a clean clone of commit 91abca4, with umbra_trip as built (a 2000 um pfet_01v8 header at L 0.15, compensated at its gate), umbra_core extracted and the other blocks from their schematics. The least margin is 67.5 degrees at ff, 85 C and 1.98 V, where the header regulates and the core draws 1.73 mA. Where the header is fully on (tt and ss at -40 C, sf) the margin is 79.3 degrees or more. In the same run the psrr row at slow reads 52.9 dB in its worst of 20 draws, and idd_active at tt 1.69 mA (signoff/umbra_drive.toml).
+The tables come from the ldo_stb runs of ``signoff run signoff/umbra_crossings.toml`` in the run of .ci/run on a clean clone of commit 2cabb58, with umbra_trip as built (a 2000 um pfet_01v8 header at L 0.15, compensated at its gate), the cascoded umbra_core extracted with every pfet n-well on vdda, and the other blocks from their schematics. The least margin is 64.8 degrees at ff, 85 C and 1.98 V, where the header regulates and the bench draws 2.11 mA from its supply (load_ma). Where the header is fully on (tt and ss at -40 C, sf) the margin is 86.5 degrees or more. The ldo_stb runs of ``signoff run signoff/umbra_drive.toml`` in the same run give the same margins at its slow and fast points (97.4 and 64.8 degrees) and 85.7 degrees at tt, 27 C and 1.8 V. In that run the psrr row at slow reads 58.0 dB in its worst of 20 draws, and idd_active at tt 2.07 mA. The ldo runs of both configurations repeat the dropout figures of the Results above, because the ldo bench loads vdda with a current sink and not with the core. At tt, 27 C and 1.8 V, which the grid does not hold, the dropout is 75.9 mV.
 
 .. list-table:: pm_deg with umbra_trip (degrees)
    :header-rows: 1
@@ -445,29 +445,29 @@ The tables come from the ldo_stb runs of ``signoff run signoff/umbra_crossings.t
      - 85 C, 1.98 V
    * - tt
      - 100.2
-     - 101.7
-     - 74.4
-     - 70.8
+     - 101.6
+     - 71.6
+     - 69.5
    * - ss
-     - 95.6
-     - 95.5
-     - 72.4
-     - 72.2
+     - 97.4
+     - 97.6
+     - 78.4
+     - 79.5
    * - ff
-     - 83.5
-     - 84.6
-     - 72.6
-     - 67.5
+     - 95.9
+     - 96.4
+     - 70.8
+     - 64.8
    * - sf
-     - 84.2
-     - 79.3
-     - 99.2
+     - 90.1
+     - 86.5
+     - 99.1
      - 100.6
    * - fs
-     - 73.5
-     - 72.0
-     - 74.1
-     - 70.0
+     - 69.8
+     - 67.2
+     - 72.3
+     - 66.3
 
 .. list-table:: psrr_ldo_db with umbra_trip, rejection from vdd to vdda at 1 MHz (dB)
    :header-rows: 1
@@ -478,27 +478,27 @@ The tables come from the ldo_stb runs of ``signoff run signoff/umbra_crossings.t
      - 85 C, 1.62 V
      - 85 C, 1.98 V
    * - tt
-     - 22.5
-     - 25.8
-     - 18.3
-     - 21.8
-   * - ss
      - 22.4
      - 25.8
-     - 18.3
-     - 21.9
-   * - ff
-     - 20.7
-     - 23.8
-     - 17.9
+     - 18.1
+     - 21.8
+   * - ss
+     - 22.5
+     - 25.9
+     - 17.8
      - 21.5
+   * - ff
+     - 21.3
+     - 24.1
+     - 17.4
+     - 21.4
    * - sf
      - 21.9
      - 25.6
-     - 19.1
+     - 19.0
      - 22.8
    * - fs
      - 21.8
-     - 24.9
-     - 18.4
-     - 21.5
+     - 25.1
+     - 18.3
+     - 21.6

@@ -274,4 +274,4 @@ In the whole macro the wake bench at tt gave the following with the routed netli
      - 0.59
      - 0.553
 
-The run took 20 minutes of one core while other jobs loaded the machine, on the wake deck of that time. In the run of `.ci/run` on a clean clone of commit 91abca4, on the present wake deck, with the clamped wait of 8 periods and umbra_trip in the macro, the routed netlist gave idd_sleep_ua = 0.266, 0.213 and 0.549, wake_us = 1.2965, 1.2965 and 1.2955 and vmid_peak_ma = 0.561, 0.531 and 0.813 at tt, slow and fast. Before that run, a scratch copy of the wake deck cut to the first wake and sleep gave a peak vmid current of 0.76 mA at fast, against 0.79 mA in the wake bench with the synthesised netlist, with a corner header written after the PDK's ff section, low resistors and capacitors, 1.98 V and 85 C.
+The run took 20 minutes of one core while other jobs loaded the machine, on the wake deck of that time. In the run of `.ci/run` on a clean clone of commit 2cabb58, on the present wake deck, with the clamped wait of 8 periods, umbra_trip in the macro and the cascoded core extracted, the routed netlist gave idd_sleep_ua = 0.270, 0.213 and 0.551, wake_us = 1.2965, 1.2965 and 1.2955 and vmid_peak_ma = 0.660, 0.564 and 0.935 at tt, slow and fast. The peak at fast lies 65 uA below the 1 mA that vmid may carry. Before the run of commit 91abca4, a scratch copy of the wake deck cut to the first wake and sleep gave a peak vmid current of 0.76 mA at fast, against 0.79 mA in the wake bench with the synthesised netlist, with a corner header written after the PDK's ff section, low resistors and capacitors, 1.98 V and 85 C.

@@ -19,7 +19,7 @@ Ports
      - 1.4 V rail from umbra_ldo
    * - vcore
      - inout
-     - Supply of the core's inverters and its replica, 1.1 to 1.4 V
+     - Supply of the core's inverters and its replica, 1.17 to 1.39 V
    * - vm
      - input
      - Trip point of the replica in umbra_core
@@ -119,12 +119,12 @@ The amplifier is a symmetrical OTA. An nfet pair takes vm and vmid, because a pf
 
 The pfet loads are lvt at L = 2 um. At standard threshold they needed 1.2 V of gate drive at -40 C, which left the pair in triode. The length halves the error that the amplifier's finite gain leaves at vm when the gate sits away from its balance point (3.2 to 1.7 mV at ff and -40 C, where the gate is at 0.44 V).
 
-The bias is a resistor from vdda into an nfet diode, about 3.3 uA at typical, and the tail takes twice that. The resistor is five res_high_po units, because ngspice's model of res_xhigh_po, which it was first, let the operating point put the bias node at tens of volts (doc/design_notes.rst). The input pair is 16 / 2 um in all, four times the area of its first sizing, because the trip error over mismatch is the pair's offset, and it reached 9.2 mV of its 10 mV with the cascoded replica at ff and -40 C. The whole leaf draws 20 to 31 uA over the grid, within its budget of 50 uA.
+The bias is a resistor from vdda into an nfet diode, about 3.3 uA at typical, and the tail takes twice that. The resistor is five res_high_po units, because ngspice's model of res_xhigh_po, which it was first, let the operating point put the bias node at tens of volts (doc/design_notes.rst). The input pair is 16 / 2 um in all, four times the area of its first sizing, because the trip error over mismatch is the pair's offset, and it reached 9.2 mV of its 10 mV with the cascoded replica at ff and -40 C. The whole leaf draws 22 to 30 uA over the grid, within its budget of 50 uA.
 
 Header and compensation
 -----------------------
 
-The header must carry the whole core current with little drop where it is fully on. At ss and -40 C the core runs its four stage devices only 12 to 23 mV above threshold, and every millivolt of supply costs bandwidth, so the header and the footer together may drop at most 5 mV there. A 1000 um header dropped 6.4 ohm at ss and -40 C with its gate at vss, which sets the width at 2000 um. L is 0.15 um for the least gate capacitance per siemens. The amplifier holds the gate within 10 to 120 mV of vss where vm at full vdda lies below vmid.
+The header must carry the whole core current with little drop where it is fully on. At ss and -40 C the core runs its four stage devices only 12 to 23 mV above threshold, and every millivolt of supply costs bandwidth, so the header and the footer together may drop at most 5 mV there. A 1000 um header dropped 6.4 ohm at ss and -40 C with its gate at vss, which sets the width at 2000 um. L is 0.15 um for the least gate capacitance per siemens. The amplifier holds the gate within 6 to 90 mV of vss where vm at full vdda lies below vmid.
 
 The dominant pole of the loop is at the header's gate, 1.7 pF of header plus Ccomp's 1.25 pF. Ccomp goes to vdda, not vss, so that a step on vdda moves the gate with it and leaves the header's drive unchanged. vcore has no capacitor of its own, because where the header is fully on anything on vcore sits on vdda and lowers the LDO's phase margin at sf and -40 C.
 
@@ -133,7 +133,7 @@ Power-down and start-up
 
 With en low, Mbias_sw opens the bias branch, Mbias_off holds the tail off and Mgate_off pulls the gate to vss. The header is therefore fully on in power-down, while the LDO is off and vdda floats. The sequencer raises ldo_en and core_en together, and vcore rises with vdda as the LDO starts, so the core's start-up current is drawn from the LDO as it ramps. The amplifier then raises the gate from vss to its operating point. Holding the header off in power-down and releasing it after vdda was up was tried first; the core's start-up current then reached the LDO as one step and pulled vdda from 1.4 to 1.04 V at ss and 85 C (doc/design_notes.rst).
 
-The sequencer waits 8 clock periods, 0.8 us at 10 MHz, with the clamps closed. Over the grid the LDO and the regulator bring vm within 10 mV of its operating point for good 316 to 709 ns after the enables rise, the latest at ss, 85 C and 1.62 V, where the LDO's own start takes most of it. With the 6 periods of the first sequencer, that point and ss, 85 C and 1.98 V missed the wait.
+The sequencer waits 8 clock periods, 0.8 us at 10 MHz, with the clamps closed. Over the grid the LDO and the regulator bring vm within 10 mV of its operating point for good 357 to 770 ns after the enables rise, the latest at ss, 85 C and 1.62 V, where the LDO's own start takes most of it. With the 6 periods of the first sequencer, that point and ss, 85 C and 1.98 V missed the wait.
 
 Testbenches
 -----------
@@ -151,7 +151,7 @@ quiet runs the same circuit at its operating point alone, and prints vm less its
 Results
 -------
 
-The figures come from ``signoff run signoff/umbra_crossings.toml`` in the run of .ci/run on a clean clone of commit 91abca4, with the core extracted and the other blocks from their schematics, over the five process corners at 1.62 and 1.98 V and at -40 and 85 C. The rows are judged at every point, trip_error over 30 draws at each, and trip_drop at ss and -40 C only, where the bandwidth is least.
+The figures come from the trip_stb and quiet runs of ``signoff run signoff/umbra_crossings.toml`` in the run of .ci/run on a clean clone of commit 2cabb58, with the cascoded core extracted and the other blocks from their schematics, over the five process corners at 1.62 and 1.98 V and at -40 and 85 C. The rows are judged at every point, except trip_error, which takes 30 draws at tt at each supply and temperature, and trip_drop, which is judged at ss and -40 C only, where the bandwidth is least.
 
 .. list-table::
    :header-rows: 1
@@ -162,23 +162,25 @@ The figures come from ``signoff run signoff/umbra_crossings.toml`` in the run of
      - Where
    * - trip_pm
      - at least 45 deg
-     - 53.7 deg
-     - ff, 85 C, 1.98 V. 180 at the 8 points where the header is fully on (tt and ss at -40 C, sf at both temperatures)
+     - 50.0 deg
+     - fs, 85 C, 1.98 V. 180 at the 8 points where the header is fully on (tt and ss at -40 C, sf at both temperatures)
    * - trip_error
      - within 10 mV
-     - +7.5 mV
-     - tt, 85 C, 1.98 V, one of 30 draws. -6.7 mV the other way
+     - -5.7 mV
+     - tt, 85 C, 1.62 V, one of 30 draws. +5.0 mV the other way
    * - trip_drop
      - at most 5 mV
-     - 1.9 mV
+     - 2.3 mV
      - ss, -40 C, both supplies
    * - trip_current
      - at most 50 uA
-     - 31.4 uA
-     - ff, 85 C, 1.98 V. 19.7 uA at ss, -40 C
+     - 30.2 uA
+     - ff, 85 C, 1.98 V. 21.5 uA at ss, -40 C
    * - trip_start
      - at most 800 ns
-     - 709 ns
+     - 770 ns
      - ss, 85 C, 1.62 V
 
-trip_stb itself runs with no draw, so the same run gives its other figures at every point. vcore runs from 1.10 V (fs, 85 C) to 1.395 V where the header is fully on. The crossover of the loop lies between 1.34 MHz (ff, -40 C, 1.62 V, where the header is near triode) and 6.2 MHz (ff, 85 C, 1.98 V), and its phase at 1 kHz lies within 1.5 degrees of 0 at every point. Fully on, the header and footer drop 1.9 mV at ss and -40 C, 3.0 to 3.5 mV at tt and sf at -40 C, and 6.5 to 6.6 mV at sf and 85 C, where the footer carries more current and the gate stays 0.11 to 0.12 V above vss. The loop gain peaks at -36 to -48 dB where the header is fully on. The vcore step peaks at 9.1 to 23.6 mV and settles within 2 mV in at most 197 ns (ss, 85 C, 1.62 V).
+trip_stb itself runs with no draw, so the same run gives its other figures at every point. vcore runs from 1.17 V (fs, 85 C) to 1.394 V where the header is fully on. The crossover of the loop lies between 0.15 MHz (ff, -40 C, 1.62 V, where vm at full vdda lies only 1.5 mV above vmid and the header is near triode) and 6.2 MHz (fs, -40 C, 1.98 V), and its phase at 1 kHz lies within 1.5 degrees of 0 at every point. Fully on, the header and footer drop 2.3 mV at ss and -40 C, 3.4 to 3.9 mV at tt and sf at -40 C, and 7.3 to 7.4 mV at sf and 85 C, where the footer carries more current and the gate stays 0.09 V above vss. The loop gain peaks at -38 to -48 dB where the header is fully on. The vcore step peaks at 7.5 to 19.7 mV and settles within 2 mV in at most 123 ns (ss, -40 C, 1.62 V).
+
+The quiet runs also take 30 draws at every other corner, for the output common mode, and give vm less its target there too. The largest error is -8.2 mV at ff, -40 C and 1.62 V, the boundary of regulation, where the amplifier has little loop gain. No row judges those draws.
