@@ -345,7 +345,7 @@ With the cascoded core, one trip_stb run at fs, 85 C and 1.62 V printed trip_ua 
 Trip error at the boundary of regulation
 ----------------------------------------
 
-At ff, -40 C and 1.62 V the cascoded replica trips 1.6 mV above vmid at full vdda, so the header regulates with little loop gain, and over 30 draws vm lay 9.2 mV below vmid in the worst draw, against the 10 mV of trip_error. The spread is that of the error amplifier's input pair (nfet_01v8_lvt, 8 / 1 um in all). The pair is now 16 / 2 um in all, four times the area, and the worst draw at that point is 6.4 mV (quiet, 30 draws at ff, tt and fs at both temperatures and 1.62 V, schematics).
+At ff, -40 C and 1.62 V the cascoded replica trips 1.6 mV above vmid at full vdda, so the header regulates with little loop gain, and over 30 draws vm lay 9.2 mV below vmid in the worst draw, against the 10 mV of trip_error. The spread is that of the error amplifier's input pair (nfet_01v8_lvt, 8 / 1 um in all). The pair is now 16 / 2 um in all, four times the area, and the worst draw at that point is 6.4 mV (quiet, 30 draws at ff, tt and fs at both temperatures and 1.62 V, schematics). With the core extracted it is 8.2 mV, in the 30 draws that the out_cm_quiet row runs at every point in the run of .ci/run on a clean clone of commit 2cabb58. The trip_error row judges its draws at tt only, where the worst is 5.7 mV.
 
 Folded pfets and deep drain channels far from a tap
 ---------------------------------------------------
