@@ -125,7 +125,7 @@ Regulation loop
 
 The pass gate carries Cgate, the gate capacitance of Mpass and the output resistance of the error amplifier, and sets the dominant pole. The second pole is vdda, where the output conductance of Mpass and the conductance of the load meet Cout and the capacitance of the load. The input pair was sized for 55 degrees of margin at the slow corner with a load of 0.3 mA and 0.5 mS, which left 16 to 21 dB of loop gain at 1 MHz with that load. With the amplifier as the load, a copy of ldo_stb gives 7.5 dB (ss, 85 C, 1.62 V) to 24.5 dB (sf, -40 C, 1.98 V) at 1 MHz over the range, least where the header regulates. The rejection of ripple on vdd comes mostly from that gain. Cgate keeps the gate-source ripple of Mpass 23 dB below the supply ripple up to 10 MHz, so above the crossover the ripple reaches vdda mainly through the output conductance of Mpass.
 
-The amplifier reaches vdda through the header of umbra_trip, and the header changes the load with the corner. The figures of this section were taken with the uncascoded core, whose header was fully on at sf at both temperatures and at ss, tt and ff at -40 C. With the cascoded core ff at -40 C regulates, by 2 mV of trip point (section With the regulator as built). Where the header is fully on, the core's supply conductance and its capacitance sit on vdda. That conductance is least at sf, -40 C and 1.98 V, which puts the output pole lowest there. Where the header regulates (fs at both temperatures, and ss, tt and ff at 85 C), the core draws a constant current, only the output conductance of Mpass is left, and the output pole lies below the crossover.
+The amplifier reaches vdda through the header of umbra_trip, and the header changes the load with the corner. The figures of this section were taken with the uncascoded core, whose header was fully on at sf at both temperatures and at ss, tt and ff at -40 C. With the cascoded core ff at -40 C regulates, its trip point at full vdda 2 to 4 mV above vmid (section With the regulator as built). Where the header is fully on, the core's supply conductance and its capacitance sit on vdda. That conductance is least at sf, -40 C and 1.98 V, which puts the output pole lowest there. Where the header regulates (fs at both temperatures, and ss, tt and ff at 85 C), the core draws a constant current, only the output conductance of Mpass is left, and the output pole lies below the crossover.
 
 The operating point of ldo_stb at sf, -40 C and 1.98 V gives this two-pole estimate of the loop without Rzero:
 
