@@ -880,9 +880,7 @@ Input-referred noise at 1 MHz at the source, input resistors included, estimated
 Long benches at the skewed corners
 ----------------------------------
 
-These runs are of commit 3b046dc, on the core before stage 1 was cascoded. Its stage-1 signal nfets had no cascodes, its stage-1 loads ran at L = 1 um, its pfet n-wells were on vcore, Cd1 was 48 um a side, and each side of the network had Rin of 4 units and Rf of 20.5. They have not been repeated on the cascoded core, so their figures are not those of the present design. The thd and noise rows of the grid above give the present distortion and noise at every point.
-
-The long benches (wake, typ, psrr and noise) take too long for the whole grid, so they run at fs and sf alone, at supplies of 1.62 and 1.98 V and at -40 and 85 C, without mismatch. Without --schematic, signoff sim simulates a cell from its extracted layout where it has one, as signoff run does. The benches simulated umbra_core from its layout, extracted by Magic with capacitances only, and umbra_trip, umbra_rnet, umbra_pd and umbra_ldo from their schematics. scripts/crossings_table.tcl -long added this section from the run logs of ``signoff sim signoff/umbra_crossings.toml wake typ psrr noise --corner fs,sf --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 -j 6 --out build/signoff/umbra_long`` at commit 3b046dc. Each figure is judged against the row of signoff/umbra_drive.limits.toml that takes it, and rows held at the typical corner alone are left out. The sign-off draws mismatch for psrr (20 draws), and these runs draw none, so those figures are of a perfectly matched circuit.
+The long benches (wake, typ and psrr) take too long for the whole grid, so they run at fs and sf alone, at supplies of 1.62 V and at -40 and 85 C, without mismatch. Without --schematic, signoff sim simulates a cell from its extracted layout where it has one, as signoff run does. The benches simulated umbra_core from its layout, extracted by Magic with capacitances only, and umbra_trip, umbra_rnet, umbra_pd and umbra_ldo from their schematics. scripts/crossings_table.tcl -long added this section from the run logs of ``signoff sim signoff/umbra_crossings.toml wake typ psrr --corner fs,sf --at temp=-40,85 --at vdd=1.62 --samples 0 -j 6 --out build/signoff/umbra_long`` by ``make long-crossings`` at commit ff02758. Each figure is judged against the row of signoff/umbra_drive.limits.toml that takes it, and rows held at the typical corner alone are left out. The sign-off draws mismatch for psrr (20 draws), and these runs draw none, so those figures are of a perfectly matched circuit.
 
 .. list-table::
    :header-rows: 1
@@ -899,7 +897,7 @@ The long benches (wake, typ, psrr and noise) take too long for the whole grid, s
    * - psrr
      - psrr.psrr_db
      - at least 40
-     - 104.7
+     - 117.6
      - dB
      - sf
      - 85
@@ -917,35 +915,26 @@ The long benches (wake, typ, psrr and noise) take too long for the whole grid, s
    * - idd_sleep
      - wake.idd_sleep_ua
      - at most 5
-     - 0.4248
+     - 0.2799
      - uA
      - fs
      - 85
-     - 1.98
+     - 1.62
      - yes
    * - gain
      - typ.gain
      - at least 3.7, at most 4.3
-     - 3.884
+     - 3.962
      - V/V
      - fs
-     - 85
+     - -40
      - 1.62
      - yes
    * - thd
      - typ.thd_dbc
      - at most -50 (stretch)
-     - -39.37
+     - -45.87
      - dBc
-     - fs
-     - 85
-     - 1.62
-     - no
-   * - noise
-     - noise.noise_nv
-     - at most 20 (stretch)
-     - 23.2
-     - nV/rtHz
      - fs
      - 85
      - 1.62
@@ -958,19 +947,13 @@ Input-referred rejection of a 1 MHz ripple on the 1.8 V pin while logic switches
 
    * - Corner
      - -40 C, 1.62 V
-     - -40 C, 1.98 V
      - 85 C, 1.62 V
-     - 85 C, 1.98 V
    * - fs
-     - 133.8
-     - 136.5
-     - 131.6
-     - 133.8
+     - 126.6
+     - 124.2
    * - sf
-     - 105.3
-     - 109.1
-     - 104.7
-     - 108.4
+     - 117.6
+     - 117.6
 
 Enable to within 0.5 % of the final differential output, 100 mV DC differential input, with the sequencer.
 
@@ -979,17 +962,11 @@ Enable to within 0.5 % of the final differential output, 100 mV DC differential 
 
    * - Corner
      - -40 C, 1.62 V
-     - -40 C, 1.98 V
      - 85 C, 1.62 V
-     - 85 C, 1.98 V
    * - fs
      - 1.296
      - 1.296
-     - 1.296
-     - 1.296
    * - sf
-     - 1.296
-     - 1.296
      - 1.296
      - 1.296
 
@@ -1000,19 +977,13 @@ Power-down current, I(vdd) plus the magnitudes of I(vmid) and I(vref), over whol
 
    * - Corner
      - -40 C, 1.62 V
-     - -40 C, 1.98 V
      - 85 C, 1.62 V
-     - 85 C, 1.98 V
    * - fs
-     - 0.2196
-     - 0.2887
-     - 0.2781
-     - 0.4248
+     - 0.2227
+     - 0.2799
    * - sf
-     - 0.2177
-     - 0.2865
-     - 0.246
-     - 0.4005
+     - 0.2179
+     - 0.2507
 
 Whole macro woken by its sequencer, 100 kHz differential sine through 1 kohm per side, every corner.
 
@@ -1021,19 +992,13 @@ Whole macro woken by its sequencer, 100 kHz differential sine through 1 kohm per
 
    * - Corner
      - -40 C, 1.62 V
-     - -40 C, 1.98 V
      - 85 C, 1.62 V
-     - 85 C, 1.98 V
    * - fs
-     - 3.993
-     - 3.993
-     - 3.884
-     - 3.884
+     - 3.962
+     - 3.965
    * - sf
-     - 4.012
-     - 4.012
-     - 4.046
-     - 4.046
+     - 3.974
+     - 4.034
 
 THD at 0.8 Vpp differential output, 100 kHz, transistors.
 
@@ -1042,37 +1007,10 @@ THD at 0.8 Vpp differential output, 100 kHz, transistors.
 
    * - Corner
      - -40 C, 1.62 V
-     - -40 C, 1.98 V
      - 85 C, 1.62 V
-     - 85 C, 1.98 V
    * - fs
-     - -51.09
-     - -51.11
-     - -39.37
-     - -39.38
+     - -55.67
+     - -45.87
    * - sf
-     - -53.94
-     - -53.99
-     - -59.06
-     - -59.3
-
-Input-referred noise at 1 MHz at the source, input resistors included, estimated from .noise.
-
-.. list-table:: noise (nV/rtHz)
-   :header-rows: 1
-
-   * - Corner
-     - -40 C, 1.62 V
-     - -40 C, 1.98 V
-     - 85 C, 1.62 V
-     - 85 C, 1.98 V
-   * - fs
-     - 17.95
-     - 17.95
-     - 23.2
-     - 23.19
-   * - sf
-     - 19.21
-     - 19.16
-     - 22.07
-     - 22.01
+     - -55.26
+     - -60.76

@@ -377,3 +377,8 @@ Unequal couplings on the stage-1 loads at L 2
 The drawing of commit 864d646, with the stage-1 loads at L 2 and Cd1 at 51 um a side, passed DRC and LVS, but its extraction no longer balanced the two sides (`signoff run signoff/umbra_core.toml -v -j 2`, couplings read from its netlist). The stage 2 inputs coupled 32.80 and 30.86 fF to their own outputs and 16.19 and 14.41 fF to the opposite ones, because the lower edge of the larger Cd1 lay over the outp bus of the stage 2 nfet gate channel and left the outn bus beside it uncovered. vbn coupled 37.79 fF to o1n against 36.72 fF to o1p, and vm 71.45 fF to o1n against 72.41 fF to o1p.
 
 The halves of Cd1 now move from the centre of the stack to the nearest position where neither edge lies within 1 um of an input or output bus. That moved them 0.85 um up and brought the stage 2 differences to 0.09 and 0.12 fF. A rule that also kept Cx1 and Cx2 clear of those buses moved them 5.8 um down, over both stage 2 gate channels, and left 0.18 and 0.35 fF, so it covers Cd1 alone. The stage 1 drain channels now exchange their outputs from row to row, because the stubs of the outer output cross vm, and the vm difference fell to 0.39 fF. vbn ran between the outputs in the stage 1 nfet gate channel, where the output nearest the row took 1.1 fF more of it, and exchanging that channel's outputs only moved the difference to the other output (1.2 fF). With vbn beside one output only, that output took 10.4 fF more of it (9.3 fF with vbn beside the other). vbn now runs nearest the row with a vssa shield between it and the outputs, which leaves 26.95 and 27.01 fF to o1n and o1p and costs one bus pitch (22879 to 23107 um2). The intermediate figures come from `make layout` and `signoff run signoff/umbra_core.toml --only drc,lvs,pex -j 2` on each version of the script.
+
+CI over its half hour with the cascoded core
+--------------------------------------------
+
+The run of .ci/run on a clean clone of commit 2cabb58 took 39 minutes 39 s on 8 cores, and its wake runs took 25.7 to 27.1 minutes each, against 14 to 15.5 minutes for the uncascoded core in the run of commit 91abca4. The time-out of the wake bench is 30 minutes. A copy of the wake deck that printed ngspice's run statistics ran for the whole 16.5 us at tt on both cores side by side, under the same load (``signoff sim`` of the copy, core extracted). Both took 101 thousand time points and 283 thousand iterations, so the cascode nodes force no shorter steps. The cascoded core's run took 1567 s against 1275 s, because its circuit has 6516 equations against 5786 and more devices to evaluate at each iteration. The rest of the difference lies in the load on the machine during the run, which the grid's larger configuration adds to. No change to the wake deck was made, and CI now runs over its aim of 30 minutes.

@@ -76,7 +76,7 @@ The rows below run over the five process corners (tt, ss, ff, sf and fs, with th
 
 The THD row runs the thd bench, the analog part awake from its operating point with a 0.8 Vpp sine, and misses at 3 of its 20 points (fs at 85 C at both supplies, and ss at -40 C and 1.62 V). The noise row is met at every point.
 
-The long benches (wake, typ, psrr and noise) have run at fs and sf alone, at both ends of supply and temperature, with no mismatch draw (`make long-crossings`), only at commit 3b046dc. That was the core before stage 1 was cascoded, with its pfet n-wells on vcore and the former network of Rin 4 units and Rf 20.5 units, and they have not been rerun on the cascoded core. On that core they gave a wake of at most 1.296 us, a power-down current of at most 0.42 uA, a closed-loop gain from 3.88 (fs, 85 C) and, for the stretch rows, THD up to -39.4 dBc and noise up to 23.2 nV/rtHz, both at fs and 85 C, where vcore sat at 1.10 V. For the cascoded core at fs, 85 C and 1.62 V the grid above gives -45.9 dBc and 18.4 nV/rtHz.
+The long benches (wake, typ and psrr) ran at fs and sf alone, at 1.62 V and at -40 and 85 C, with no mismatch draw (`make long-crossings LONG_BENCHES="wake typ psrr" LONG_VDDS=1.62`, at commit ff02758, whose circuits and benches are those of commit 2cabb58). They gave a wake of 1.2965 us at every point, a power-down current of at most 0.28 uA, a peak vmid current of at most 0.87 mA (sf, -40 C), a closed-loop gain from 3.96 (fs, -40 C) and a THD of -45.9 dBc at fs and 85 C, as the grid's thd bench does. The upper end of the supply was not run. At the fs and sf points of the grid it moves the thd bench's figure by at most 0.25 dB. doc/crossings.rst gives every point.
 
 ![umbra_core layout](doc/umbra_core_layout.png)
 
@@ -93,7 +93,7 @@ The long benches (wake, typ, psrr and noise) have run at fs and sf alone, at bot
 
 In the run of `.ci/run` on a clean clone of commit 2cabb58, `signoff run` ended SIGNOFF PASS on signoff/umbra_core.toml, signoff/umbra_drive.toml and signoff/umbra_datasheet.toml, and SIGNOFF OPEN on signoff/umbra_crossings.toml, whose only failing item is the output common mode with the 100 mV input (out_cm_signal, 39.3 mV at sf, -40 C and 1.62 V against 15 mV). Four sizings, recorded in doc/attempts, did not meet it, so it stands in `signoff/pending` as out of reach. The list also holds the stretch THD misses, which fail no sign-off item: -45.9 dBc at fs, 85 C and 1.62 V over the grid, and -49.94 dBc at slow in the typ bench, both against -50 dBc.
 
-A whole run of `.ci/run` on 8 cores took 38 minutes on commit 10caba6, whose circuits and benches are those of commit 2cabb58. About 31 minutes of it went to signoff/umbra_drive.toml, whose wake runs took 24 to 26 minutes each.
+A whole run of `.ci/run` on 8 cores took 39 minutes 39 s on commit 2cabb58, against the 30 minutes that CI aims at. About 34 minutes of it went to signoff/umbra_drive.toml, whose wake runs took 25.7 to 27.1 minutes each, against 14 to 15.5 minutes for the uncascoded core (doc/design_notes.rst).
 
 ## Commands
 
