@@ -106,7 +106,7 @@ model: all
 	cp build/model/tt/umbra_drive_model.params $(MODEL_PARAMS)
 
 # the datasheet's benches, tables and plots. The characteristics and the wake curve come from the
-# whole sign-off run in DRIVE_SPEC, which DRIVE_RUN names, because a wake run takes 20 minutes a corner
+# whole sign-off run in DRIVE_SPEC, which DRIVE_RUN names, because a wake run takes about 25 minutes a corner
 DATASHEET := signoff/umbra_datasheet.toml
 DRIVE_SPEC ?= build/signoff/umbra_drive/spec
 WAKE_DAT ?= $(DRIVE_SPEC)/wake/tt/wake.dat
