@@ -7,7 +7,7 @@ Each stage has, per side, a signal inverter, a diode-connected inverter on its o
 
 Stage 1 carries the loop gain. Its signal nfets are cascoded, and its diode and cross loads run at L = 2 um, so that the output conductance of its devices falls to a few per cent of its transconductance and the 2 % cross-pair residual sets most of its gain. The signal pfets are not cascoded. In a Nauta stage the input and output sit at the same trip point, so every device's drain-source voltage equals its gate-source voltage and its saturation margin is its own threshold. For the lvt pfet at fs and 85 C that is about 0.15 V, which one device can use and two stacked devices cannot share (doc/design_notes.rst). The nfet's threshold there is 0.47 V.
 
-The cascode gates share the bias vbn, which a column of three devices makes from vm. A pfet with its gate on vm, a third of the signal pfet, feeds copies of the cascode and the signal nfet, both diode-connected. Running at a third of the stage's current density, they set each signal nfet's drain some tens of millivolts below vm, so that the cascode takes little of the stack and the signal nfet keeps its current at the slow corner. Where vcore leaves the column's pfet too little headroom, at the hot corners, vbn rises towards vcore and the cascode takes more of the stack, which the nfet's margin there allows.
+The cascode gates share the bias vbn, which a column of three devices makes from vm. A pfet with its gate on vm, a third of the signal pfet, feeds copies of the cascode and the signal nfet, both diode-connected. Running at a third of the stage's current density, their gate voltages fall short of the stage's, so that the cascode takes 0.11 V of the stack at the slow corner, where the signal nfet runs near threshold and needs its drain voltage for its current, and 0.21 V at tt. Where vcore leaves the column's pfet too little headroom, at the hot corners, vbn rises towards vcore and the cascode takes more of the stack, which the nfet's margin there allows.
 
 Every inverter pfet of both stages, of the replica and of the bias column has its n-well on vdda rather than on vcore. Where the header of umbra_trip regulates, the wells are reverse biased by vdda less vcore, up to 0.22 V at fs and 85 C, which raises the pfets' threshold and lets the regulator keep vcore higher. Where the header is fully on the bias is zero. The bias is the same on every inverter, so the trip points of the stages and the replica move together.
 

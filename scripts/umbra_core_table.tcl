@@ -8,10 +8,10 @@
 # corners, where it raises their threshold and with it vcore and the pfets' headroom.
 set devices {
     {MN1A  n 11.2    1    4   x1n  in1p vssa  vss   "stage 1 signal, 1.4 times the uncascoded core's for noise at the hot corners"}
-    {MN1KA n 11.2    0.5  4   o1n  vbn  x1n   vss   "cascode, its gate from the bias column, leaves the signal nfet its stack less about 0.1 V"}
+    {MN1KA n 11.2    0.5  4   o1n  vbn  x1n   vss   "cascode, its gate from the bias column, takes 0.11 V of the stack at slow and 0.21 V at tt"}
     {MP1A  p 61.92   1    24  o1n  in1p vcore vdda  "5.5 x nfet, not cascoded, because its headroom at fs and 85 C is about its threshold"}
     {MN1B  n 11.2    1    4   x1p  in1n vssa  vss   "stage 1 signal, 1.4 times the uncascoded core's for noise at the hot corners"}
-    {MN1KB n 11.2    0.5  4   o1p  vbn  x1p   vss   "cascode, its gate from the bias column, leaves the signal nfet its stack less about 0.1 V"}
+    {MN1KB n 11.2    0.5  4   o1p  vbn  x1p   vss   "cascode, its gate from the bias column, takes 0.11 V of the stack at slow and 0.21 V at tt"}
     {MP1B  p 61.92   1    24  o1p  in1n vcore vdda  "5.5 x nfet, not cascoded, because its headroom at fs and 85 C is about its threshold"}
     {MN1DA n 11.52   2    8   o1n  o1n  vssa  vss   "diode load at L 2, four times the area of the uncascoded core's for the latch margin, W/L 0.515 of the signal nfet"}
     {MP1DA p 62.4    2    24  o1n  o1n  vcore vdda  "diode load, L 2 for gm/gds and matching, so that the loads' pfets together about equal the signal pfet"}
@@ -61,10 +61,10 @@ foreach {replica copy drain gate} $replica_of {
 }
 
 # The cascode bias column: a third of the signal pfet with its gate on vm feeds copies of
-# the signal nfet and its cascode, both diode-connected. They run at a third of the
-# stage's current density, so vbn sets each signal nfet's drain about 2 n Ut ln 3 below vm
-# in weak inversion. Where vcore leaves the pfet too little headroom, at the hot corners,
-# vbn rises to near vcore and the cascode still saturates.
+# the signal nfet and its cascode, both diode-connected. At a third of the stage's current
+# density their gate voltages fall short of the stage's, so the cascode keeps only a little
+# of the stack where the inverters run near threshold. Where vcore leaves the pfet too
+# little headroom, at the hot corners, vbn rises to near vcore and the cascode takes more.
 lappend devices \
     {MBP p 20.64 1   8 vbn vm  vcore vdda "a third of the signal pfet, gate on vm, feeds the column"} \
     {MBK n 11.2  0.5 4 vbn vbn xb    vss  "copy of the cascode, diode-connected"} \

@@ -26,7 +26,7 @@ C {lab_pin.sym} 280 170 0 0 {name=l15 lab=o1n}
 C {lab_pin.sym} 280 230 0 0 {name=l16 lab=x1n}
 C {lab_pin.sym} 240 200 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 280 200 0 0 {name=l18 lab=vss}
-T {cascode, its gate from the bias column, leaves the signal nfet its stack less about 0.1 V} 220 250 0 0 0.12 0.12 {}
+T {cascode, its gate from the bias column, takes 0.11 V of the stack at slow and 0.21 V at tt} 220 250 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1A L=1 W=2.58 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l19 lab=vcore}
 C {lab_pin.sym} 20 30 0 0 {name=l20 lab=o1n}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 800 170 0 0 {name=l27 lab=o1p}
 C {lab_pin.sym} 800 230 0 0 {name=l28 lab=x1p}
 C {lab_pin.sym} 760 200 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 800 200 0 0 {name=l30 lab=vss}
-T {cascode, its gate from the bias column, leaves the signal nfet its stack less about 0.1 V} 740 250 0 0 0.12 0.12 {}
+T {cascode, its gate from the bias column, takes 0.11 V of the stack at slow and 0.21 V at tt} 740 250 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MP1B L=1 W=2.58 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l31 lab=vcore}
 C {lab_pin.sym} 280 30 0 0 {name=l32 lab=o1p}
