@@ -155,7 +155,7 @@ Over the grid the design of the first revision met every binding row, but at fs 
      - More stage-1 gain leaves less differential conductance, while the cascode leaves the loads' mismatch as it was. With 90 % of the output conductance removed the nominal margin falls to about 1.3 sigma, and the worst of 30 draws at ss and sf, -40 C latches.
      - blocks latch_margin
      - The stage-1 load pairs are scaled in W and L by 2 (four times the area), not by the 3 to 4.6 of the plan, because L = 4 um loads moved their trip points away from stage 2's by 35 to 53 mV over the corners and no stage-2 sizing centred the output common mode (doc/design_notes.rst). The replica copies them. Stage 2's loads stay at L = 1 um, where longer loads would take the phase margin.
-     - latch over 30 draws at ss and sf, -40 C, at both supplies: stage-1 differential conductance 12.9 to 23.4 uS at ss and 16.2 to 25.0 uS at sf, 17.3 uS nominal at ss (``latch --corner ss,sf --at temp=-40 --at vdd=1.62,1.98 --samples 30``). The row latch_margin over the grid and over 30 draws at tt, slow and fast in the sign-off runs.
+     - latch over 30 draws at ss and sf, -40 C, at both supplies: stage-1 differential conductance 12.9 to 23.4 uS at ss and 16.2 to 25.0 uS at sf, 17.3 uS nominal at ss (``latch --corner ss,sf --at temp=-40 --at vdd=1.62,1.98 --samples 30``). The row latch_margin over the grid (17.3 uS at ss, -40 C, 1.62 V) and over 30 draws at tt, slow and fast (11.7 uS, slow), in the run of .ci/run on a clean clone of commit 2cabb58.
    * - DR20
      - The revision's loop-gain figures did not add up: with stage 1 at +13 dB the loop gain at 100 kHz is about 88, not 150, and 72 at the worst draw with the lower-impedance network.
      - blocks the loop-gain, gain and THD budgets
@@ -170,7 +170,7 @@ Over the grid the design of the first revision met every binding row, but at fs 
      - Body bias on some devices splits the trip points, and forward bias on all of them raises the current at tt by 1.45 to 1.65 times.
      - blocks the output common mode or idd_active
      - No forward bias. Every inverter pfet, in both stages, the replica and the bias column, has its n-well on vdda, so all of them take the same reverse bias, vdda less vcore, which is zero where the header is fully on and at most 0.22 V at fs and 85 C. The pfet cascode that the bias was to serve is not built.
-     - quiet over the grid: -5.6 to 6.5 mV nominally, -10.2 to 9.3 mV over 30 draws on the schematics (doc/design_notes.rst). cm_loop at most 0.21 over the grid. Active current 2.06 mA at tt (idd, ``signoff sim ... idd --corner tt``), and idd_active in the sign-off runs.
+     - quiet over the grid: -5.6 to 6.5 mV nominally, -10.2 to 9.3 mV over 30 draws on the schematics (doc/design_notes.rst). cm_loop at most 0.21 over the grid. Active current 2.07 mA at tt (idd_active in the run of .ci/run on a clean clone of commit 2cabb58).
    * - DR23
      - A cascode bias set for fs and 85 C leaves each signal device about 0.2 V at slow, where it loses 9 to 12 % of its current and the bandwidth falls to 10.5 to 11.2 MHz.
      - costs bw at ss, -40 C
