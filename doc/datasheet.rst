@@ -3,7 +3,7 @@ umbra_drive datasheet
 
 umbra_drive is a SKY130 hard macro that drives the two 1 pF sampling capacitors of a SAR ADC from a differential sensor signal. It is a fully differential, inverter-based amplifier with a closed-loop gain of four: two Nauta transconductor stages with cross-coupled neutralization capacitors and res_high_po feedback, the first with cascoded signal nfets. The amplifier runs from a 1.4 V rail that its own capless LDO makes from the shared 1.8 V supply, so a ripple on that supply reaches the outputs only through the LDO's rejection and the mismatch of the two halves. Between conversions the macro sleeps with both outputs clamped to vmid, and a small sequencer on the 1.8 V supply wakes it when en rises and raises ready once the outputs are valid.
 
-The figures below come from simulation only. umbra_core is simulated from its layout, extracted with capacitance only, umbra_trip, umbra_rnet, umbra_pd and umbra_ldo from their schematics, and the sequencer from its routed netlist with the wiring capacitance of each net. No silicon has been measured.
+The figures below come from simulation only. umbra_core is simulated from its layout, extracted with capacitance only, umbra_trip, umbra_rnet, umbra_pd and umbra_ldo from their schematics, and the sequencer from its routed netlist with the wiring capacitance of each net between the cells. No silicon has been measured.
 
 Pins
 ----
@@ -50,7 +50,7 @@ Pins
    * - rst_n
      - input
      - 1.8 V logic, asynchronous
-     - low forces the power-down state
+     - low forces the power-down state, and must be low from power-up until vdd is within its range
    * - ready
      - output
      - 1.8 V logic
@@ -141,7 +141,7 @@ Every figure of the tables below is simulated at three corners.
      - 85
      - low
 
-The short benches also run over the whole of these ranges (the five process corners tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at -40 and 85 C). doc/crossings.rst lists every point, and the Known limits below give the worst. The long benches (wake, typ, psrr and noise) were run at the skewed corners sf and fs, where an inverter's trip point lies furthest from vmid, only at commit 3b046dc, on the core before stage 1 was cascoded, and have not been run again on the present core.
+The short benches also run over the whole of these ranges (the five process corners tt, ss, ff, sf and fs, each at 1.62 and 1.98 V and at -40 and 85 C). doc/crossings.rst lists every point, and the Known limits below give the worst. The long benches (wake, typ and psrr) were run at the skewed corners sf and fs, where an inverter's trip point lies furthest from vmid, at 1.62 V and at -40 and 85 C with no mismatch draw, at commit ff02758, whose circuits and benches are those of commit 2cabb58, the present core. The upper end of the supply was not run.
 
 Electrical characteristics
 --------------------------
@@ -254,7 +254,7 @@ The sequencer samples en on the falling edge of clk through two flops, so en may
      - 0
      - OFF on the next period
 
-While clamp is high the clamps hold both outputs at vmid and a switch in umbra_core shorts the stage-1 outputs, so that the clamps carry only common-mode current. rst_n low gives the OFF state at once, whatever the clock.
+While clamp is high the clamps hold both outputs at vmid and a switch in umbra_core shorts the stage-1 outputs, so that the clamps carry only common-mode current. rst_n low gives the OFF state at once, whatever the clock. rst_n must be held low while vdd ramps up. A power-up with rst_n held high is failing: the sequencer can rest with its outputs disagreeing with its state (the footer on and the LDO off while asleep, or the clamps held and ready low while en is high) until en next changes.
 
 A wake takes the following steps at 10 MHz.
 
@@ -295,7 +295,7 @@ Power-down
 
 In power-down the LDO's pass device is off and vdda floats, the footer is open, and the clamps hold both outputs at vmid. The clock still runs, and only the synchroniser and the clock gate see it. The power-down current (idd_sleep) counts I(vdd) plus the magnitudes of I(vmid) and I(vref) over whole clock periods at the end of a sleep of 10 us, because the leakage of the pass device flows through the floating rail and the core into vmid.
 
-The routed sequencer is simulated with its clock tree, which is built for the gated clock only, so that no buffer ahead of the clock gate switches through the sleep (doc/umbra_seq.rst). In the run of .ci/run on a clean clone of commit 2cabb58 the power-down current is 0.27 uA at tt, 0.21 uA at slow and 0.55 uA at fast.
+The routed sequencer is simulated with its clock tree, which is built for the gated clock only, so that no buffer ahead of the clock gate switches through the sleep (doc/umbra_seq.rst). In the run of .ci/run on a clean clone of commit 2cabb58 the power-down current is 0.27 uA at tt, 0.21 uA at slow and 0.55 uA at fast. The kit's cells are simulated from their schematic netlists, which leave out the wiring inside each cell, so these figures understate the power-down current.
 
 vmid carries current at both transitions, against the 1 mA that it may source or sink while the outputs are clamped. The wake bench prints its peak, and the row vmid_clamp_current of the sign-off configuration holds it to 1 mA at every corner. In that run it is 0.66 mA at tt, 0.56 mA at slow and 0.94 mA at fast. In the waveforms read for the design notes (Clamp current into vmid at power-down), on the macro of that time, the peaks at fast came as the footer turned on in a wake, as the LDO turned off and as the footer turned off one period later, all with vmid sourcing. They were not read again on the present macro.
 

@@ -48,7 +48,7 @@ Pins
    * - rst_n
      - input
      - 1.8 V logic, asynchronous
-     - low forces the power-down state
+     - low forces the power-down state, and must be low from power-up until vdd is within its range
    * - ready
      - output
      - 1.8 V logic
@@ -61,7 +61,7 @@ Operation
 
 In operation ldo_en and core_en are high, the core is supplied from vcore and grounded through the footer, and the clamps are open. umbra_trip makes vcore from vdda through a PMOS header. Its error amplifier compares vm, the output of a replica inverter among the core's with its input tied to its output, with vmid, and lowers vcore until the inverters' trip point equals vmid. Where the trip point lies below vmid even with vcore at vdda (tt and ss at -40 C, sf), the amplifier sits at its low rail and the header is fully on (doc/umbra_trip.rst). The gain is set by the resistor ratio of umbra_rnet, Rf / (Rs + Rin) with Rs the 1 kohm source, centred for the amplifier's finite loop gain.
 
-The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 8 clock periods for the LDO and the trip-point regulator to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 12.5 to 13.5 clock periods, by the phase of en against clk. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core with the routed sequencer, in the run of `.ci/run` on a clean clone of commit 2cabb58, wake_us is 1.2965 us at tt and slow and 1.2955 us at fast, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
+The sequencer samples en on the falling edge of clk through two flops. On a rising en it raises ldo_en and core_en with the clamps still on and the stage-1 outputs shorted, waits 8 clock periods for the LDO and the trip-point regulator to start, releases the clamps and the short, waits 3 more periods for the outputs to settle and raises ready. en to ready is 12.5 to 13.5 clock periods, by the phase of en against clk. In the wake bench the output settles before ready rises. With the core of the previous sizing, on its schematic, the last exit from the 0.5 % band came 0.84 us after en at fast and 0.90 us at slow, read from the waveforms of a copy of the wake deck that saves them. On the extracted core with the routed sequencer, in the run of `.ci/run` on a clean clone of commit 2cabb58, wake_us is 1.2965 us at tt and slow and 1.2955 us at fast, the time of ready's rise, so the output has settled by then. On a falling en it raises clamp and lowers ready and ldo_en, and one period later lowers core_en. The footer stays on for that period, so the charge left on vdda drains through the core to vss and not through the clamps into vmid (see the design notes). rst_n low gives the power-down state at once. rst_n must be held low while vdd ramps up. A power-up with rst_n held high is failing: the sequencer can rest with its outputs disagreeing with its state (the footer on and the LDO off while asleep, or the clamps held and ready low while en is high) until en next changes. An integrated clock gate from the PDK stops the clock of the counter and the state register in both resting states, so that in power-down only the synchroniser and the gate see the clock.
 
 The sequencer that the wake and typ benches simulate is the routed one. `make seq` takes the synthesised netlist through the stock OpenROAD flow and writes the final database as SPICE against the PDK's cells, with the wiring capacitance of each net from the flow's extraction lumped to ground (doc/umbra_seq.rst). The clock tree is built for the gated clock only, so clk reaches the clock gate and the two synchroniser flops with no buffer, and nothing ahead of the gate switches through the sleep but the wire. core_en and clamp are driven by buf_1 cells that the flow may not resize, because a stronger driver's edges coupled current into vmid through the clamps (see the design notes).
 

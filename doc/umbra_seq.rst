@@ -1,7 +1,7 @@
 umbra_seq
 =========
 
-umbra_seq wakes the analog part of umbra_drive and puts it back to sleep. It samples en on the falling edge of clk through two flops, runs a five-state machine with a down-counter on the rising edge of a gated clock, and registers ldo_en, core_en, clamp and ready in flops. The PDK's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), instantiated in the RTL, shuts the gated clock in OFF and ACTIVE, so that in power-down only the synchroniser and the gate see the 10 MHz clock. rst_n low gives the power-down state at once. The order of the enables and its reasons are described in the macro's reference manual (umbra_drive, Operation).
+umbra_seq wakes the analog part of umbra_drive and puts it back to sleep. It samples en on the falling edge of clk through two flops, runs a five-state machine with a down-counter on the rising edge of a gated clock, and registers ldo_en, core_en, clamp and ready in flops. The PDK's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), instantiated in the RTL, shuts the gated clock in OFF and ACTIVE, so that in power-down only the synchroniser and the gate see the 10 MHz clock. rst_n low gives the power-down state at once. rst_n must be held low while vdd ramps up. A power-up with rst_n held high is failing: the sequencer can rest with its outputs disagreeing with its state (the footer on and the LDO off while asleep, or the clamps held and ready low while en is high) until en next changes. The order of the enables and its reasons are described in the macro's reference manual (umbra_drive, Operation).
 
 Ports
 -----
@@ -23,7 +23,7 @@ Ports
      -
    * - rst_n
      - input
-     - Asynchronous reset, low active
+     - Asynchronous reset, low active, which must be low from power-up until vdd is within its range
      -
    * - ldo_en
      - output
@@ -67,7 +67,7 @@ States
      - 0
      - CLAMPED when en is high
    * - CLAMPED
-     - 6
+     - 8
      - 1
      - 1
      - 1
@@ -230,7 +230,7 @@ The routed gate-level netlist (6_final.v) is the third view of tests/run_seq_tes
 Power-down current
 ------------------
 
-A plain ngspice deck that is not part of the project ran the sequencer netlist alone with the PDK's models, 10 MHz on clk through 1 kohm, reset, one wake and one sleep, and the port loads of the table above. It read the same sequence from the routed and the synthesised netlists, with ldo_en and core_en rising 1.2 us in, clamp falling 6 periods later and ready 3 periods after that. The sleep current is the charge from vdd over the 20 whole periods from 4 to 6 us.
+A plain ngspice deck that is not part of the project ran the sequencer netlist alone with the PDK's models, 10 MHz on clk through 1 kohm, reset, one wake and one sleep, and the port loads of the table above. It read the same sequence from the routed and the synthesised netlists, with ldo_en and core_en rising 1.2 us in, clamp falling 6 periods later (the clamped wait of the sequencer of that time) and ready 3 periods after that. The sleep current is the charge from vdd over the 20 whole periods from 4 to 6 us.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ A plain ngspice deck that is not part of the project ran the sequencer netlist a
      - 4.38 uA
      -
 
-With the clock held low the routed netlist draws 0.75 nA at tt, so the sleep current is the charge of the clock pins and the internal clock nodes of the gate and the two synchroniser flops. The figures compare the netlists in one deck. The routed netlist draws slightly less than the synthesised one, and both lie about 5 % above the sleep current of the whole macro below (0.278 uA for the routed netlist over 13 to 15 us, the window of the wake deck of that time, which was 19.5 us long). Neither difference was traced. The wire of clk is charged by the clock's driver outside the macro, not from vdd. The figure with the flow's default clock tree comes from the first constraint file and from 10 fF on each output in the deck, and neither bears on the clock's charge.
+With the clock held low the routed netlist draws 0.75 nA at tt, so the sleep current is the charge of the clock pins and the internal clock nodes of the gate and the two synchroniser flops. The kit's cells are simulated from their schematic netlists, which leave out the wiring inside each cell, so these figures understate the power-down current. The figures compare the netlists in one deck. The routed netlist draws slightly less than the synthesised one, and both lie about 5 % above the sleep current of the whole macro below (0.278 uA for the routed netlist over 13 to 15 us, the window of the wake deck of that time, which was 19.5 us long). Neither difference was traced. The wire of clk is charged by the clock's driver outside the macro, not from vdd. The figure with the flow's default clock tree comes from the first constraint file and from 10 fF on each output in the deck, and neither bears on the clock's charge.
 
 In the whole macro the wake bench at tt gave the following with the routed netlist (`signoff sim signoff/umbra_drive.toml wake --corner tt`, extracted core). The synthesised netlist's figures are those of the README's results, and its peak vmid current is that of the design notes.
 
